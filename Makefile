@@ -1,0 +1,51 @@
+# Python 3.12 as this kind of machine ships it; uv is told never to fetch one.
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+TOOLS := .tools
+UV := $(TOOLS)/bin/uv
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELLS := bislice_cmlbuf_1
+
+export UV_PYTHON_DOWNLOADS := never
+export UV_CACHE_DIR ?= $(CURDIR)/.cache/uv
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all setup cells views test unit signoff clean
+
+all: cells views
+
+setup: $(VENV)/.installed
+
+$(UV):
+	@test -n "$(PYTHON312)" || { echo "no Python 3.12 found; set PYTHON312"; exit 1; }
+	$(PYTHON312) -m venv $(TOOLS)
+	$(TOOLS)/bin/pip install --quiet --disable-pip-version-check uv==0.13.8
+
+$(VENV)/.installed: requirements.txt | $(UV)
+	$(UV) venv --quiet --python $(PYTHON312) $(VENV)
+	$(UV) pip install --quiet --python $(PYTHON) -r requirements.txt
+	$(UV) pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+cells: setup
+	$(PYTHON) -m bislice.build --out build $(CELLS)
+
+# Committed views are copied from build/ here and nowhere else, so the
+# rebuilt check in signoff compares what was committed with what was built.
+views: cells
+	@for cell in $(CELLS); do \
+	  mkdir -p cells/$$cell; \
+	  cp build/cdl/$$cell.cdl build/lef/$$cell.lef cells/$$cell/; \
+	done
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/bislice.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

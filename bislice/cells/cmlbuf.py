@@ -1,0 +1,156 @@
+from .. import devices, rules
+from ..circuits import CMLBUF_1
+from ..frame import Frame
+
+# floor plan, um
+EDGE_GAP = 0.24
+DEVICE_GAP = 0.21
+PAIR_GAP = 0.28
+TAIL_BOTTOM = 1.03
+PAIR_BOTTOM = 0.87
+LOAD_EXTENT = 3.87
+EDGE_MARGIN = 0.05
+
+# routing, um
+TAIL_NET_Y = 0.645
+DRAIN_VIA_Y = 3.6
+GATE_BAR = 0.30
+INP_RISER_X = 0.3
+INN_RISER_X = 0.9
+INN_RUN_Y = 5.46
+LOAD_HEAD_Y = 5.01
+OUTN_DROP_INSET = 0.4
+
+PAD = rules.VIA + 2 * rules.METAL_OVER_VIA
+COLUMN = 0.16
+# Lone pads beside a column or a riser stretch along the free axis to meet
+# the area rule (0.09 um2 on Metal1, 0.144 um2 above) without crowding it.
+GATE_PAD = (0.34, PAD)
+NARROW_PAD = (PAD, 0.5)
+
+
+def wire(canvas, metal, x0, y0, x1, y1, width=PAD):
+    """A straight wire between two points on one axis."""
+    half = width / 2
+    if abs(y0 - y1) < 1e-9:
+        canvas.box(metal, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    elif abs(x0 - x1) < 1e-9:
+        canvas.box(metal, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    else:
+        raise ValueError("wires run along one axis")
+
+
+def extent(device):
+    return devices.column_x(device)[-1] + devices.COLUMN_INSET
+
+
+def build(template):
+    circuit = CMLBUF_1
+    tails = [circuit.device("tail_a"), circuit.device("tail_b")]
+    pair_p = circuit.device("pair_p")
+    pair_n = circuit.device("pair_n")
+
+    # tail half, left pair device, right pair device, tail half; loads above the pair
+    left_x = EDGE_GAP + extent(tails[0]) + DEVICE_GAP
+    centre = left_x + extent(pair_p) + PAIR_GAP / 2
+    right_x = centre + PAIR_GAP / 2
+    tail_x = [EDGE_GAP, right_x + extent(pair_n) + DEVICE_GAP]
+    width = template.snap_width(max(centre + LOAD_EXTENT, tail_x[1] + extent(tails[1])) + EDGE_MARGIN)
+    frame = Frame(template, circuit.name, width, circuit.ports)
+    canvas = frame.draw()
+
+    # devices
+    for device, x in zip(tails, tail_x):
+        canvas.place(devices.nmos(device), x, TAIL_BOTTOM)
+    canvas.place(devices.nmos(pair_p), left_x, PAIR_BOTTOM)
+    canvas.place(devices.nmos(pair_n), right_x, PAIR_BOTTOM)
+    left_columns = [left_x + x for x in devices.column_x(pair_p)]
+    right_columns = [right_x + x for x in devices.column_x(pair_n)]
+    pair_top = PAIR_BOTTOM + pair_p.width / pair_p.fingers
+
+    # tail sources to the VSS rail, tail gates to VBN
+    vbn_y = template.bias_y("VBN")
+    tail_drains = []
+    for device, x in zip(tails, tail_x):
+        columns = [x + c for c in devices.column_x(device)]
+        top = TAIL_BOTTOM + device.width / device.fingers
+        for source in columns[0::2]:
+            canvas.box("Metal1", source - COLUMN / 2, 0, source + COLUMN / 2, TAIL_BOTTOM)
+        tail_drains += columns[1::2]
+        fingers = devices.finger_x(device)
+        canvas.box("GatPoly", x + fingers[0][0], top + rules.GATE_ENDCAP,
+                   x + fingers[-1][1], top + rules.GATE_ENDCAP + GATE_BAR)
+        gate_x = columns[len(columns) // 2]
+        canvas.contact(gate_x, vbn_y)
+        canvas.stack("Metal1", template["bias_tracks.layer"], gate_x, vbn_y, first_pad=GATE_PAD)
+
+    # tail node: tail drains and pair sources on Metal2
+    bottom = TAIL_NET_Y - PAD / 2
+    tail_node = []
+    for columns, device_bottom in ((tail_drains, TAIL_BOTTOM),
+                                   (left_columns[0::2] + right_columns[0::2], PAIR_BOTTOM)):
+        for x in columns:
+            canvas.box("Metal1", x - COLUMN / 2, bottom, x + COLUMN / 2, device_bottom + 0.01)
+            canvas.via("Metal1", x, TAIL_NET_Y)
+            tail_node.append(x)
+    wire(canvas, "Metal2", min(tail_node), TAIL_NET_Y, max(tail_node), TAIL_NET_Y)
+
+    # pair gates
+    gate_y = pair_top + rules.GATE_ENDCAP + GATE_BAR / 2
+    for columns, device, contact_x in ((left_columns, pair_p, left_columns[0]),
+                                       (right_columns, pair_n, right_columns[-1])):
+        origin = columns[0] - devices.COLUMN_INSET
+        first, last = devices.finger_x(device)[0][0], devices.finger_x(device)[-1][1]
+        low = min(origin + first, contact_x - 0.15)
+        high = max(origin + last, contact_x + 0.15)
+        canvas.box("GatPoly", low, gate_y - GATE_BAR / 2, high, gate_y + GATE_BAR / 2)
+        canvas.contact(contact_x, gate_y)
+        canvas.via("Metal1", contact_x, gate_y, lower_pad=GATE_PAD)
+
+    # INP: stub, riser, run to the left gate
+    inp_y = template.signal_y("INP")
+    frame.stub("INP", "left", INP_RISER_X)
+    wire(canvas, "Metal2", INP_RISER_X, inp_y, INP_RISER_X, gate_y)
+    wire(canvas, "Metal2", INP_RISER_X, gate_y, left_columns[0], gate_y)
+
+    # INN: stub, riser, Metal3 run over the left half, drop to the right gate
+    inn_y = template.signal_y("INN")
+    frame.stub("INN", "left", INN_RISER_X)
+    wire(canvas, "Metal2", INN_RISER_X, inn_y, INN_RISER_X, INN_RUN_Y)
+    canvas.via("Metal2", INN_RISER_X, INN_RUN_Y)
+    wire(canvas, "Metal3", INN_RISER_X, INN_RUN_Y, right_columns[-1], INN_RUN_Y)
+    wire(canvas, "Metal3", right_columns[-1], INN_RUN_Y, right_columns[-1], gate_y)
+    canvas.via("Metal2", right_columns[-1], gate_y, lower_pad=NARROW_PAD)
+
+    # loads, inner heads to the drains and outer heads up to VDD
+    load = circuit.device("load_n")
+    reach = load.length + 0.61
+    canvas.place(devices.rppd(load), centre - reach, LOAD_HEAD_Y + load.width / 2, rotation=270)
+    canvas.place(devices.rppd(circuit.device("load_p")), centre + reach,
+                 LOAD_HEAD_Y - load.width / 2, rotation=90)
+    inner_head = 0.33
+    for x in (centre - reach - 0.28, centre + reach + 0.28):
+        canvas.box("Metal1", x - 0.15, LOAD_HEAD_Y - 0.23, x + 0.15, template.height)
+
+    # drains to the loads and outputs
+    drain_n = left_columns[1]
+    drain_p = right_columns[1]
+    for x in (drain_n, drain_p):
+        canvas.via("Metal1", x, DRAIN_VIA_Y)
+    outn_y = template.signal_y("OUTN")
+    outp_y = template.signal_y("OUTP")
+    wire(canvas, "Metal2", drain_n, DRAIN_VIA_Y, drain_n, outn_y)
+    wire(canvas, "Metal2", drain_n, LOAD_HEAD_Y, centre - inner_head, LOAD_HEAD_Y)
+    canvas.via("Metal1", centre - inner_head, LOAD_HEAD_Y)
+    wire(canvas, "Metal2", drain_p, DRAIN_VIA_Y, drain_p, outp_y)
+    wire(canvas, "Metal2", drain_p, LOAD_HEAD_Y, centre + inner_head, LOAD_HEAD_Y)
+    canvas.via("Metal1", centre + inner_head, LOAD_HEAD_Y)
+
+    # OUTP straight out, OUTN over the right half on Metal3
+    frame.stub("OUTP", "right", drain_p)
+    canvas.via("Metal2", drain_n, outn_y)
+    drop_x = width - OUTN_DROP_INSET
+    wire(canvas, "Metal3", drain_n, outn_y, drop_x, outn_y)
+    canvas.via("Metal2", drop_x, outn_y)
+    frame.stub("OUTN", "right", drop_x)
+    return canvas

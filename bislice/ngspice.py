@@ -1,0 +1,65 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelname|measure .* failed|simulation\(s\) aborted",
+                   re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not (root / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise SimulationError(f"no ngspice set-up of ihp-sg13g2 under {root}")
+    return root
+
+
+def parse(output, expected, where):
+    """Figures printed as 'name = number'; every expected name must be there once."""
+    for line in output.splitlines():
+        if ERROR.search(line):
+            raise SimulationError(f"{where}: ngspice reported: {line.strip()}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in expected:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"{where}: {name} is not a number: {text!r}") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise SimulationError(f"{where}: {name} is {text}")
+        if name in figures:
+            raise SimulationError(f"{where}: {name} printed twice")
+        figures[name] = value
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise SimulationError(f"{where}: no figure {', '.join(missing)} in the output")
+    return figures
+
+
+def run(deck, folder, expected, where="ngspice"):
+    """Run one deck in its own folder, on one thread, and return its figures."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError(f"{where}: ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    root = kit_root()
+    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK_ROOT=str(root.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{where}: ngspice exited {result.returncode}; see {folder / 'ngspice.out'}")
+    return parse(output, expected, where)

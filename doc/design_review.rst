@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of bislice was examined once before any design work, in the design
+review of the architecture. Its nine findings, R1 to R9, were all accepted,
+the plan was changed for each, and no requirement was eased. This page keeps
+one row for each finding, with the case that fails, the change to the design
+and the test or run that must show the change works.
+
+A finding is closed once its test exists and passes in CI. None of the tests
+exists yet. The last column names the rows of ``signoff/pending`` that stand
+for them until they do, either as sign-off items (``bislice:CHECK:ITEM``) or
+as the project's own items (``plan:KIND:NAME``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 24 22 17
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Pending
+   * - R1
+     - The platform's PDN script has no macro grid, so no via reaches the
+       macro's Metal5 straps and check_power_grid reports its VDD and VSS
+       unconnected. ORFS skips that check, so the block still passes with an
+       unpowered macro.
+     - high
+     - The block carries its own PDN_TCL, whose TopMetal1 macro grid is tied
+       to the Metal5 straps, and the block checks run check_power_grid on VDD
+       and VSS.
+     - The power-grid check on the block, which must also fail when the
+       macro grid is dropped from PDN_TCL.
+     - ``plan:check:power_grid``, ``plan:fault:macro_grid_dropped``
+   * - R2
+     - The platform's track file steps Metal2 by 0.42 um while the pins sit
+       0.48 um apart, so no pin centre of a test floorplan fell on a track
+       and a moved pin could not be told from a clean one.
+     - high
+     - The block carries its own MAKE_TRACKS (0.48 um in x on Metal2 and
+       Metal4, 0.42 um in y on Metal1, Metal3 and Metal5, offsets from the
+       template), and the macro is placed on that grid.
+     - The Metal2 track step is read from the floorplan and compared with
+       the template's width grid. The pin-on-track check passes on the clean
+       block and fails on the copy with a moved LEF pin.
+     - ``plan:check:metal2_track_step``, ``plan:check:pin_on_track``,
+       ``plan:fault:pin_off_track``
+   * - R3
+     - The first estimate for two cores came to 64 minutes, and simulating
+       the macro for logic, arcs and benches at two corners alone would take
+       90 to 120 CPU minutes.
+     - high
+     - Assemblies get short vectors with all lanes switching together, a
+       short step and a 2 x 2 Liberty grid. The ff corner is characterised
+       outside CI, and the two-core total is held at 50 minutes from
+       measured step times.
+     - .ci/run prints the wall time of every step, and a whole run pinned to
+       two cores is timed at each review as a benchmark.
+     - ``plan:run:two_core_time``
+   * - R4
+     - At ss, with a clock shift of only VDD / 8 and the latch biased from
+       the buffer replica, the latch tail sat 0.14 V low, the current fell 7
+       to 14% short and the swing to 194 to 246 mV. A divider stopped
+       dividing at 5 GHz.
+     - high
+     - A replica of the three-high stack drives VBNL for the latch and the
+       divider. RCM is sized for a clock shift of at least 0.15 V at ss, and
+       the latch and divider carry their own swing and rate rows.
+     - Operating points of the extracted latch in track and in hold (tail
+       VDS, current against the replica, swing), and the divider at its rated
+       input frequency.
+     - ``bislice:spec:latch_track_current``,
+       ``bislice:spec:latch_hold_current``,
+       ``bislice:spec:latch_track_tail_vds``,
+       ``bislice:spec:latch_hold_tail_vds``,
+       ``bislice:spec:latch_track_swing``,
+       ``bislice:spec:latch_hold_swing``, ``bislice:spec:div2_rate``,
+       ``bislice:spec:cmlclk_shift``
+   * - R5
+     - The replica makes I_T R_L equal to VSW, so the tail current follows
+       R_L (1.48, 1.64 and 1.35 kOhm) and left a fixed band of 10% at ss and
+       ff. The clock shift I_T RCM shrank with it to 0.135 V at ss.
+     - medium
+     - The budget gives the tail current as VSW / R_L at each corner (270,
+       220 and 325 uA with VSW = VDD / 3), the specification bounds it as a
+       share of that, and RCM is sized at ss.
+     - The tail current of an extracted buffer on the extracted bias slice,
+       and the clock shift of the clock buffer, at tt and ss.
+     - ``bislice:spec:bias_tail_current``, ``bislice:spec:cmlclk_shift``
+   * - R6
+     - At VSW = VDD / 4 a gain of 1.5 at ss needed a 16 um pair and 58 ps,
+       while a pair fast enough for 25 ps had a gain of 1.09 and let the
+       swing fall to 210 mV along a chain.
+     - medium
+     - VSW is raised to VDD / 3, and the pair is sized at ss so that the
+       fourth buffer of a chain keeps 95% of VSW. A 6 um pair gave 351 of
+       360 mV, with 25 ps at tt and 28 ps at ss on the schematic.
+     - The buffer bench on the extracted netlist at tt and ss, which prints
+       the gain at balance, the swing at the fourth stage and the delay into
+       one buffer and 5 fF.
+     - ``bislice:spec:cmlbuf_gain``, ``bislice:spec:cmlbuf_stage4_swing``,
+       ``bislice:spec:cmlbuf_delay``
+   * - R7
+     - Generators and the characteriser wrote into the committed views, so CI
+       replaced a stale LEF before signoff could compare it, and the stale
+       file stayed in the repository.
+     - medium
+     - Every build step writes under build/, ``make views`` copies the
+       results into the committed tree, and each committed view is paired
+       with its built one in a ``[[rebuilt]]`` entry.
+     - A deliberate-bug patch that moves a pin in a generator alone must fail
+       the rebuilt check.
+     - ``plan:fault:pin_moved_in_generator``
+   * - R8
+     - A cut in lane 2's VBN strap splits the net, so ``signoff extract``
+       refuses the macro and writes no netlist, and an own check that reads
+       one would crash instead of catching the fault. The fault itself is
+       real, since at ss VBN drifts to about 0.28 V and the tail carries
+       about 4 uA.
+     - medium
+     - The lane bench runs in sign-off and prints figures for each lane. The
+       fault entry names lane 2's rows, and an own command runs
+       ``signoff sim`` in the fault copy and requires every other lane's rows
+       to pass.
+     - The cut is planted, lane 2's swing must drop near zero, and the other
+       lanes must stay within their rows.
+     - ``plan:fault:strap_cut_lane2``, ``plan:check:other_lanes_pass``,
+       ``bislice:spec:lane2_swing_tt``, ``bislice:spec:lane2_swing_ss``,
+       ``bislice:spec:lane2_delay``
+   * - R9
+     - Without an initial condition the symmetric divider starts at its
+       metastable point. It took about 6 ns to start dividing at tt and never
+       left that point at ss, so logic, arcs and the rate bench would judge
+       edges before the output moved.
+     - medium
+     - The sign-off configuration gives the divider and every assembly that
+       holds it a ``start`` state, the Verilog model starts in the same
+       state, and our own benches set the same ``.ic``.
+     - The divider bench from its operating point, once without and once
+       with the start state. With it the output must toggle on the first
+       clock edge at tt and ss.
+     - ``bislice:spec:div2_start``

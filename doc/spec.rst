@@ -1,0 +1,492 @@
+Specification
+=============
+
+The specification states what every bislice slice and assembly must do on its
+extracted netlist, at each corner that CI runs. Its machine-readable part is
+``signoff/bislice.limits.toml``, which ``signoff run signoff/bislice.toml``
+reads, and each row below is a ``[[spec]]`` row of that file with the same
+name. A row passes only if its figure is within the limit at every corner
+listed for it.
+
+The limits come from the architecture plan, section Electrical budget, and
+from the findings of the design review of the architecture. Where the plan
+states a figure we use it as it stands. Where it gives only a target, we chose
+a limit that a user of the library can rely on, and the last column says why.
+
+No row has been measured yet. Every row stands in ``signoff/pending`` until its
+bench exists, and measured values will be added to this page as the benches
+are run.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.2 V
+     - 25 C
+     - typical
+   * - ss
+     - ss
+     - 1.08 V
+     - 125 C
+     - wcs
+
+The ff corner (1.32 V, -40 C) is characterised for the datasheets only, so
+no row is judged there.
+
+Reference quantities
+--------------------
+
+Most rows are written against the swing and the tail current of the replica
+bias, so that one limit holds at both corners. VSW is VDD / 3, and R_L is
+one rppd of w = 0.5 um and l = 2.65 um, measured with its heads in the same
+run at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+   * - single-ended swing VSW = VDD / 3
+     - 400 mV
+     - 360 mV
+   * - load resistor R_L
+     - 1.48 kOhm
+     - 1.64 kOhm
+   * - tail current I_T = VSW / R_L
+     - 270 uA
+     - 220 uA
+   * - output common mode VDD - VSW / 2
+     - 1.00 V
+     - 0.90 V
+
+Benches
+-------
+
+Each bench is a plain ngspice deck that prints its figures by name. Every
+bench that holds a CML slice also holds the extracted bias slice, so the
+slices run on a real VBN and VBNL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cell judged
+     - Set-up
+   * - cmlbuf
+     - bislice_cmlbuf_1
+     - a chain of buffers driven at full swing, each loaded by the next buffer
+       and 5 fF
+   * - bias
+     - bislice_bias
+     - the bias slice with the VBN load of one data lane (fifteen tails and the
+       strap), one bislice_cmlbuf_1 on VBN, a 1 us supply ramp, a 5% supply
+       step in 100 ps and a 1 GHz clock for counting periods
+   * - cmos2cml
+     - bislice_cmos2cml_1
+     - A driven with 50 ps edges, outputs loaded by one buffer and 5 fF
+   * - cml2cmos
+     - bislice_cml2cmos_1
+     - inputs from a buffer, Y loaded by 10 fF
+   * - cmlclk
+     - bislice_cmlclk_1
+     - the clock buffer and a cmlbuf on the same VBN, the clock buffer
+       loaded by the clock inputs of one latch
+   * - latch
+     - bislice_cmllatch_1
+     - operating points in track and in hold, then a transient with data
+       toggling at half the clock rate ``clock_ghz``
+   * - div2
+     - bislice_cmldiv2_1
+     - input clock at ``clock_ghz``, started from each of the two start states
+   * - data_lane
+     - bislice_lane3
+     - one data lane with its inputs held
+   * - lane
+     - bislice_edge4
+     - the macro with each of the thirteen inputs driven by the same kit buffer,
+       each input carrying its own bit sequence
+
+CML buffer
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 12 8 36
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - cmlbuf_swing
+     - cmlbuf.swing_pct_of_vsw
+     - 95 to 105 %
+     - tt, ss
+     - The replica sets I_T R_L = VSW, so a fully switched pair reaches VSW,
+       and 5% either way leaves room for residual current in the off device
+       and for mismatch between replica and load.
+   * - cmlbuf_stage4_swing
+     - cmlbuf.stage4_swing_pct_of_vsw
+     - at least 95 %
+     - tt, ss
+     - This is the plan's sizing rule (design review of the architecture,
+       finding R6), which keeps the swing from decaying along a lane.
+   * - cmlbuf_gain
+     - cmlbuf.gain
+     - at least 1.5 V/V
+     - tt, ss
+     - Finding R6 takes a gain of 1.5 at ss as the requirement, and a gain
+       well above one is what restores the swing from stage to stage.
+   * - cmlbuf_delay
+     - cmlbuf.delay_ps
+     - at most 35 ps
+     - tt, ss
+     - The schematic check of the plan gave 25 ps at tt and 28 ps at ss, and
+       we allow a quarter more for the wiring of the extracted slice.
+   * - cmlbuf_common_mode
+     - cmlbuf.common_mode_error_mv
+     - -25 to 25 mV
+     - tt, ss
+     - A tail current 10% off moves the common mode by VSW / 20, which is
+       20 mV at tt, so this row holds whenever the tail current does.
+
+Bias slice
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 12 8 36
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - bias_tail_current
+     - bias.tail_current_pct
+     - 90 to 110 %
+     - tt, ss
+     - The earlier specification allowed 10% around a fixed current
+       (finding R5), and we keep that tolerance around VSW / R_L.
+   * - bias_vbn_regulation
+     - bias.vbn_replica_drop_pct
+     - 97 to 103 %
+     - tt, ss
+     - This is the loop's share of the tail-current tolerance, and it leaves
+       the rest for mismatch between the replica and the loads.
+   * - bias_vbnl_regulation
+     - bias.vbnl_replica_drop_pct
+     - 97 to 103 %
+     - tt, ss
+     - The latch replica is held to the same accuracy as the buffer replica.
+   * - bias_vbn_startup
+     - bias.vbn_startup_periods
+     - at most 200 periods
+     - tt, ss
+     - The OTA's tail mirror has no start-up circuit, so the row is there to
+       catch a bias that stays off, and 200 ns after the ramp costs a user
+       nothing.
+   * - bias_vbnl_startup
+     - bias.vbnl_startup_periods
+     - at most 200 periods
+     - tt, ss
+     - The divider row takes its bias from VBNL, so VBNL must start as VBN
+       does.
+   * - bias_step_overshoot
+     - bias.vbn_step_overshoot_pct
+     - at most 10 %
+     - tt, ss
+     - An overshoot below 10% asks the loop for a phase margin of about
+       60 degrees with the real load of a lane.
+   * - bias_step_settling
+     - bias.vbn_step_settling_ns
+     - at most 100 ns
+     - tt, ss
+     - A supply step then moves the swing for no more than about a hundred
+       periods of the bench clock.
+
+Converters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 12 8 36
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - cmos2cml_sense
+     - cmos2cml.sense
+     - 1
+     - tt, ss
+     - An inverted converter still swings fully, so only this row shows it.
+   * - cmos2cml_swing
+     - cmos2cml.swing_pct_of_vsw
+     - 95 to 105 %
+     - tt, ss
+     - The converter drives the buffer's own pair and so meets the buffer's
+       swing, provided its tail stays in saturation with a gate at VDD.
+   * - cmos2cml_delay
+     - cmos2cml.delay_ps
+     - at most 90 ps
+     - tt, ss
+     - The plan gives no figure, so we allow two inverter delays of up to
+       27 ps each ahead of the buffer's 35 ps.
+   * - cmos2cml_delay_mismatch
+     - cmos2cml.delay_mismatch_pct
+     - at most 10 %
+     - tt, ss
+     - Both edges pass two gate delays by design, and we hold them to the
+       same 10% as the CML to CMOS converter so that the clock keeps its duty
+       cycle.
+   * - cml2cmos_sense
+     - cml2cmos.sense
+     - 1
+     - tt, ss
+     - Swapped inputs, the plan's converter fault, invert Y and must show here.
+   * - cml2cmos_high
+     - cml2cmos.high_pct_of_vdd
+     - 90 to 110 %
+     - tt, ss
+     - The plan asks for Y within 10% of VDD, and the band reaches past the
+       rail only to allow for overshoot.
+   * - cml2cmos_low
+     - cml2cmos.low_pct_of_vdd
+     - -10 to 10 %
+     - tt, ss
+     - The plan asks for Y within 10% of VSS, and the band reaches below the
+       rail only to allow for undershoot.
+   * - cml2cmos_delay
+     - cml2cmos.delay_ps
+     - at most 150 ps
+     - tt, ss
+     - The plan gives no figure, so we allow about four buffer delays for a
+       mirror-loaded pair and two inverters into 10 fF.
+   * - cml2cmos_delay_mismatch
+     - cml2cmos.delay_mismatch_pct
+     - at most 10 %
+     - tt, ss
+     - This is the plan's limit for the sizing of the mirror pair.
+
+Clock buffer, latch and divider
+-------------------------------
+
+The latch and divider rows at rate are run at the ends of the input range
+that the plan gives for ss, 0.5 and 4 GHz, at both corners. The top of the tt
+range, 10 GHz, has rows of its own at tt, since the plan does not ask for it at
+ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 12 8 36
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - cmlclk_shift
+     - cmlclk.common_mode_shift_mv
+     - 150 to 200 mV
+     - tt, ss
+     - The lower bound is the 0.15 V at ss with which the divider divided
+       (findings R4 and R5), and the upper bound keeps the shift near the
+       0.17 V at tt that the budget assumes.
+   * - cmlclk_swing
+     - cmlclk.swing_pct_of_vsw
+     - 95 to 105 %
+     - tt, ss
+     - The clock buffer is a cmlbuf with RCM above its loads, so it meets the
+       buffer's swing.
+   * - latch_track_current
+     - latch.track_current_pct_of_replica
+     - 95 to 105 %
+     - tt, ss
+     - The VBNL replica copies the latch stack, and 5% is tight enough to
+       catch the 7 to 14% deficit of finding R4.
+   * - latch_hold_current
+     - latch.hold_current_pct_of_replica
+     - 95 to 105 %
+     - tt, ss
+     - As in track, since the hold pair sits over the other clock device of
+       the same stack.
+   * - latch_track_tail_vds
+     - latch.track_tail_vds_mv
+     - at least 150 mV
+     - tt, ss
+     - Finding R4 found the latch tail 0.14 V below the replica's, and this
+       floor shows such a loss of headroom directly rather than through the
+       current.
+   * - latch_hold_tail_vds
+     - latch.hold_tail_vds_mv
+     - at least 150 mV
+     - tt, ss
+     - As in track.
+   * - latch_track_swing
+     - latch.track_swing_pct_of_vsw
+     - 90 to 105 %
+     - tt, ss
+     - The three-high stack leaves the clock device less headroom than a
+       buffer's pair, so the latch may fall 5% further short of VSW.
+   * - latch_hold_swing
+     - latch.hold_swing_pct_of_vsw
+     - 90 to 105 %
+     - tt, ss
+     - As in track.
+   * - latch_rate
+     - latch.swing_pct_of_vsw
+     - at least 70 %
+     - tt, ss at 0.5 and 4 GHz
+     - The plan lets the latch state a swing below the buffer's, and a
+       buffer with a gain of 1.5 brings 70% back to full swing.
+   * - latch_rate_tt
+     - latch.swing_pct_of_vsw
+     - at least 70 %
+     - tt at 10 GHz
+     - The same limit at the top of the tt range.
+   * - div2_rate
+     - div2.divides
+     - 1
+     - tt, ss at 0.5 and 4 GHz
+     - These are the ends of the plan's input range at ss, which also lie
+       within the range at tt.
+   * - div2_rate_tt
+     - div2.divides
+     - 1
+     - tt at 10 GHz
+     - The plan's input range at tt reaches 10 GHz.
+   * - div2_swing
+     - div2.swing_pct_of_vsw
+     - at least 70 %
+     - tt, ss at 0.5 and 4 GHz
+     - As for the latch, the buffer after the divider restores 70% to full
+       swing.
+   * - div2_swing_tt
+     - div2.swing_pct_of_vsw
+     - at least 70 %
+     - tt at 10 GHz
+     - The same limit at the top of the tt range.
+   * - div2_start
+     - div2.first_toggle_cycle
+     - 1
+     - tt, ss at 4 GHz
+     - With the start state of finding R9 the output must move on the first
+       clock edge, and from either state, since the divider has no reset.
+
+Lanes and macro
+---------------
+
+The lane bench runs on the macro and prints one set of figures for each data
+lane, so a fault in one lane fails that lane's rows alone. A lane's swing is
+the smallest single-ended swing at its three cml2cmos inputs, and its delay is
+the slowest edge from a D pin to its Q pin. The delays are timed from the
+inputs of the kit buffers that drive the pins, so the second cmos2cml input on
+CLK stays inside the measured path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 12 8 36
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - lane0_swing_tt
+     - lane.lane0_swing_mv
+     - 380 to 420 mV
+     - tt
+     - The last buffer of a row is its fourth CML stage, so each lane takes
+       the buffer's 95% to 105% of VSW, written in mV for each corner.
+   * - lane0_swing_ss
+     - lane.lane0_swing_mv
+     - 342 to 378 mV
+     - ss
+     - The same band at ss.
+   * - lane0_delay
+     - lane.lane0_delay_ps
+     - at most 350 ps
+     - tt, ss
+     - This is the sum of the slice limits, 90 + 3 x 35 + 150 ps, so a lane
+       with sound slices passes and a lane with a dead bias does not.
+   * - lane1_swing_tt
+     - lane.lane1_swing_mv
+     - 380 to 420 mV
+     - tt
+     - As lane0_swing_tt, for lane 1.
+   * - lane1_swing_ss
+     - lane.lane1_swing_mv
+     - 342 to 378 mV
+     - ss
+     - As lane0_swing_ss, for lane 1.
+   * - lane1_delay
+     - lane.lane1_delay_ps
+     - at most 350 ps
+     - tt, ss
+     - As lane0_delay, for lane 1.
+   * - lane2_swing_tt
+     - lane.lane2_swing_mv
+     - 380 to 420 mV
+     - tt
+     - As lane0_swing_tt, for lane 2.
+   * - lane2_swing_ss
+     - lane.lane2_swing_mv
+     - 342 to 378 mV
+     - ss
+     - As lane0_swing_ss, for lane 2.
+   * - lane2_delay
+     - lane.lane2_delay_ps
+     - at most 350 ps
+     - tt, ss
+     - As lane0_delay, for lane 2.
+   * - lane3_swing_tt
+     - lane.lane3_swing_mv
+     - 380 to 420 mV
+     - tt
+     - As lane0_swing_tt, for lane 3.
+   * - lane3_swing_ss
+     - lane.lane3_swing_mv
+     - 342 to 378 mV
+     - ss
+     - As lane0_swing_ss, for lane 3.
+   * - lane3_delay
+     - lane.lane3_delay_ps
+     - at most 350 ps
+     - tt, ss
+     - As lane0_delay, for lane 3.
+   * - lane_rise_spread
+     - lane.rise_spread_ps
+     - at most 3 ps
+     - tt, ss
+     - This is the plan's figure for the thirteen paths, taken over the
+       rising edges.
+   * - lane_fall_spread
+     - lane.fall_spread_ps
+     - at most 3 ps
+     - tt, ss
+     - The same over the falling edges, kept apart from the rising ones since
+       the converters may differ between edges by more than 3 ps.
+   * - data_lane_supply_current
+     - data_lane.supply_current_ma
+     - 3.2 to 5.0 mA
+     - tt, ss
+     - The band runs from the budget's 3.6 mA at ss less 10% to its 4.5 mA
+       at tt plus 10%, the tail-current tolerance.
+   * - macro_supply_current
+     - lane.supply_current_ma
+     - at most 22 mA
+     - tt, ss
+     - The budget puts the macro near 20 mA at tt, and we allow the same 10%
+       above it.

@@ -1,0 +1,67 @@
+# bislice
+
+bislice generates pitch-matched current-mode logic (CML) slices for the IHP
+SG13G2 kit and tiles them into a multi-lane interface macro. The macro carries
+four 3-bit ADC lanes and a clock lane from one CMOS domain to another, each bit
+through a CMOS-to-CML converter, three CML buffers and a CML-to-CMOS
+converter. The plan is the architecture document of the project, after the
+thesis "Electronic Components for Optical Data Communication up to 50 Gbit/s"
+(sections 3.3 and 4.5 to 4.7).
+
+Every slice is drawn from source by a Python generator on one template,
+`template/sg13g2.toml`. Its schematic is written from the circuit description
+in `bislice/circuits.py`, never read back from the layout, and its LEF
+abstract is written from the layout.
+
+## Use
+
+On a fresh machine of this project's kind, two commands do all the set-up:
+
+    make          # venv, then every cell's GDS, CDL and LEF under build/, copied to cells/
+    make test     # unit tests, then signoff run signoff/bislice.toml
+
+`make cells` builds under `build/` only. `make views` copies the small views
+(CDL and LEF) into `cells/CELL/`; commit them with the generator change that
+made them.
+
+## Cells
+
+| cell | function | state |
+|---|---|---|
+| bislice_cmlbuf_1 | CML buffer, 9.6 x 7.56 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; logic, Liberty, arcs and bench rows wait for the bias slice and characterisation |
+
+Every other cell of the plan is listed in `signoff/pending` until it is built.
+
+| port | direction | track |
+|---|---|---|
+| INP, INN | in | Metal2 stubs on the left edge |
+| OUTP, OUTN | out | Metal2 stubs on the right edge, on the same tracks as INP and INN |
+| VBN | bias in | Metal3 track across the slice |
+| VDD, VSS | supply | rails on Metal1 to Metal5, centred on the top and bottom edges |
+
+## Tools
+
+| tool | use |
+|---|---|
+| signoff | the project's sign-off (DRC, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification, faults) |
+| Python 3.12, uv | the venv with gdsfactory, ihp-gdsfactory 2.0.1, klayout and pytest |
+| ngspice 45 with the kit's models | hand-calculation tests and benches |
+| Magic, Netgen, KLayout | run by signoff |
+| the IHP SG13G2 kit under PDK_ROOT | devices, rules and models |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/bislice.toml` is
+signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason, and no release is cut while that list holds
+a row.
+
+## Layout of the repository
+
+| path | content |
+|---|---|
+| template/sg13g2.toml | slice height, grids, rails, wells, tracks, straps and rail vias |
+| bislice/ | template loader, slice frame, generators, schematic and LEF writers |
+| cells/CELL/ | committed CDL and LEF of each cell |
+| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| doc/ | specification, design review and sizing notes |
+| sim/ | schematic-level sizing runs and the second review's cases |
+| tests/ | unit tests; inputs written here are in tests/cases, files from elsewhere in tests/fixtures |
