@@ -142,3 +142,81 @@ as the project's own items (``plan:KIND:NAME``).
        with the start state. With it the output must toggle on the first
        clock edge at tt and ss.
      - ``bislice:spec:div2_start``
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification and filed four cases
+without simulating them. Each was settled with the shortest run that shows
+it, in ``sim/review2`` (``python3 sim/review2/run.py``, ngspice 45 with the
+kit's models at tt, Icarus Verilog 13 and Verilator 5.046). The figures
+below come from that run. All four cases hold against the plan, the second
+only in part. None of the parts they concern is built yet, so each rule
+below is what that part must carry when it is built, and its test stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 14 15
+
+   * - Case
+     - Failing case
+     - Verdict
+     - Rule for the part
+     - Test
+     - Pending
+   * - S1
+     - CLK drives two cmos2cml inputs and a riser to the divider row, each
+       data pin one input. With sg13g2_buf_1 or sg13g2_dfrbp_1 as the
+       driver, CLK arrives 10.7 to 13.1 ps after the data at the macro pin
+       and 16.6 to 20.6 ps after it at the converter's first inverter. The
+       driver behaves like about 4 kOhm, twice the case's estimate. A bench
+       that drives the pins from ideal sources sees none of this.
+     - holds
+     - Every data pin of the macro carries a dummy converter input and the
+       same riser wire as CLK, so that the thirteen pin capacitances in the
+       macro Liberty agree within 0.2 fF. The spread bench drives all
+       thirteen pins through identical sg13g2_buf_1 cells and measures from
+       their inputs.
+     - The spread rows on that bench, and the same bench with the dummy
+       loads removed, which must fail.
+     - ``plan:check:pin_load_match``, ``bislice:spec:lane_rise_spread``,
+       ``bislice:spec:lane_fall_spread``
+   * - S2
+     - Of a 150 ps path clocked at 10 GHz, ``assign #150`` and ``buf #150``
+       pass no edge in Icarus or Verilator. A specify path passes every edge
+       in Icarus with ``-gspecify``, which applies no pulse rejection, and
+       Verilator drops the specify delay altogether. At 2 GHz every form
+       passes, so a slow test hides the fault.
+     - holds in part
+     - The model generator writes each Liberty arc as a transport delay,
+       a non-blocking assignment with an intra-assignment delay for each
+       edge, and puts no delay on assigns or primitives.
+     - Cell, lane and macro models run at 10 GHz (tt) and 4 GHz (ss) in
+       Icarus and Verilator, with one output edge for each input edge, each
+       late by its Liberty delay within 1 ps.
+     - ``plan:check:model_transport``
+   * - S3
+     - A macro model with lanes 1 and 2 exchanged gives 0 mismatches when all
+       lanes toggle together, so such a macro passes LVS and logic. Four
+       vectors that give each of the thirteen inputs its own code, none all
+       0 or all 1, catch it on 5 of 5 vectors, and every pair of rows that
+       can be neighbours switches in opposite directions in one of them.
+     - holds
+     - The lane and macro ``vectors`` give each input its own code. Logic and
+       the spread bench use the same vectors, which doubles the transitions
+       of the assemblies in the CI budget.
+     - A planted exchange of lanes 1 and 2, in both the circuit description
+       and the tiler, must fail the logic check.
+     - ``plan:fault:lane_exchange``
+   * - S4
+     - The divider has no reset, and the ``start`` state, the benches' ``.ic``
+       and the Verilog initial value all pick the same phase. A check tied
+       to that phase fails 6 of 6 edges when the divider starts in the
+       other one.
+     - holds
+     - The pin table and datasheet state that the phase of CLKO2 against CLK
+       is undefined after power-up. The Verilog model takes its start value
+       from a parameter. Every check of CLKO2 is phase-agnostic.
+     - The divider and clock-lane checks run from both start states.
+     - ``plan:check:clko2_both_phases``, ``bislice:spec:div2_start``

@@ -23,10 +23,12 @@ that holds the low output of a replica half circuit at VDD - VSW.
    OUTN    out        negative output, drain of the INP device
    VBN     in         tail gate bias from the replica bias
    VDD     supply     1.2 V nominal
+   VSS     supply     ground
    ======  =========  ===============================================
 
-The bodies of all NMOS devices and the substrate terminal of each rppd are
-at ground.
+In these runs the bodies of all NMOS devices and the substrate terminal of
+each rppd are at ground. In the slice the loads lie over the NWell band, so
+the schematic ties their substrate terminal to VDD instead.
 
 .. table:: Chosen devices
 
@@ -38,9 +40,11 @@ at ground.
    tail        sg13_lv_nmos  12 um      4    0.26 um   3 um
    ==========  ============  =========  ===  ========  =======================
 
-The pair length is the kit minimum, which the sizing assumes. The tail
-fingers are 3 um like the pair fingers, so both fit the same 4 um slice
-height.
+The pair length is the kit minimum, which the sizing assumes. The slice
+draws the 12 um tail as two devices of 6 um in three 2 um fingers, one on
+each side of the pair, because the kit's device generator stops at 10 um and
+2 um fingers leave room for the VBN track above them. The total W and L are
+those simulated here. The finger width was not simulated again.
 
 Corners
 -------
