@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from bislice import template as template_module
@@ -6,9 +8,17 @@ from bislice.template import TemplateError
 TEXT = template_module.DEFAULT_PATH.read_text()
 
 
-def edited(old, new):
-    assert old in TEXT, old
-    return TEXT.replace(old, new, 1)
+def edited(key, value):
+    """The committed template with one key's value replaced, as TOML text."""
+    pattern = re.compile(rf"^{re.escape(key)} = .*$", re.M)
+    assert len(pattern.findall(TEXT)) == 1, key
+    return pattern.sub(f"{key} = {value}", TEXT)
+
+
+def without(key):
+    pattern = re.compile(rf"^{re.escape(key)} = .*\n", re.M)
+    assert len(pattern.findall(TEXT)) == 1, key
+    return pattern.sub("", TEXT)
 
 
 def refused(text, key):
@@ -17,52 +27,57 @@ def refused(text, key):
     assert str(error.value).startswith(key), str(error.value)
 
 
-def test_committed_template_loads():
-    template = template_module.load()
-    assert template.height == 7.56
-    assert template["lane_pitch"] == pytest.approx(3 * template.height)
+def test_committed_template_loads(template):
+    assert template["lane_pitch"] == pytest.approx(template["rows_per_lane"] * template.height)
 
 
 def test_missing_key_is_named():
-    refused(edited("slice_height = 7.56\n", ""), "slice_height")
-    refused(edited("VBN = 3.36\n", ""), "bias_tracks.VBN")
+    refused(without("slice_height"), "slice_height")
+    refused(without("VBN"), "bias_tracks.VBN")
 
 
-def test_garbled_values_are_named():
-    refused(edited("slice_height = 7.56", 'slice_height = "tall"'), "slice_height")
-    refused(edited('rail_layer = "Metal1"', 'rail_layer = "Metal9"'), "rail_layer")
-    refused(edited("nwell_edges = [4.2, 7.95]", "nwell_edges = [7.95, 4.2]"), "nwell_edges")
-    refused(edited("rows_per_lane = 3", "rows_per_lane = 2.5"), "rows_per_lane")
+def test_garbled_values_are_named(template):
+    refused(edited("slice_height", '"tall"'), "slice_height")
+    refused(edited("rail_layer", '"Metal9"'), "rail_layer")
+    low, high = template["nwell_edges"]
+    refused(edited("nwell_edges", f"[{high}, {low}]"), "nwell_edges")
+    refused(edited("rows_per_lane", "2.5"), "rows_per_lane")
 
 
-def test_value_just_off_the_manufacturing_grid():
-    refused(edited("rail_width = 0.44", "rail_width = 0.4425"), "rail_width")
-    refused(edited("nwell_edges = [4.2, 7.95]", "nwell_edges = [4.2025, 7.95]"), "nwell_edges")
-    # one grid step away is on the grid and loads
-    template_module.parse(edited("rail_width = 0.44", "rail_width = 0.445"))
+def test_value_just_off_the_manufacturing_grid(template):
+    grid = template["manufacturing_grid"]
+    width = template["rail_width"]
+    refused(edited("rail_width", f"{width + grid / 2:.4f}"), "rail_width")
+    low, high = template["nwell_edges"]
+    refused(edited("nwell_edges", f"[{low + grid / 2:.4f}, {high}]"), "nwell_edges")
+    # one whole grid step away is on the grid and loads
+    template_module.parse(edited("rail_width", f"{width + grid:.3f}"))
 
 
-def test_track_just_off_the_track_pitch():
-    refused(edited("INP = 5.88", "INP = 5.885"), "signal_tracks.INP")
-    refused(edited("VBN = 3.36", "VBN = 3.365"), "bias_tracks.VBN")
+def test_track_just_off_the_track_pitch(template):
+    grid = template["manufacturing_grid"]
+    refused(edited("INP", f"{template.signal_y('INP') + grid:.3f}"), "signal_tracks.INP")
+    refused(edited("VBN", f"{template.bias_y('VBN') + grid:.3f}"), "bias_tracks.VBN")
 
 
-def test_keys_that_disagree():
-    refused(edited("lane_pitch = 22.68", "lane_pitch = 22.26"), "lane_pitch")
-    refused(edited("slice_height = 7.56", "slice_height = 7.5"), "slice_height")
+def test_keys_that_disagree(template):
+    pitch = template["track_pitch"]
+    refused(edited("lane_pitch", f"{template['lane_pitch'] - pitch:.2f}"), "lane_pitch")
+    refused(edited("slice_height", f"{template.height - pitch / 2:.2f}"), "slice_height")
 
 
 def test_other_kit_and_unknown_key():
-    refused(edited('kit = "ihp-sg13g2"', 'kit = "nokit"'), "kit")
+    refused(edited("kit", '"nokit"'), "kit")
     refused("spare = 1\n" + TEXT, "spare")
 
 
 def test_unreadable_input():
-    refused("slice_height = = 7.56", "<text>")
+    refused("slice_height = = 7", "<text>")
     with pytest.raises(TemplateError):
         template_module.load(template_module.DEFAULT_PATH.parent / "absent.toml")
 
 
 def test_snap_width(template):
-    assert template.snap_width(9.6) == pytest.approx(9.6)
-    assert template.snap_width(9.601) == pytest.approx(10.08)
+    grid = template.grid
+    assert template.snap_width(20 * grid) == pytest.approx(20 * grid)
+    assert template.snap_width(20 * grid + 0.001) == pytest.approx(21 * grid)
