@@ -9,7 +9,7 @@ IMPLANT_OVER_EDGE = 0.07
 
 
 class Frame:
-    """Rails, wells, taps, bias track and pin stubs of one slice."""
+    """Rails, wells, taps, bias tracks and pin stubs of one slice."""
 
     def __init__(self, template, name, width, ports):
         if abs(width / template.grid - round(width / template.grid)) > 1e-6:
@@ -29,8 +29,8 @@ class Frame:
         self._rails()
         self._taps()
         self._wells()
-        if "VBN" in self.ports:
-            self._bias("VBN")
+        for net in ("VBN", "VBNL"):
+            self._bias(net)
         return self.canvas
 
     def _boundary(self):
@@ -39,19 +39,24 @@ class Frame:
     def _rails(self):
         t = self.template
         half = t["rail_width"] / 2
+        stack = t["rail_vias.layers"]
+        pad = (t["rail_vias.pad_width"], t["rail_vias.pad_height"])
         for net, y in (("VSS", 0.0), ("VDD", self.height)):
-            for metal in t["rail_vias.layers"]:
-                self.canvas.box(metal, 0, y - half, self.width, y + half)
-                self.canvas.pin(metal, net, 0, y - half, self.width, y + half)
+            self.canvas.box(t["rail_layer"], 0, y - half, self.width, y + half)
+            self.canvas.pin(t["rail_layer"], net, 0, y - half, self.width, y + half)
             for x in self.rail_via_x():
-                for metal in t["rail_vias.layers"][:-1]:
+                for metal in stack[:-1]:
                     self.canvas.centred(layers.VIA_ABOVE[metal], x, y, rules.VIA, rules.VIA)
+                for metal in stack[1:]:
+                    self.canvas.centred(metal, x, y, *pad)
+                top = stack[-1]
+                self.canvas.pin(top, net, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
 
     def rail_via_x(self):
         t = self.template
         x = t["rail_vias.offset"]
         positions = []
-        while x + rules.VIA / 2 <= self.width:
+        while x + t["rail_vias.pad_width"] / 2 <= self.width:
             positions.append(round(x, 6))
             x += t["rail_vias.pitch"]
         return positions
@@ -71,23 +76,26 @@ class Frame:
                 self.canvas.centred("Cont", cx, y, rules.CONT, rules.CONT)
 
     def _wells(self):
-        low, high = self.template["nwell_edges"]
+        low, high = self.template.nwell
         self.canvas.box("NWell", -WELL_OVER_TAP, low, self.width + WELL_OVER_TAP, high)
 
     def _bias(self, net):
+        """Both bias tracks run through every slice so that a row carries them
+        end to end; only a slice that uses one labels it as a pin."""
         t = self.template
         y = t.bias_y(net)
         half = t["bias_tracks.width"] / 2
         metal = t["bias_tracks.layer"]
         self.canvas.box(metal, 0, y - half, self.width, y + half)
-        self.canvas.pin(metal, net, 0, y - half, self.width, y + half)
+        if net in self.ports:
+            self.canvas.pin(metal, net, 0, y - half, self.width, y + half)
 
     def stub(self, port, side, x_inner):
         """Signal stub from the slice edge on `side` to x_inner, on its template track."""
         t = self.template
         y = t.signal_y(port)
         metal = t["signal_tracks.layer"]
-        half = (rules.VIA + 2 * rules.METAL_OVER_VIA) / 2
+        half = t["signal_tracks.width"] / 2
         edge = 0.0 if side == "left" else self.width
         length = t["signal_tracks.stub_length"]
         pin_end = edge + length if side == "left" else edge - length

@@ -4,6 +4,7 @@ from . import layers
 from .canvas import DBU
 
 USE = {"power": "POWER", "ground": "GROUND"}
+OBSTRUCTED = ("Metal1", "Metal2", "Metal3", "Metal4")
 DIRECTION = {"input": "INPUT", "output": "OUTPUT", "power": "INOUT", "ground": "INOUT"}
 
 
@@ -39,6 +40,8 @@ def pin_shapes(canvas):
 
 def text(canvas, circuit, template):
     boundary = db.Region(canvas.cell.shapes(canvas.index(layers.DRAWING["prBoundary"]))).bbox()
+    if boundary.empty():
+        raise ValueError(f"{circuit.name}: no prBoundary")
     pins = pin_shapes(canvas)
     missing = [port for port in circuit.ports if port not in pins]
     if missing:
@@ -67,9 +70,15 @@ def text(canvas, circuit, template):
             for polygon in region.merged().each():
                 lines += [f"        {line}" for line in _shape_lines(polygon)]
         lines += ["    END", f"  END {port}"]
+    # Every layer that the slice draws on is obstructed over the whole slice,
+    # pins aside, so that a router keeps foreign nets off the CML wiring.
     lines.append("  OBS")
     for metal in layers.METALS:
         drawn = db.Region(canvas.cell.shapes(canvas.index(layers.DRAWING[metal])))
+        if drawn.is_empty():
+            continue
+        if metal in OBSTRUCTED:
+            drawn += db.Region(boundary)
         for table in pins.values():
             if metal in table:
                 drawn -= table[metal]

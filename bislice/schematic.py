@@ -13,7 +13,8 @@ def device_line(device, dialect):
         return (f"{prefix}{device.name} {' '.join(device.nets)} {device.model} "
                 f"w={_um(device.width)} l={_um(device.length)} ng={device.fingers}")
     if isinstance(device, Resistor):
-        return (f"X{device.name} {' '.join(device.nets)} {device.model} "
+        prefix = "R" if dialect == "cdl" else "X"
+        return (f"{prefix}{device.name} {' '.join(device.nets)} {device.model} "
                 f"w={_um(device.width)} l={_um(device.length)}")
     raise TypeError(f"no netlist form for {type(device).__name__}")
 
@@ -21,9 +22,10 @@ def device_line(device, dialect):
 def subcircuit(circuit, dialect="cdl"):
     """The circuit as a SPICE subcircuit.
 
-    The cdl dialect writes MOS devices as M cards, as the kit's CDL does, for
-    LVS. The spice dialect writes them as X cards, since the kit's ngspice
-    models make sg13_lv_nmos a subcircuit.
+    The cdl dialect writes MOS devices as M cards and poly resistors as R
+    cards with their substrate node, as the kit's LVS decks read them. The
+    spice dialect writes both as X cards, since the kit's ngspice models make
+    sg13_lv_nmos and rppd subcircuits.
     """
     if dialect not in ("cdl", "spice"):
         raise ValueError(f"unknown dialect {dialect}")

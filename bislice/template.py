@@ -18,10 +18,12 @@ SCHEMA = {
     "lane_pitch": "length",
     "rail_layer": "layer",
     "rail_width": "length",
-    "nwell_edges": "span",
+    "nwell_edges.bottom": "length",
+    "nwell_edges.above_top": "length",
     "psd_edges": "span",
     "signal_tracks.layer": "layer",
     "signal_tracks.stub_length": "length",
+    "signal_tracks.width": "length",
     "signal_tracks.INP": "length",
     "signal_tracks.OUTP": "length",
     "signal_tracks.INN": "length",
@@ -40,6 +42,8 @@ SCHEMA = {
     "rail_vias.layers": "layers",
     "rail_vias.offset": "length",
     "rail_vias.pitch": "length",
+    "rail_vias.pad_width": "length",
+    "rail_vias.pad_height": "length",
 }
 
 
@@ -62,6 +66,12 @@ class Template:
     @property
     def grid(self):
         return self.values["width_grid"]
+
+    @property
+    def nwell(self):
+        """(bottom, top) of the NWell band of an R0 slice."""
+        return (self.values["nwell_edges.bottom"],
+                round(self.values["slice_height"] + self.values["nwell_edges.above_top"], 6))
 
     def signal_y(self, port):
         key = f"signal_tracks.{port}"
@@ -164,8 +174,12 @@ def parse(text, path=Path("<text>")):
         raise TemplateError("lane_pitch: differs from rows_per_lane times slice_height")
     if flat["rail_vias.layers"][0] != flat["rail_layer"]:
         raise TemplateError("rail_vias.layers: does not start on the rail layer")
+    if not 0 < flat["nwell_edges.bottom"] < flat["slice_height"]:
+        raise TemplateError("nwell_edges.bottom: outside the slice")
+    if not _on_grid(flat["rail_vias.pitch"], flat["width_grid"]):
+        raise TemplateError("rail_vias.pitch: not a whole number of width grids")
     for key in [k for k in SCHEMA if k.startswith(("signal_tracks.", "bias_tracks."))]:
-        if SCHEMA[key] == "length" and not key.endswith(("stub_length", "width")):
+        if SCHEMA[key] == "length" and not key.endswith(("stub_length", "width", "layer")):
             if not 0 < flat[key] < flat["slice_height"]:
                 raise TemplateError(f"{key}: outside the slice")
             if not _on_grid(flat[key], flat["track_pitch"]):

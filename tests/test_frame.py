@@ -41,13 +41,31 @@ def test_bias_pin_on_its_track(cmlbuf, template):
 
 def test_rails(cmlbuf, template):
     pins = pin_shapes(cmlbuf)
+    rail = template["rail_layer"]
+    top = template["rail_vias.layers"][-1]
     for net, y in (("VSS", 0.0), ("VDD", template.height)):
-        for metal in template["rail_vias.layers"]:
-            (box,) = [p.bbox() for p in pins[net][metal].each()]
-            assert box.height() * 0.001 == pytest.approx(template["rail_width"]), (net, metal)
-            assert box.center().y * 0.001 == pytest.approx(y), (net, metal)
-            assert box.width() == boundary(cmlbuf).width()
-    assert template["rail_layer"] == "Metal1"
+        (box,) = [p.bbox() for p in pins[net][rail].each()]
+        assert box.height() * 0.001 == pytest.approx(template["rail_width"]), net
+        assert box.center().y * 0.001 == pytest.approx(y), net
+        assert box.width() == boundary(cmlbuf).width()
+        # stack pads on the top layer, one per rail via position, centred on the rail
+        pads = sorted(p.bbox().center().x * 0.001 for p in pins[net][top].each())
+        assert pads == pytest.approx(frame_of(template, boundary(cmlbuf).width() * 0.001).rail_via_x())
+        assert all(p.bbox().center().y * 0.001 == pytest.approx(y) for p in pins[net][top].each())
+
+
+def frame_of(template, width):
+    return Frame(template, "probe", width, ["VDD", "VSS"])
+
+
+def test_rail_vias_on_one_grid_across_slices(template):
+    # stacks of two abutting slices of odd and even widths stay one width grid apart or more
+    first = frame_of(template, 3 * template.grid)
+    second = frame_of(template, 4 * template.grid)
+    positions = first.rail_via_x() + [first.width + x for x in second.rail_via_x()]
+    gaps = [b - a for a, b in zip(positions, positions[1:])]
+    assert min(gaps) >= template.grid - 1e-9
+    assert all(round(x / template.grid - 0.5, 6) % 1 == 0 for x in positions)
 
 
 def test_column_geometry_matches_the_device():

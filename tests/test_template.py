@@ -39,8 +39,9 @@ def test_missing_key_is_named():
 def test_garbled_values_are_named(template):
     refused(edited("slice_height", '"tall"'), "slice_height")
     refused(edited("rail_layer", '"Metal9"'), "rail_layer")
-    low, high = template["nwell_edges"]
-    refused(edited("nwell_edges", f"[{high}, {low}]"), "nwell_edges")
+    low, high = template["psd_edges"]
+    refused(edited("psd_edges", f"[{high}, {low}]"), "psd_edges")
+    refused(edited("bottom", f"{template.height + 1}"), "nwell_edges.bottom")
     refused(edited("rows_per_lane", "2.5"), "rows_per_lane")
 
 
@@ -48,8 +49,10 @@ def test_value_just_off_the_manufacturing_grid(template):
     grid = template["manufacturing_grid"]
     width = template["rail_width"]
     refused(edited("rail_width", f"{width + grid / 2:.4f}"), "rail_width")
-    low, high = template["nwell_edges"]
-    refused(edited("nwell_edges", f"[{low + grid / 2:.4f}, {high}]"), "nwell_edges")
+    low, high = template["psd_edges"]
+    refused(edited("psd_edges", f"[{low + grid / 2:.4f}, {high}]"), "psd_edges")
+    bottom = template["nwell_edges.bottom"]
+    refused(edited("bottom", f"{bottom + grid / 2:.4f}"), "nwell_edges.bottom")
     # one whole grid step away is on the grid and loads
     template_module.parse(edited("rail_width", f"{width + grid:.3f}"))
 

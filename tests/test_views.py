@@ -68,6 +68,7 @@ def test_dialects():
     spice = schematic.subcircuit(CMLBUF_1, "spice")
     assert "Mtail_a TAIL VBN VSS VSS sg13_lv_nmos" in cdl
     assert "Xtail_a TAIL VBN VSS VSS sg13_lv_nmos" in spice
-    assert "Xload_p VDD OUTP VDD rppd w=0.5u l=2.65u" in cdl
+    assert "Rload_p VDD OUTP VDD rppd w=0.5u l=2.65u" in cdl
+    assert "Xload_p VDD OUTP VDD rppd w=0.5u l=2.65u" in spice
     with pytest.raises(ValueError):
         schematic.subcircuit(CMLBUF_1, "verilog")
