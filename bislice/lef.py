@@ -85,7 +85,8 @@ def text(canvas, circuit, template):
         if drawn.is_empty():
             continue
         lines.append(f"    LAYER {metal} ;")
-        for polygon in drawn.merged().each():
+        # horizontal slabs, so that every obstruction is a plain RECT
+        for polygon in drawn.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
             lines += [f"      {line}" for line in _shape_lines(polygon)]
     lines += ["  END", f"END {circuit.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

@@ -220,3 +220,112 @@ below is what that part must carry when it is built, and its test stands in
        from a parameter. Every check of CLKO2 is phase-agnostic.
      - The divider and clock-lane checks run from both start states.
      - ``plan:check:clko2_both_phases``, ``bislice:spec:div2_start``
+
+Review of the template and slice frame
+--------------------------------------
+
+The first slice changed the template in ways the plan did not spell out, so
+the template, the frame, the buffer generator and the LEF writer were
+reviewed by a reader with no part in them, against the plan and issue 2.
+The review built the buffer, tiled it into arrays (two buffers side by side,
+a lane of three rows R0, MX, R0, two lanes with the second flipped, and
+frames of one and three width grids beside buffers), and ran the kit's
+KLayout DRC deck, the kit's LVS deck and two small OpenROAD designs on them.
+Every array of the reviewed version was DRC clean. The findings below were
+taken up, and after the fixes the same four arrays were built again from the
+new buffer and were clean in the kit's DRC deck with all rules but density.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - T1
+     - The slices drew full-width rails on every metal from Metal1 to
+       Metal5. In the two-lane array no metal below TopMetal1 was free at
+       any row edge, so CLK could not reach the divider row, the bias
+       slice's Metal2 riser could not cross its rows, and the tiler had no
+       Metal2 feed.
+     - high
+     - Back to the plan. The rail is on Metal1 only, and Metal1 to Metal5
+       via stacks sit at 0.24 + k x 0.96 um from each slice's left edge
+       with pads of 0.26 x 0.56 um on Metal2 to Metal5. Any two stacks of
+       neighbouring slices or flipped rows coincide or lie at least 0.48 um
+       apart, which these pads meet with 0.22 um of spacing.
+     - fixed; the unit test of stack positions across an odd and an even
+       slice, and signoff's DRC
+   * - T2
+     - TopVia1 on the 0.44 um Metal5 rail broke TV1.c six times, and
+       ``rail_layer`` was never read.
+     - medium
+     - No Metal5 rail. The tiler's Metal5 straps (``power_straps``, 1.2 um,
+       centred on the rails) take TopVia1. The frame draws the rail on
+       ``rail_layer``.
+     - fixed
+   * - T3
+     - The LEF obstructed only drawn shapes, so a router put a foreign net
+       on Metal3 through the buffer beside the VBNL track with no DRC error.
+     - medium
+     - The LEF obstructs the whole slice on Metal1 to Metal4, pins aside.
+     - fixed
+   * - T4
+     - VBN was drawn only in slices with a VBN port and VBNL never, so the
+       divider row would cut VBN and have no VBNL track.
+     - medium
+     - Both bias tracks run through every slice, and only a slice that uses
+       one labels it as a pin.
+     - fixed
+   * - T5
+     - The frame draws one row, and the template has no tracks for A, Y,
+       the latch pins or the Metal3 feeds across the lane head, so the
+       lane-height bias and tap slices cannot be built on it.
+     - medium
+     - A row count for the frame and the missing tracks come with the bias
+       slice (issue 3) and the converters and tap slice (issue 5).
+     - open, ``plan:frame:rows_and_tracks``
+   * - T6
+     - A pin stub from 0 to 0.48 um has its centre at 0.24 um, half a pitch
+       off the Metal2 tracks of ``pin_tracks`` (offset 0).
+     - low
+     - ``pin_tracks.offset`` is 0.24 um, so the tracks run through the pin
+       centres.
+     - fixed
+   * - T7
+     - A lone pin stub of the template, 0.48 x 0.29 um, is under the
+       minimum Metal2 area of 0.144 um2.
+     - low
+     - ``signal_tracks.width`` of 0.32 um gives 0.154 um2.
+     - fixed
+   * - T8
+     - The NWell top was stored as an absolute 7.95 um, and nothing states
+       how far NWell, pSD and the rails reach past a macro's LEF size.
+     - low
+     - ``nwell_edges`` holds the bottom edge and the overhang past the top
+       edge. The macro halo comes with the tiler.
+     - fixed, the halo open with ``plan:cell:bislice_edge4``
+   * - T9
+     - INN and OUTN ran 0.475 um from the Metal2 and Metal3 VDD rails, which
+       loaded the N side with about 0.2 fF more than the P side.
+     - low
+     - With the rails on Metal1 only, the upper metals near the N track are
+       the stack pads alone. The remaining imbalance was not measured.
+     - fixed with T1
+   * - T10
+     - The template said the stacks stay on a 0.96 um grid, but after a
+       1.44 um slice they fall 0.48 um off it.
+     - low
+     - The comment now says what holds: stacks coincide or lie at least one
+       width grid apart.
+     - fixed
+   * - T11
+     - The kit's KLayout LVS dropped the X cards of the rppd loads, so the
+       buffer failed there while signoff's Magic and Netgen LVS passed.
+     - medium
+     - The CDL writes rppd as R cards with the substrate node. Both the
+       kit's LVS deck (run_lvs.py in deep mode, "Netlists match") and
+       signoff's LVS pass on the built buffer.
+     - fixed

@@ -72,3 +72,13 @@ def test_dialects():
     assert "Xload_p VDD OUTP VDD rppd w=0.5u l=2.65u" in spice
     with pytest.raises(ValueError):
         schematic.subcircuit(CMLBUF_1, "verilog")
+
+
+def test_obstruction_covers_the_slice_between_pins(cmlbuf, template):
+    text = lef.text(cmlbuf, CMLBUF_1, template)
+    obstruction = text.split("  OBS")[1]
+    for metal in lef.OBSTRUCTED:
+        assert f"LAYER {metal} ;" in obstruction, metal
+    # the VBN pin is the only Metal3 pin, and the rest of Metal3 is obstructed
+    metal3 = obstruction.split("LAYER Metal3 ;")[1].split("LAYER")[0]
+    assert "RECT" in metal3 or "POLYGON" in metal3

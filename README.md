@@ -4,8 +4,8 @@ bislice generates pitch-matched current-mode logic (CML) slices for the IHP
 SG13G2 kit and tiles them into a multi-lane interface macro. The macro carries
 four 3-bit ADC lanes and a clock lane from one CMOS domain to another, each bit
 through a CMOS-to-CML converter, three CML buffers and a CML-to-CMOS
-converter. The plan is the architecture document of the project, after the
-thesis "Electronic Components for Optical Data Communication up to 50 Gbit/s"
+converter. The plan is the project's architecture document, "bislice architecture",
+after the thesis "Electronic Components for Optical Data Communication up to 50 Gbit/s"
 (sections 3.3 and 4.5 to 4.7).
 
 Every slice is drawn from source by a Python generator on one template,
@@ -28,7 +28,7 @@ made them.
 
 | cell | function | state |
 |---|---|---|
-| bislice_cmlbuf_1 | CML buffer, 9.6 x 7.56 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; logic, Liberty, arcs and bench rows wait for the bias slice and characterisation |
+| bislice_cmlbuf_1 | CML buffer, 8.16 x 7.56 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; logic, Liberty, arcs and bench rows wait for the bias slice and characterisation |
 
 Every other cell of the plan is listed in `signoff/pending` until it is built.
 
@@ -37,14 +37,14 @@ Every other cell of the plan is listed in `signoff/pending` until it is built.
 | INP, INN | in | Metal2 stubs on the left edge |
 | OUTP, OUTN | out | Metal2 stubs on the right edge, on the same tracks as INP and INN |
 | VBN | bias in | Metal3 track across the slice |
-| VDD, VSS | supply | rails on Metal1 to Metal5, centred on the top and bottom edges |
+| VDD, VSS | supply | Metal1 rails centred on the top and bottom edges, with via stacks to Metal5 pads for the tiler's straps |
 
 ## Tools
 
 | tool | use |
 |---|---|
 | signoff | the project's sign-off (DRC, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification, faults) |
-| Python 3.12, uv | the venv with gdsfactory, ihp-gdsfactory 2.0.1, klayout and pytest |
+| Python 3.12, uv | the venv with gdsfactory, ihp-gdsfactory 2.0.1 and the packages it imports, klayout and pytest; every package that the plan names is served, so none is replaced |
 | ngspice 45 with the kit's models | hand-calculation tests and benches |
 | Magic, Netgen, KLayout | run by signoff |
 | the IHP SG13G2 kit under PDK_ROOT | devices, rules and models |
