@@ -6,7 +6,8 @@ two-core total at or below 50 minutes. ``.ci/run`` prints the wall time of
 each of its steps. The table gives the steps that exist so far, from two
 runs of ``bash .ci/run`` on fresh clones with an empty HOME and CI=true on
 the eight-core development machine, the second pinned to two cores with
-``taskset -c 0,1``.
+``taskset -c 0,1``. Both runs were of the commit that added the template
+review rows.
 
 .. list-table::
    :header-rows: 1
@@ -18,18 +19,18 @@ the eight-core development machine, the second pinned to two cores with
    * - setup
      - uv, the venv and its packages
      - 6 s
-     - 6 s
+     - 7 s
    * - cells
      - generators of every built cell
-     - 11 s
-     - 11 s
+     - 10 s
+     - 10 s
    * - test
-     - pytest, then ``signoff run signoff/bislice.toml``
-     - 23 s
+     - pytest, then ``signoff run signoff/bislice.toml`` with its fault
+     - 36 s
      - 37 s
 
-The test step of the eight-core run came before the pin-moved fault was
-added to the configuration. That fault copies the project and rebuilds it,
-which added about 18 s to ``signoff run`` on eight cores when it was run
-alone. Characterisation, the assemblies and the block flow are not built
-yet, so their rows of the plan's estimate stand.
+Of the test step, about 18 s go to the pin-moved fault, which copies the
+project and rebuilds it. Characterisation, the assemblies and the block flow
+are not built yet, so their rows of the plan's estimate stand, and the
+two-core benchmark of a whole run stays open in ``signoff/pending`` until
+they are.

@@ -225,13 +225,13 @@ Review of the template and slice frame
 --------------------------------------
 
 The first slice changed the template in ways the plan did not spell out, so
-the template, the frame, the buffer generator and the LEF writer were
-reviewed by a reader with no part in them, against the plan and issue 2.
+a reader with no part in the template, the frame, the buffer generator and
+the LEF writer went through them against the plan and issue 2.
 The review built the buffer, tiled it into arrays (two buffers side by side,
 a lane of three rows R0, MX, R0, two lanes with the second flipped, and
 frames of one and three width grids beside buffers), and ran the kit's
 KLayout DRC deck, the kit's LVS deck and two small OpenROAD designs on them.
-Every array of the reviewed version was DRC clean. The findings below were
+Every array of the version under review was DRC clean. The findings below were
 taken up, and after the fixes the same four arrays were built again from the
 new buffer and were clean in the kit's DRC deck with all rules but density.
 
