@@ -71,7 +71,6 @@ Cfeed6 pin6 0 {feed}
 Xload6 pin6 front6 vdd vss converter_input
 Cextra6 pin6 0 {extra}
 
-.tran 0.2p 2.8n
 
 * buffer edges in the second period
 .meas tran buf1_pin_rise trig v(a1) val=0.6 rise=2 targ v(pin1) val=0.6 rise=2
@@ -107,7 +106,7 @@ Cextra6 pin6 0 {extra}
 set num_threads=1
 pre_osdi @KIT@/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi @KIT@/libs.tech/ngspice/osdi/psp103_nqs.osdi
-run
+tran 0.2p 2.8n
 .endc
 
 .end

@@ -65,7 +65,10 @@ DECKS = {
     ],
 }
 
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+# A measure line carries its trigger and target times after the value.
+READING = re.compile(rf"\s*({NUMBER})(?:\s+[a-z]+=\s*{NUMBER})*\s*")
 TROUBLE = re.compile(
     r"error|failed|not available|aborted|too small|"
     r"no convergence|could not find|unknown|fatal",
@@ -89,49 +92,72 @@ def corner_include(corner):
     )
 
 
+def run_environment():
+    environment = dict(os.environ)
+    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment["PDK"] = KIT
+    environment["OMP_NUM_THREADS"] = "1"
+    return environment
+
+
 def spiceinit_path(environment):
     return Path(environment["PDK_ROOT"]) / KIT / "libs.tech/ngspice/.spiceinit"
 
 
-def run_one(deck, corner, environment):
-    folder = RUNS / deck.removesuffix(".sp") / corner
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-
-    shutil.copy(spiceinit_path(environment), folder / ".spiceinit")
-    for name in [deck] + SHARED:
-        shutil.copy(HERE / name, folder / name)
-    (folder / "corner.inc").write_text(corner_include(corner))
-
-    start = time.monotonic()
-    result = subprocess.run(
-        ["ngspice", "-b", deck],
-        cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    elapsed = time.monotonic() - start
-    (folder / "ngspice.log").write_text(result.stdout)
-
-    where = f"{deck} at {corner} (log {folder / 'ngspice.log'})"
-    trouble = [line.strip() for line in result.stdout.splitlines()
-               if TROUBLE.search(line)]
-    if result.returncode != 0:
+def read_log(deck, corner, output, returncode=0, log="ngspice.log"):
+    where = f"{deck} at {corner} (log {log})"
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if returncode != 0:
         detail = f", {trouble[0]}" if trouble else ""
-        raise RunError(f"{where}: ngspice exited with {result.returncode}{detail}")
+        raise RunError(f"{where}: ngspice exited with {returncode}{detail}")
     if trouble:
         raise RunError(f"{where}: {trouble[0]}")
 
+    wanted = {name for name, _ in DECKS[deck]}
     values = {}
-    for line in result.stdout.splitlines():
-        match = LINE.match(line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1).lower() not in wanted:
+            continue
+        name = match.group(1).lower()
+        reading = READING.fullmatch(match.group(2))
+        if not reading:
+            raise RunError(f"{where}: {name} is not a number: {line.strip()!r}")
+        if name in values:
+            raise RunError(f"{where}: {name} printed twice")
+        values[name] = float(reading.group(1))
     for name, _ in DECKS[deck]:
         if name not in values:
             raise RunError(f"{where}: no value for {name}")
         if not math.isfinite(values[name]):
             raise RunError(f"{where}: {name} is not finite")
+    return values
+
+
+def run_one(deck, corner, environment):
+    folder = RUNS / deck.removesuffix(".sp") / corner
+    log = folder / "ngspice.log"
+    try:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        shutil.copy(spiceinit_path(environment), folder / ".spiceinit")
+        for name in [deck] + SHARED:
+            shutil.copy(HERE / name, folder / name)
+        (folder / "corner.inc").write_text(corner_include(corner))
+
+        start = time.monotonic()
+        result = subprocess.run(
+            ["ngspice", "-b", deck],
+            cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        )
+        elapsed = time.monotonic() - start
+        log.write_text(result.stdout)
+    except OSError as problem:
+        raise RunError(f"{deck} at {corner}: {problem}") from None
+
+    values = read_log(deck, corner, result.stdout, result.returncode, log)
     warnings = sum(1 for line in result.stdout.splitlines() if WARNING.search(line))
     return deck, corner, values, elapsed, warnings
 
@@ -158,10 +184,7 @@ def main():
     decks = args.deck or list(DECKS)
     corners = args.corner or list(CORNERS)
 
-    environment = dict(os.environ)
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
-    environment["PDK"] = KIT
-    environment["OMP_NUM_THREADS"] = "1"
+    environment = run_environment()
     if shutil.which("ngspice") is None:
         sys.exit("run_sizing: ngspice is not on PATH")
     if not spiceinit_path(environment).is_file():

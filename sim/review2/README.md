@@ -5,7 +5,7 @@ These are short runs that settle the four cases of the second plan review. They 
     python3 sim/review2/run.py            # all four cases
     python3 sim/review2/run.py case2      # one case
 
-Outputs go to `sim/review2/runs/`. ngspice runs with one thread. Case 1 takes about 40 s and the rest a few seconds, with two Verilator builds in case 2.
+Outputs go to `sim/review2/runs/`. ngspice runs with one thread. Case 1 takes about 20 s and the rest a few seconds, with two Verilator builds in case 2.
 
 | file | case | what it runs |
 |---|---|---|
