@@ -69,7 +69,7 @@ class Canvas:
 
     # devices
 
-    def place(self, component, x, y, rotation=0, mirror=False):
+    def place(self, component, x, y, rotation=0):
         """Copy a gdsfactory device into this cell, flat, without its pins and labels.
 
         (x, y) is where the device's own origin lands.  Pin shapes and texts of
@@ -82,7 +82,7 @@ class Canvas:
             device.read(str(path))
         top = device.top_cell()
         scale = device.dbu / DBU
-        trans = db.ICplxTrans(scale, rotation, mirror, _dbu(x), _dbu(y))
+        trans = db.ICplxTrans(scale, rotation, False, _dbu(x), _dbu(y))
         for index in device.layer_indexes():
             info = device.get_info(index)
             if info.datatype == 2 or (info.layer, info.datatype) not in layers.by_number():

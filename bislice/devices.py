@@ -33,3 +33,11 @@ def finger_x(device):
     columns = column_x(device)
     return [(round(columns[i] + 0.08 + 0.11, 6), round(columns[i] + 0.08 + 0.11 + device.length, 6))
             for i in range(device.fingers)]
+
+
+# Geometry of the ihp-gdsfactory rppd along its body: the EXTBlock and the
+# centre of each contact head lie this far past either end of the body.
+RPPD_EXTENT = 0.61
+RPPD_HEAD = 0.28
+# Metal1 of a head, along and across the body
+RPPD_HEAD_PAD = (0.30, 0.46)

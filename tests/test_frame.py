@@ -76,3 +76,18 @@ def test_column_geometry_matches_the_device():
         points = component.get_polygons_points(by="tuple")[layers.DRAWING["Metal1"]]
         centres = sorted({round((min(x for x, _ in p) + max(x for x, _ in p)) / 2, 3) for p in points})
         assert centres == pytest.approx(devices.column_x(device)), name
+
+
+def test_rppd_geometry_matches_the_device():
+    device = CMLBUF_1.device("load_p")
+    shapes = devices.rppd(device).get_polygons_points(by="tuple")
+    extent = [y for polygon in shapes[layers.DRAWING["EXTBlock"]] for _, y in polygon]
+    assert min(extent) == pytest.approx(-devices.RPPD_EXTENT)
+    assert max(extent) == pytest.approx(device.length + devices.RPPD_EXTENT)
+    heads = shapes[layers.DRAWING["Metal1"]]
+    centres = sorted((min(y for _, y in p) + max(y for _, y in p)) / 2 for p in heads)
+    assert centres == pytest.approx([-devices.RPPD_HEAD, device.length + devices.RPPD_HEAD])
+    for polygon in heads:
+        along = max(y for _, y in polygon) - min(y for _, y in polygon)
+        across = max(x for x, _ in polygon) - min(x for x, _ in polygon)
+        assert (along, across) == pytest.approx(devices.RPPD_HEAD_PAD)

@@ -8,7 +8,6 @@ DEVICE_GAP = 0.21
 PAIR_GAP = 0.28
 TAIL_BOTTOM = 1.03
 PAIR_BOTTOM = 0.87
-LOAD_EXTENT = 3.87
 EDGE_MARGIN = 0.05
 
 # routing, um
@@ -55,7 +54,8 @@ def build(template):
     centre = left_x + extent(pair_p) + PAIR_GAP / 2
     right_x = centre + PAIR_GAP / 2
     tail_x = [EDGE_GAP, right_x + extent(pair_n) + DEVICE_GAP]
-    width = template.snap_width(max(centre + LOAD_EXTENT, tail_x[1] + extent(tails[1])) + EDGE_MARGIN)
+    load_extent = circuit.device("load_p").length + 2 * devices.RPPD_EXTENT
+    width = template.snap_width(max(centre + load_extent, tail_x[1] + extent(tails[1])) + EDGE_MARGIN)
     frame = Frame(template, circuit.name, width, circuit.ports)
     canvas = frame.draw()
 
@@ -124,13 +124,14 @@ def build(template):
 
     # loads, inner heads to the drains and outer heads up to VDD
     load = circuit.device("load_n")
-    reach = load.length + 0.61
+    reach = load.length + devices.RPPD_EXTENT
     canvas.place(devices.rppd(load), centre - reach, LOAD_HEAD_Y + load.width / 2, rotation=270)
     canvas.place(devices.rppd(circuit.device("load_p")), centre + reach,
                  LOAD_HEAD_Y - load.width / 2, rotation=90)
-    inner_head = 0.33
-    for x in (centre - reach - 0.28, centre + reach + 0.28):
-        canvas.box("Metal1", x - 0.15, LOAD_HEAD_Y - 0.23, x + 0.15, template.height)
+    inner_head = devices.RPPD_EXTENT - devices.RPPD_HEAD
+    along, across = devices.RPPD_HEAD_PAD
+    for x in (centre - reach - devices.RPPD_HEAD, centre + reach + devices.RPPD_HEAD):
+        canvas.box("Metal1", x - along / 2, LOAD_HEAD_Y - across / 2, x + along / 2, template.height)
 
     # drains to the loads and outputs
     drain_n = left_columns[1]
