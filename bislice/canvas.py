@@ -72,8 +72,10 @@ class Canvas:
     def place(self, component, x, y, rotation=0):
         """Copy a gdsfactory device into this cell, flat, without its pins and labels.
 
-        (x, y) is where the device's own origin lands.  Pin shapes and texts of
-        the device are dropped, since LVS takes labels from the top cell only.
+        (x, y) is where the device's own origin lands. Pin shapes and texts of
+        the device are dropped, since LVS takes labels from the top cell only,
+        and so are layers outside layers.DRAWING, which for the nmos and rppd
+        of ihp-gdsfactory 2.0.1 are the thermal markers HeatTrans and HeatRes.
         """
         device = db.Layout()
         with tempfile.TemporaryDirectory() as folder:
