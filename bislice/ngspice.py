@@ -1,10 +1,13 @@
+import math
 import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+READING = re.compile(rf"\s*({NUMBER})(?:\s+[a-z]+=\s*{NUMBER})*\s*")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelname|measure .* failed|simulation\(s\) aborted",
                    re.I)
 
@@ -20,30 +23,38 @@ def kit_root():
     return root
 
 
-def parse(output, expected, where):
-    """Figures printed as 'name = number'; every expected name must be there once."""
-    for line in output.splitlines():
-        if ERROR.search(line):
-            raise SimulationError(f"{where}: ngspice reported: {line.strip()}")
+def read_figures(output, expected, where):
+    """Figures printed as 'name = number', each expected name exactly once.
+
+    A .meas line may carry its trigger and target times after the value.
+    """
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
-        if not match or match.group(1) not in expected:
+        if not match or match.group(1).lower() not in expected:
             continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(f"{where}: {name} is not a number: {text!r}") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise SimulationError(f"{where}: {name} is {text}")
+        name = match.group(1).lower()
+        reading = READING.fullmatch(match.group(2))
+        if not reading:
+            raise SimulationError(f"{where}: {name} is not a number: {line.strip()!r}")
+        value = float(reading.group(1))
+        if not math.isfinite(value):
+            raise SimulationError(f"{where}: {name} is not finite")
         if name in figures:
             raise SimulationError(f"{where}: {name} printed twice")
         figures[name] = value
     missing = [name for name in expected if name not in figures]
     if missing:
-        raise SimulationError(f"{where}: no figure {', '.join(missing)} in the output")
+        raise SimulationError(f"{where}: no value for {', '.join(missing)}")
     return figures
+
+
+def parse(output, expected, where):
+    """Figures of a run of this project's decks, which must report no error."""
+    for line in output.splitlines():
+        if ERROR.search(line):
+            raise SimulationError(f"{where}: ngspice reported: {line.strip()}")
+    return read_figures(output, expected, where)
 
 
 def run(deck, folder, expected, where="ngspice"):

@@ -53,12 +53,17 @@ def test_swing_is_i_tail_times_r_load(tmp_path):
 def test_parse_refuses_bad_output():
     good = "vsw = 4.0e-01\nswing = 3.9e-01\n"
     assert ngspice.parse(good, ["vsw", "swing"], "probe") == {"vsw": 0.4, "swing": 0.39}
-    with pytest.raises(ngspice.SimulationError, match="no figure swing"):
+    with pytest.raises(ngspice.SimulationError, match="no value for swing"):
         ngspice.parse("vsw = 0.4\n", ["vsw", "swing"], "probe")
     with pytest.raises(ngspice.SimulationError, match="not a number"):
         ngspice.parse("vsw = 0.4V\nswing = 0.39\n", ["vsw", "swing"], "probe")
-    with pytest.raises(ngspice.SimulationError, match="is nan"):
+    with pytest.raises(ngspice.SimulationError, match="vsw is not a number"):
         ngspice.parse("vsw = nan\nswing = 0.39\n", ["vsw", "swing"], "probe")
+    with pytest.raises(ngspice.SimulationError, match="vsw is not finite"):
+        ngspice.parse("vsw = 1e999\nswing = 0.39\n", ["vsw", "swing"], "probe")
+    # a measure line keeps its trigger and target times after the value
+    measured = "swing = 3.9e-01 targ= 1.2e-09 trig= 1.0e-09\nvsw = 0.4\n"
+    assert ngspice.parse(measured, ["vsw", "swing"], "probe")["swing"] == 0.39
     with pytest.raises(ngspice.SimulationError, match="twice"):
         ngspice.parse("vsw = 0.4\nvsw = 0.4\nswing = 0.39\n", ["vsw", "swing"], "probe")
     with pytest.raises(ngspice.SimulationError, match="reported"):

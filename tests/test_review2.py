@@ -163,7 +163,7 @@ def test_read_measures_refuses_bad_output():
             (text.replace(first, "buf2_front_fall     =  1.139123e-10ps"), "not a number"),
             (text.replace(first, "buf2_front_fall     =  nan"), "not a number"),
             (text.replace(first, "buf2_front_fall     =  1e999"), "not finite"),
-            (text.replace(first, "buf2_front_fall     =  1.2e-10", 1), "twice with different values"),
+            (text.replace(first, first + "\n" + first, 1), "buf2_front_fall printed twice"),
             ("", "no value")]:
         with pytest.raises(ReviewError, match=f"ngspice.log: .*{re.escape(message)}"):
             review2.read_measures(garbled, names, "ngspice.log")

@@ -107,6 +107,7 @@ set num_threads=1
 pre_osdi @KIT@/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi @KIT@/libs.tech/ngspice/osdi/psp103_nqs.osdi
 tran 0.2p 2.8n
+quit
 .endc
 
 .end

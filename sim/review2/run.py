@@ -8,12 +8,11 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+from bislice.ngspice import SimulationError, read_figures  # noqa: E402
 RUNS = HERE / "runs"
 SPREAD_LIMIT_PS = 3.0
 FAILED = re.compile(r"^\s*(error|fatal)\b|\berror:|failed!|aborted", re.I)
-NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
-# A measure line carries its trigger and target times after the value.
-MEASURE = re.compile(rf"\s*({NUMBER})(?:\s+[a-z]+=\s*{NUMBER})*\s*")
 
 
 class ReviewError(Exception):
@@ -59,28 +58,11 @@ def read_measures(text, names, log):
     for line in text.splitlines():
         if FAILED.search(line):
             raise ReviewError(f"{log}: {line.strip()}")
-
-    # In batch mode the deck's run command and the netlist's .tran both run,
-    # so every measure is printed twice; we take the first and require the
-    # second to agree.
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+)\s*=(.*)$", line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        reading = MEASURE.fullmatch(match.group(2))
-        if not reading:
-            raise ReviewError(f"{log}: {name} is not a number: {line.strip()!r}")
-        value = float(reading.group(1)) * 1e12
-        if not math.isfinite(value):
-            raise ReviewError(f"{log}: {name} is not finite")
-        if values.setdefault(name, value) != value:
-            raise ReviewError(f"{log}: {name} printed twice with different values")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ReviewError(f"{log}: no value for {', '.join(missing)}")
-    return values
+    try:
+        seconds = read_figures(text, names, log)
+    except SimulationError as error:
+        raise ReviewError(str(error)) from None
+    return {name: value * 1e12 for name, value in seconds.items()}
 
 
 def case1_rows(values):

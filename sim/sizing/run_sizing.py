@@ -2,7 +2,6 @@
 """Run the bislice_cmlbuf_1 sizing decks at every corner and print one table."""
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -13,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent.parent))
+from bislice.ngspice import SimulationError, read_figures  # noqa: E402
 RUNS = HERE / "runs"
 KIT = "ihp-sg13g2"
 SHARED = ["cml.inc"]
@@ -65,10 +66,6 @@ DECKS = {
     ],
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
-NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
-# A measure line carries its trigger and target times after the value.
-READING = re.compile(rf"\s*({NUMBER})(?:\s+[a-z]+=\s*{NUMBER})*\s*")
 TROUBLE = re.compile(
     r"error|failed|not available|aborted|too small|"
     r"no convergence|could not find|unknown|fatal",
@@ -113,25 +110,10 @@ def read_log(deck, corner, output, returncode=0, log="ngspice.log"):
     if trouble:
         raise RunError(f"{where}: {trouble[0]}")
 
-    wanted = {name for name, _ in DECKS[deck]}
-    values = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        name = match.group(1).lower()
-        reading = READING.fullmatch(match.group(2))
-        if not reading:
-            raise RunError(f"{where}: {name} is not a number: {line.strip()!r}")
-        if name in values:
-            raise RunError(f"{where}: {name} printed twice")
-        values[name] = float(reading.group(1))
-    for name, _ in DECKS[deck]:
-        if name not in values:
-            raise RunError(f"{where}: no value for {name}")
-        if not math.isfinite(values[name]):
-            raise RunError(f"{where}: {name} is not finite")
-    return values
+    try:
+        return read_figures(output, [name for name, _ in DECKS[deck]], where)
+    except SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 def run_one(deck, corner, environment):
