@@ -19,19 +19,21 @@ def rppd(device):
 # Geometry of the ihp-gdsfactory nmos, read from the component it draws:
 # diffusion columns of width 0.16 start 0.07 in from each finger boundary.
 COLUMN_INSET = 0.15
+COLUMN_WIDTH = 0.16
 GATE_TO_COLUMN = 0.11
 
 
 def column_x(device):
     """x of each source/drain column centre of a placed nmos, from its origin."""
-    pitch = device.length + 2 * GATE_TO_COLUMN + 0.16
+    pitch = device.length + 2 * GATE_TO_COLUMN + COLUMN_WIDTH
     return [round(COLUMN_INSET + index * pitch, 6) for index in range(device.fingers + 1)]
 
 
 def finger_x(device):
     """(left, right) of each gate finger, from the device origin."""
     columns = column_x(device)
-    return [(round(columns[i] + 0.08 + 0.11, 6), round(columns[i] + 0.08 + 0.11 + device.length, 6))
+    offset = COLUMN_WIDTH / 2 + GATE_TO_COLUMN
+    return [(round(columns[i] + offset, 6), round(columns[i] + offset + device.length, 6))
             for i in range(device.fingers)]
 
 

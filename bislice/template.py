@@ -179,7 +179,7 @@ def parse(text, path=Path("<text>")):
     if not _on_grid(flat["rail_vias.pitch"], flat["width_grid"]):
         raise TemplateError("rail_vias.pitch: not a whole number of width grids")
     for key in [k for k in SCHEMA if k.startswith(("signal_tracks.", "bias_tracks."))]:
-        if SCHEMA[key] == "length" and not key.endswith(("stub_length", "width", "layer")):
+        if SCHEMA[key] == "length" and not key.endswith(("stub_length", "width")):
             if not 0 < flat[key] < flat["slice_height"]:
                 raise TemplateError(f"{key}: outside the slice")
             if not _on_grid(flat[key], flat["track_pitch"]):

@@ -63,6 +63,13 @@ def test_track_just_off_the_track_pitch(template):
     refused(edited("VBN", f"{template.bias_y('VBN') + grid:.3f}"), "bias_tracks.VBN")
 
 
+def test_rail_via_pitch_off_the_width_grid(template):
+    pitch = template["rail_vias.pitch"]
+    head, table = TEXT.split("[rail_vias]")
+    table = re.sub(r"^pitch = .*$", f"pitch = {pitch + template.grid / 2:.2f}", table, flags=re.M)
+    refused(head + "[rail_vias]" + table, "rail_vias.pitch")
+
+
 def test_keys_that_disagree(template):
     pitch = template["track_pitch"]
     refused(edited("lane_pitch", f"{template['lane_pitch'] - pitch:.2f}"), "lane_pitch")
