@@ -241,9 +241,16 @@ Converters
    * - cmos2cml_delay
      - cmos2cml.delay_ps
      - at most 90 ps
-     - tt, ss
+     - tt
      - The plan gives no figure, so we allow two inverter delays of up to
        27 ps each ahead of the buffer's 35 ps.
+   * - cmos2cml_delay_ss
+     - cmos2cml.delay_ps
+     - at most 135 ps
+     - ss
+     - Three kit inverters into the buffer's pair slowed by about 1.45 from
+       tt to ss in the review of the rate change (finding V3), so the ss
+       limit is the tt limit times 1.5.
    * - cmos2cml_delay_mismatch
      - cmos2cml.delay_mismatch_pct
      - at most 10 %
@@ -271,9 +278,15 @@ Converters
    * - cml2cmos_delay
      - cml2cmos.delay_ps
      - at most 150 ps
-     - tt, ss
+     - tt
      - The plan gives no figure, so we allow about four buffer delays for a
        mirror-loaded pair and two inverters into 10 fF.
+   * - cml2cmos_delay_ss
+     - cml2cmos.delay_ps
+     - at most 215 ps
+     - ss
+     - The restoring inverters slow as the CMOS gates of finding V3 do, so
+       the ss limit is about 1.45 times the tt limit.
    * - cml2cmos_delay_mismatch
      - cml2cmos.delay_mismatch_pct
      - at most 10 %
@@ -418,9 +431,15 @@ CLK stays inside the measured path.
    * - lane0_delay
      - lane.lane0_delay_ps
      - at most 350 ps
-     - tt, ss
+     - tt
      - This is the sum of the slice limits, 90 + 3 x 35 + 150 ps, so a lane
        with sound slices passes and a lane with a dead bias does not.
+   * - lane0_delay_ss
+     - lane.lane0_delay_ps
+     - at most 480 ps
+     - ss
+     - The sum of the ss slice limits, 135 + 3 x 35 + 215 ps, rounded up,
+       since the CMOS ends slow by about 1.45 at ss (finding V3).
    * - lane1_swing_tt
      - lane.lane1_swing_mv
      - 380 to 420 mV
@@ -434,8 +453,13 @@ CLK stays inside the measured path.
    * - lane1_delay
      - lane.lane1_delay_ps
      - at most 350 ps
-     - tt, ss
+     - tt
      - As lane0_delay, for lane 1.
+   * - lane1_delay_ss
+     - lane.lane1_delay_ps
+     - at most 480 ps
+     - ss
+     - As lane0_delay_ss, for lane 1.
    * - lane2_swing_tt
      - lane.lane2_swing_mv
      - 380 to 420 mV
@@ -449,8 +473,13 @@ CLK stays inside the measured path.
    * - lane2_delay
      - lane.lane2_delay_ps
      - at most 350 ps
-     - tt, ss
+     - tt
      - As lane0_delay, for lane 2.
+   * - lane2_delay_ss
+     - lane.lane2_delay_ps
+     - at most 480 ps
+     - ss
+     - As lane0_delay_ss, for lane 2.
    * - lane3_swing_tt
      - lane.lane3_swing_mv
      - 380 to 420 mV
@@ -464,8 +493,13 @@ CLK stays inside the measured path.
    * - lane3_delay
      - lane.lane3_delay_ps
      - at most 350 ps
-     - tt, ss
+     - tt
      - As lane0_delay, for lane 3.
+   * - lane3_delay_ss
+     - lane.lane3_delay_ps
+     - at most 480 ps
+     - ss
+     - As lane0_delay_ss, for lane 3.
    * - lane_rise_spread
      - lane.rise_spread_ps
      - at most 3 ps
@@ -490,3 +524,52 @@ CLK stays inside the measured path.
      - tt, ss
      - The budget puts the macro near 20 mA at tt, and we allow the same 10%
        above it.
+
+Rates
+-----
+
+The CMOS ends set the rate of a lane. The rate benches climb the plan's
+ladder of 2, 2.5, 3, 4, 5, 6, 8 and 10 from the bottom, one simulation a
+rung, stop at the first rung that misses and print the highest rung passed.
+A data lane passes a rung when every bit carries its own 31-bit PRBS-5
+pattern with each Q equal to its D after the lane latency, the cml2cmos
+inputs swing at least 70% of VSW and Y comes within 10% of each rail. The
+clock lane passes a rung when, over the last ten CLK periods, CLKO has one
+period for each CLK period and CLKO2 one for every two, both within 10% of
+the rails, with a CLKO duty cycle of 40% to 60%, from either start state of
+the divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 12 8 36
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+     - Reason
+   * - lane_rate_tt
+     - lane_rate.max_rate_gbps
+     - at least 4 Gb/s
+     - tt
+     - A chain of kit inverters lost a full-swing clock at 5 GHz at tt, and
+       extraction costs another 12 to 14%, so a data lane, which toggles at
+       most at half its bit rate, is rated at 4 Gb/s.
+   * - lane_rate_ss
+     - lane_rate.max_rate_gbps
+     - at least 2.5 Gb/s
+     - ss
+     - The same chain lost the clock at 3.3 GHz at ss, which rates a data
+       lane at 2.5 Gb/s.
+   * - clock_rate_tt
+     - clock_rate.max_clock_ghz
+     - at least 3 GHz
+     - tt
+     - The inverter chain carried 4.5 GHz at tt, and the clock lane is rated
+       one rung lower to leave room for extraction (finding V2).
+   * - clock_rate_ss
+     - clock_rate.max_clock_ghz
+     - at least 2 GHz
+     - ss
+     - The chain carried 3 GHz at ss, and the clock lane is again rated one
+       rung lower.
