@@ -4,9 +4,9 @@ from pathlib import Path
 
 from . import schematic, template as template_module
 from .circuits import CIRCUITS
-from .cells import cmlbuf
+from .cells import bias, cmlbuf
 
-GENERATORS = {"bislice_cmlbuf_1": cmlbuf.build}
+GENERATORS = {"bislice_cmlbuf_1": cmlbuf.build, "bislice_bias": bias.build}
 
 
 def build_cell(name, out, template):

@@ -69,10 +69,11 @@ class Canvas:
 
     # devices
 
-    def place(self, component, x, y, rotation=0):
+    def place(self, component, x, y, rotation=0, mirror=False):
         """Copy a gdsfactory device into this cell, flat, without its pins and labels.
 
-        (x, y) is where the device's own origin lands. Pin shapes and texts of
+        (x, y) is where the device's own origin lands, after the device is
+        mirrored about its x axis if asked and then rotated. Pin shapes and texts of
         the device are dropped, since LVS takes labels from the top cell only,
         and so are layers outside layers.DRAWING, which for the nmos and rppd
         of ihp-gdsfactory 2.0.1 are the thermal markers HeatTrans and HeatRes.
@@ -84,7 +85,7 @@ class Canvas:
             device.read(str(path))
         top = device.top_cell()
         scale = device.dbu / DBU
-        trans = db.ICplxTrans(scale, rotation, False, _dbu(x), _dbu(y))
+        trans = db.ICplxTrans(scale, rotation, mirror, _dbu(x), _dbu(y))
         for index in device.layer_indexes():
             info = device.get_info(index)
             if info.datatype == 2 or (info.layer, info.datatype) not in layers.by_number():

@@ -68,4 +68,66 @@ CMLBUF_1 = Circuit(
     ),
 )
 
-CIRCUITS = {circuit.name: circuit for circuit in (CMLBUF_1,)}
+
+
+def _divider():
+    """The reference string: 21 equal rppd units from VDD to VSS.
+
+    VCKH is taken 3 units down (6/7 VDD) and VREF 7 units down (2/3 VDD,
+    which is VDD - VSW). Equal units make both ratios independent of the
+    sheet and head resistance.
+    """
+    nodes = ["VDD"] + [f"DIV{index}" for index in range(1, 21)] + ["VSS"]
+    nodes[3] = "VCKH"
+    nodes[7] = "VREF"
+    return tuple(Resistor(f"div_{index + 1}", "rppd", nodes[index], nodes[index + 1], "VSS", 0.5, 2.65)
+                 for index in range(21))
+
+
+def _ota(prefix, replica, output, tail):
+    """Five-transistor OTA: the replica drain on the diode side, VREF on the output side."""
+    return (
+        Mos(f"{prefix}_in_rep", "sg13_lv_nmos", f"{tail}_DIODE", replica, tail, "VSS", 1.0, 1.0, 1),
+        Mos(f"{prefix}_in_ref", "sg13_lv_nmos", output, "VREF", tail, "VSS", 1.0, 1.0, 1),
+        Mos(f"{prefix}_load_diode", "sg13_lv_pmos", f"{tail}_DIODE", f"{tail}_DIODE", "VDD", "VDD", 4.0, 0.5, 2),
+        Mos(f"{prefix}_load_out", "sg13_lv_pmos", output, f"{tail}_DIODE", "VDD", "VDD", 4.0, 0.5, 2),
+        Mos(f"{prefix}_tail", "sg13_lv_nmos", tail, "NB", "VSS", "VSS", 4.0, 1.0, 2),
+    )
+
+
+# Replica bias of the architecture plan (section Bias slice). Each replica
+# is half a stage built from the buffer's own units: two load resistors in
+# series (2 R_L), one 3 um finger of the pair and one 6 um tail half, so it
+# carries I_T / 2 at the buffer's current density and drops VSW. The VBNL
+# replica adds the latch's clock device, held on at VCKH = 6/7 VDD, which
+# stands for the clock buffer's high level (a shift of VDD / 7, 0.154 V at
+# ss and 0.171 V at tt). The OTA tails mirror four times the current that
+# the rhigh reference sets in ref_diode. The decoupling devices are NMOS
+# capacitors to VSS and set the loop's dominant pole (see doc/bias.rst).
+BIAS = Circuit(
+    name="bislice_bias",
+    ports=("VBN", "VBNL", "VDD", "VSS"),
+    directions={"VBN": "output", "VBNL": "output", "VDD": "power", "VSS": "ground"},
+    devices=(
+        Resistor("rep_load_a", "rppd", "VDD", "REP_MID", "VDD", 0.5, 2.65),
+        Resistor("rep_load_b", "rppd", "REP_MID", "REP", "VDD", 0.5, 2.65),
+        Mos("rep_pair", "sg13_lv_nmos", "REP", "VDD", "REP_TAIL", "VSS", 3.0, 0.13, 1),
+        Mos("rep_tail", "sg13_lv_nmos", "REP_TAIL", "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+        Resistor("repl_load_a", "rppd", "VDD", "REPL_MID", "VDD", 0.5, 2.65),
+        Resistor("repl_load_b", "rppd", "REPL_MID", "REPL", "VDD", 0.5, 2.65),
+        Mos("repl_data", "sg13_lv_nmos", "REPL", "VDD", "REPL_STACK", "VSS", 3.0, 0.13, 1),
+        Mos("repl_clock", "sg13_lv_nmos", "REPL_STACK", "VCKH", "REPL_TAIL", "VSS", 3.0, 0.13, 1),
+        Mos("repl_tail", "sg13_lv_nmos", "REPL_TAIL", "VBNL", "VSS", "VSS", 6.0, 0.26, 3),
+        *_ota("ota", "REP", "VBN", "OTA"),
+        *_ota("otal", "REPL", "VBNL", "OTAL"),
+        Resistor("ref_res", "rhigh", "VDD", "NB", "VDD", 0.5, 14.0),
+        Mos("ref_diode", "sg13_lv_nmos", "NB", "NB", "VSS", "VSS", 1.0, 1.0, 1),
+        *_divider(),
+        Mos("decap_a", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 5.0, 6.3, 2),
+        Mos("decap_b", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 2.5, 10.0, 1),
+        Mos("decap_c", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 2.5, 6.0, 1),
+        Mos("decapl", "sg13_lv_nmos", "VSS", "VBNL", "VSS", "VSS", 2.5, 6.0, 1),
+    ),
+)
+
+CIRCUITS = {circuit.name: circuit for circuit in (CMLBUF_1, BIAS)}

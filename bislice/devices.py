@@ -12,8 +12,24 @@ def nmos(device):
     return _pdk().nmos(width=device.width, length=device.length, nf=device.fingers, model=device.model)
 
 
+def pmos(device):
+    return _pdk().pmos(width=device.width, length=device.length, nf=device.fingers, model=device.model)
+
+
 def rppd(device):
     return _pdk().rppd(dx=device.width, dy=device.length)
+
+
+def rhigh(device):
+    return _pdk().rhigh(dx=device.width, dy=device.length)
+
+
+def component(device):
+    """The kit device drawn for a Mos or Resistor of a circuit description."""
+    makers = {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos, "rppd": rppd, "rhigh": rhigh}
+    if device.model not in makers:
+        raise ValueError(f"{device.name}: no layout for model {device.model}")
+    return makers[device.model](device)
 
 
 # Geometry of the ihp-gdsfactory nmos, read from the component it draws:

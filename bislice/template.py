@@ -32,6 +32,9 @@ SCHEMA = {
     "bias_tracks.width": "length",
     "bias_tracks.VBN": "length",
     "bias_tracks.VBNL": "length",
+    "head_feed.layer": "layer",
+    "head_feed.width": "length",
+    "head_feed.y": "length",
     "pin_tracks.layer": "layer",
     "pin_tracks.pitch": "length",
     "pin_tracks.offset": "length",
@@ -178,7 +181,7 @@ def parse(text, path=Path("<text>")):
         raise TemplateError("nwell_edges.bottom: outside the slice")
     if not _on_grid(flat["rail_vias.pitch"], flat["width_grid"]):
         raise TemplateError("rail_vias.pitch: not a whole number of width grids")
-    for key in [k for k in SCHEMA if k.startswith(("signal_tracks.", "bias_tracks."))]:
+    for key in [k for k in SCHEMA if k.startswith(("signal_tracks.", "bias_tracks.", "head_feed."))]:
         if SCHEMA[key] == "length" and not key.endswith(("stub_length", "width")):
             if not 0 < flat[key] < flat["slice_height"]:
                 raise TemplateError(f"{key}: outside the slice")
