@@ -11,7 +11,7 @@ export UV_CACHE_DIR ?= $(CURDIR)/.cache/uv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup cells views test unit signoff clean
+.PHONY: all setup cells views extract test unit signoff clean
 
 all: cells views
 
@@ -39,7 +39,11 @@ views: cells
 	  cp build/cdl/$$cell.cdl build/lef/$$cell.lef cells/$$cell/; \
 	done
 
-unit: setup
+# The hand calculations of the bias slice read the netlist that signoff extracts.
+extract: cells
+	signoff extract signoff/bislice.toml $(CELLS)
+
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells

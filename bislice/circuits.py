@@ -123,9 +123,9 @@ BIAS = Circuit(
         Resistor("ref_res", "rhigh", "VDD", "NB", "VDD", 0.5, 14.0),
         Mos("ref_diode", "sg13_lv_nmos", "NB", "NB", "VSS", "VSS", 1.0, 1.0, 1),
         *_divider(),
-        Mos("decap_a", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 5.0, 6.3, 2),
-        Mos("decap_b", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 2.5, 10.0, 1),
-        Mos("decap_c", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 2.5, 6.0, 1),
+        Mos("decap_a", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 5.0, 7.5, 2),
+        Mos("decap_b", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 5.0, 6.0, 2),
+        Mos("decap_c", "sg13_lv_nmos", "VSS", "VBN", "VSS", "VSS", 2.5, 8.4, 1),
         Mos("decapl", "sg13_lv_nmos", "VSS", "VBNL", "VSS", "VSS", 2.5, 6.0, 1),
     ),
 )

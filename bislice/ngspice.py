@@ -12,6 +12,9 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|could not find a valid modelna
                    re.I)
 
 
+ONE_THREAD = "set num_threads=1"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -64,7 +67,10 @@ def run(deck, folder, expected, where="ngspice"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     root = kit_root()
-    shutil.copy(root / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    # ngspice 45 runs two threads whatever OMP_NUM_THREADS says, so the run
+    # folder's copy of the kit's .spiceinit ends by setting one.
+    kit_init = (root / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    (folder / ".spiceinit").write_text(kit_init.rstrip("\n") + "\n" + ONE_THREAD + "\n")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK_ROOT=str(root.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,

@@ -284,9 +284,12 @@ new buffer and were clean in the kit's DRC deck with all rules but density.
        the latch pins or the Metal3 feeds across the lane head, so the
        lane-height bias and tap slices cannot be built on it.
      - medium
-     - A row count for the frame and the missing tracks come with the bias
-       slice (issue 3) and the converters and tap slice (issue 5).
-     - open, ``plan:frame:rows_and_tracks``
+     - The frame draws one row or a lane of rows, alternating R0 and MX, and
+       the template's ``head_feed`` key gives the Metal3 track of the head
+       feeds, which the bias slice keeps clear. The tracks for A, Y and the
+       latch pins come with the converters (issue 5) and the latch.
+     - rows and the head feed fixed with the bias slice; the pin tracks open,
+       ``plan:frame:pin_tracks``
    * - T6
      - A pin stub from 0 to 0.48 um has its centre at 0.24 um, half a pitch
        off the Metal2 tracks of ``pin_tracks`` (offset 0).

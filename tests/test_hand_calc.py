@@ -74,3 +74,11 @@ def test_a_broken_deck_fails(tmp_path):
     deck = "* broken\nXdut a b nokit_device\n.control\nop\n.endc\n.end\n"
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path, ["swing"], "broken deck")
+
+
+def test_run_folder_asks_for_one_thread(tmp_path):
+    deck = "one thread\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet level = v(a)\nprint level\n.endc\n.end\n"
+    assert ngspice.run(deck, tmp_path, ["level"], "thread probe") == {"level": 1.0}
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == ngspice.ONE_THREAD
+    assert any(line.startswith("osdi") for line in lines)

@@ -5,7 +5,7 @@ from ..frame import Frame
 # Heights are given in each row's own frame, from its VSS rail, so that the
 # VBN loop in row 0 and the VBNL loop in the mirrored row 1 share one plan.
 
-WIDTH = 33.6
+WIDTH = 36.0
 DEVICES_X = 5.3
 
 # Metal2 risers between the rail via stacks, one for each net that crosses rows

@@ -28,9 +28,12 @@ made them.
 
 | cell | function | state |
 |---|---|---|
-| bislice_cmlbuf_1 | CML buffer, 8.16 x 7.56 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; logic, Liberty, arcs and bench rows wait for the bias slice and characterisation |
+| bislice_cmlbuf_1 | CML buffer, 8.16 x 7.56 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; logic, Liberty, arcs and bench rows wait for the characterisation |
+| bislice_bias | replica bias of a lane, lane-height, 33.6 x 22.68 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; its bench rows are listed in `doc/spec.rst` |
 
 Every other cell of the plan is listed in `signoff/pending` until it is built.
+
+Ports of the buffer:
 
 | port | direction | track |
 |---|---|---|
@@ -38,6 +41,17 @@ Every other cell of the plan is listed in `signoff/pending` until it is built.
 | OUTP, OUTN | out | Metal2 stubs on the right edge, on the same tracks as INP and INN |
 | VBN | bias in | Metal3 track across the slice |
 | VDD, VSS | supply | Metal1 rails centred on the top and bottom edges, with via stacks to Metal5 pads for the tiler's straps |
+
+Ports of the bias slice, whose three rows alternate R0, MX and R0 as a lane's rows do:
+
+| port | direction | track |
+|---|---|---|
+| VBN, VBNL | bias out | the Metal3 VBN and VBNL tracks of all three rows |
+| VDD, VSS | supply | Metal1 rails on the four row edges, joined inside by Metal4 straps, with via stacks to Metal5 pads |
+
+The bias slice keeps Metal3 off the template's `head_feed` track in every
+row, so the tiler can run each D pin's feed across the lane head there. Its
+design and sizing are in `doc/bias.rst`.
 
 ## Tools
 
@@ -58,10 +72,11 @@ a row.
 
 | path | content |
 |---|---|
-| template/sg13g2.toml | slice height, grids, rails, wells, tracks, straps and rail vias |
+| template/sg13g2.toml | slice height, grids, rails, wells, tracks, the head feed track, straps and rail vias |
 | bislice/ | template loader, slice frame, generators, schematic and LEF writers |
 | cells/CELL/ | committed CDL and LEF of each cell |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | specification, design review and sizing notes |
-| sim/ | schematic-level sizing runs and the second review's cases |
+| benches/ | sign-off benches, plain ngspice decks run by `signoff run` at each corner |
+| doc/ | specification, design review, sizing notes and the bias slice's design note |
+| sim/ | schematic-level sizing runs of the buffer and the bias slice, and the second review's cases |
 | tests/ | unit tests; inputs written here are in tests/cases, files from elsewhere in tests/fixtures |
