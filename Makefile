@@ -28,8 +28,15 @@ $(VENV)/.installed: requirements.txt | $(UV)
 	$(UV) pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 
-cells: setup
+# The cells are built again only when a source of theirs is newer than the stamp.
+BUILT := build/.cells
+SOURCES := $(wildcard bislice/*.py bislice/cells/*.py) template/sg13g2.toml Makefile
+
+cells: $(BUILT)
+
+$(BUILT): $(SOURCES) $(VENV)/.installed
 	$(PYTHON) -m bislice.build --out build $(CELLS)
+	touch $@
 
 # Committed views are copied from build/ here and nowhere else, so the
 # rebuilt check in signoff compares what was committed with what was built.

@@ -39,6 +39,16 @@ class Canvas:
         text = db.Text(net, db.Trans(db.Point(_dbu((x0 + x1) / 2), _dbu((y0 + y1) / 2))))
         self.cell.shapes(self.index(layers.TEXT[metal])).insert(text)
 
+    def wire(self, metal, x0, y0, x1, y1, width=None):
+        """A straight wire between two points on one axis, as wide as a via pad unless told."""
+        half = (width or rules.VIA + 2 * rules.METAL_OVER_VIA) / 2
+        if abs(y0 - y1) < 1e-9:
+            self.box(metal, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+        elif abs(x0 - x1) < 1e-9:
+            self.box(metal, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+        else:
+            raise ValueError("wires run along one axis")
+
     # vias
 
     def via(self, lower, x, y, lower_pad=None, upper_pad=None):

@@ -24,7 +24,7 @@ converters, and VBNL for the three-high stacks of the latch and the divider
    VSS     supply     Metal1 rails at 0 and 15.12 um, joined inside by Metal4
    ======  =========  ===========================================================
 
-The slice is lane-height, 33.6 x 22.68 um, and sits at the left end of a
+The slice is lane-height, 36.0 x 22.68 um, and sits at the left end of a
 lane. Its three rows alternate R0, MX and R0 as the rows of the lane do, so
 that its rails, wells and tracks meet the row slices on its right.
 
@@ -51,17 +51,26 @@ and a five-transistor OTA.
 * The OTA tails mirror four times the current that an rhigh resistor of
   0.5 x 14 um sets in a diode-connected NMOS. The mirror needs no start-up
   circuit.
-* NMOS capacitors to VSS, 71.5 um2 of gate on VBN and 15 um2 on VBNL, set the
+* NMOS capacitors to VSS, 88.5 um2 of gate on VBN and 15 um2 on VBNL, set the
   dominant pole of each loop. VBN needs the larger one because a step of VDD
   kicks VBN through the gate-drain capacitance of the lane's tails, and the
-  kick must stay below the loop's own response to the step.
+  kick must stay below the loop's own response to the step. With 71.5 um2 the
+  extracted slice overshot by 10.02% at tt in the bias bench, against the
+  specification's 10%, so the slice was widened by 2.4 um for more
+  decoupling.
 
 The inputs of the OTA sit at 2/3 VDD, which leaves the output device of the
 pair little drain voltage above the OTA tail node when VBN is near 0.53 V. We
-chose short, narrow input devices with a four-fold tail current to pull that
-node down, since the pair's gain, and with it the systematic offset, fall
-sharply once the output device leaves saturation. The offset that remains is
-largest at ff, where VDD is highest and the input common mode with it.
+chose short, narrow input devices to pull that node down, since the pair's
+gain, and with it the systematic offset, fall sharply once the output device
+leaves saturation. The price is that the OTA tail works in triode at tt and
+ss, so it carries 3.1 times the reference current at tt and 2.2 times at ss
+rather than the four times its width sets, and the loop's DC gain is about
+30 dB. Giving the tail a quarter of the saturation voltage and the inputs
+twice the width (``run_sizing.py --ota saturated``) still left the tail in
+triode at ss and moved the replica drop there from 99.4% to 97.2% of VSW, so
+we kept the drawn sizes. The offset that remains is largest at ff, where VDD
+is highest and the input common mode with it.
 
 .. table:: Devices
 
@@ -81,8 +90,9 @@ largest at ff, where VDD is highest and the input common mode with it.
    ref_res                rhigh         0.5 um           14 um
    ref_diode              sg13_lv_nmos  1 um        1    1 um
    div_1 to div_21        rppd          0.5 um           2.65 um
-   decap_a                sg13_lv_nmos  5 um        2    6.3 um
-   decap_b, decap_c       sg13_lv_nmos  2.5 um      1    10, 6 um
+   decap_a                sg13_lv_nmos  5 um        2    7.5 um
+   decap_b                sg13_lv_nmos  5 um        2    6 um
+   decap_c                sg13_lv_nmos  2.5 um      1    8.4 um
    decapl                 sg13_lv_nmos  2.5 um      1    6 um
    =====================  ============  ==========  ===  ========
 
@@ -108,8 +118,9 @@ one net, which sit half a stack pitch from the first two stacks.
 The kit's DRC deck, with all rules but density, found nothing in the slice
 alone, nor in an array of a lane (the bias slice and three rows of three
 buffers, R0, MX and R0), the same lane flipped above it, and a second bias
-slice on its left. That array was a probe outside CI, built from this
-generator's GDS with a throw-away KLayout script.
+slice on its left. That array was a probe outside CI, built from the 33.6 um
+version of this generator's GDS with a throw-away KLayout script, and was not
+built again after the slice was widened.
 
 Schematic sizing
 ----------------
@@ -117,8 +128,8 @@ Schematic sizing
 The figures below come from one run of ``python3 sim/bias/run_sizing.py``
 (ngspice 45, kit models, schematic netlists from ``bislice/circuits.py``):
 an operating point of the bias slice with the VBN load of a lane, fifteen
-buffers switched as the replica is, and one more buffer whose supply current
-is measured on its own source.
+buffers switched as the replica is, and two more buffers whose supply
+currents are measured on their own sources, one switched and one at balance.
 
 .. table:: Operating point, schematic level (sim/bias/run_sizing.py)
 
@@ -130,7 +141,9 @@ is measured on its own source.
    VBN replica drop, share of VSW        100.7 %   99.4 %    103.0 %
    VBNL replica drop, share of VSW       100.5 %   98.9 %    102.8 %
    OTA input offset, VBN loop            -3.0 mV   2.3 mV    -13.3 mV
+   OTA tail current over reference       3.11      2.23      3.62
    buffer tail current, share of I_T     100.8 %   99.5 %    103.0 %
+   the same for a buffer at balance      96.3 %    94.9 %    98.6 %
    R_L                                   1486 Ohm  1638 Ohm  1348 Ohm
    bias slice supply current             412 uA    311 uA    544 uA
    fifteen tails                         4.07 mA   3.28 mA   5.04 mA
@@ -138,3 +151,64 @@ is measured on its own source.
 
 The replica drop at ff lies on the edge of the specification's 97 to 103%.
 The ff corner is characterised for the datasheet only and judges no row.
+
+A buffer at balance, with both inputs at the common mode, carries 96.3% of
+I_T at tt and 94.9% at ss, since its tail node then sits lower than the
+replica's. The swing is set in the switched state, which the replica copies.
+
+Results on the extracted netlist
+--------------------------------
+
+The bias bench, ``benches/bias.sp``, holds the extracted bias slice, the VBN
+load of one data lane (fifteen extracted buffers, switched as the replica
+is), one more buffer whose supply current is the tail current, and an rppd
+of the load's size with VSW across it. The supply ramps up in 1 us, holds
+until 1.6 us, steps up by 5% in 100 ps and holds until 2 us.
+``bislice/waveforms.py`` takes the start-up and step figures from the run's
+waveforms. The figures below come from one run of ``signoff run
+signoff/bislice.toml --only spec``, with ngspice 45 and the kit's models on
+the netlists that ``signoff extract`` writes.
+
+.. table:: Bias bench on the extracted netlists (signoff run --only spec)
+
+   =====================================  =========  =========  ============
+   Figure                                 tt         ss         Limit
+   =====================================  =========  =========  ============
+   buffer tail current, share of I_T      100.76 %   99.45 %    90 to 110 %
+   VBN replica drop, share of VSW         100.75 %   99.36 %    97 to 103 %
+   VBNL replica drop, share of VSW        100.52 %   98.85 %    97 to 103 %
+   VBN start-up, clock periods            0          0          at most 200
+   VBNL start-up, clock periods           0          0          at most 200
+   VBN overshoot after a 5% step          0 %        0 %        at most 10 %
+   VBN settling after the step            0.92 ns    26.1 ns    at most 100 ns
+   =====================================  =========  =========  ============
+
+Both outputs are within 1% of their final values when the ramp ends, so the
+start-up rows read 0. At tt the step kicks VBN through the tails to 96% of its
+final change within 0.2 ns, and the loop adds the rest, which is why it
+settles so fast there. The extraction is capacitive only, so the operating
+points equal the schematic's.
+
+Hand calculations
+-----------------
+
+``tests/test_bias_hand_calc.py`` checks two figures of the bench against
+hand calculations on both the schematic and the extracted bias slice, at tt
+and ss.
+
+* The tail current against VSW / R_L, with R_L worked out from the rppd model
+  cards of that corner (sheet resistance, width offset, heads and temperature
+  terms): 1481 Ohm at tt and 1633 Ohm at ss against 1486 and 1638 Ohm
+  simulated, and a tail current within 10% of VSW / R_L.
+* The loop's dominant pole against 1 / (2 pi R_out C_VBN), with R_out from
+  the output conductances of the OTA at its operating point and C_VBN from the
+  netlist's capacitors on VBN and the gate capacitance of the devices on it,
+  overlap included. The simulated pole comes from an AC run with the loop
+  broken at the replica tail's gate, and the two must agree within 35%.
+
+What was not run
+----------------
+
+The ff corner was run at schematic level only. No mismatch was simulated.
+The VBNL replica was not checked against a latch, since the latch and the
+clock buffer are not built yet.

@@ -7,10 +7,11 @@ the plan was changed for each, and no requirement was eased. This page keeps
 one row for each finding, with the case that fails, the change to the design
 and the test or run that must show the change works.
 
-A finding is closed once its test exists and passes in CI. None of the tests
-exists yet. The last column names the rows of ``signoff/pending`` that stand
-for them until they do, either as sign-off items (``bislice:CHECK:ITEM``) or
-as the project's own items (``plan:KIND:NAME``).
+A finding is closed once its test exists and passes in CI. The tests of R7
+and of the tail-current half of R5 exist and pass. The last column names the
+rows of ``signoff/pending`` that stand for the others until they do, either
+as sign-off items (``bislice:CHECK:ITEM``) or as the project's own items
+(``plan:KIND:NAME``).
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +89,9 @@ as the project's own items (``plan:KIND:NAME``).
        share of that, and RCM is sized at ss.
      - The tail current of an extracted buffer on the extracted bias slice,
        and the clock shift of the clock buffer, at tt and ss.
-     - ``bislice:spec:bias_tail_current``, ``bislice:spec:cmlclk_shift``
+     - ``bislice:spec:cmlclk_shift``; the tail current row
+       ``bias_tail_current`` passes at tt and ss on the extracted bias
+       slice and buffer
    * - R6
      - At VSW = VDD / 4 a gain of 1.5 at ss needed a 16 um pair and 58 ps,
        while a pair fast enough for 25 ps had a gain of 1.09 and let the
@@ -112,7 +115,8 @@ as the project's own items (``plan:KIND:NAME``).
        with its built one in a ``[[rebuilt]]`` entry.
      - A deliberate-bug patch that moves a pin in a generator alone must fail
        the rebuilt check.
-     - ``plan:fault:pin_moved_in_generator``
+     - none; the fault ``pin_moved_in_generator`` of
+       ``signoff/bislice.toml`` is caught by rebuilt
    * - R8
      - A cut in lane 2's VBN strap splits the net, so ``signoff extract``
        refuses the macro and writes no netlist, and an own check that reads
@@ -332,3 +336,87 @@ new buffer and were clean in the kit's DRC deck with all rules but density.
        kit's LVS deck (run_lvs.py in deep mode, "Netlists match") and
        signoff's LVS pass on the built buffer.
      - fixed
+
+Review of the bias slice
+------------------------
+
+The bias slice added a lane-height frame, the template's head feed track, and
+the replica circuit with the clock level VCKH = 6/7 VDD that the latch
+replica assumes, so the change went through the same review as the plan. A
+reviewer with no part in it read the plan, issue 3 and the change up to the
+slice's first commit, and ran its own decks and layout scripts on schematic
+netlists, the built GDS and the kit's DRC deck. The six findings are below,
+with what became of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - B1
+     - The OTA tails work in triode at every corner (tail node 0.149 V at
+       tt and 0.107 V at ss against saturation voltages of 0.26 and 0.32 V),
+       so they carry 3.1 times the reference current at tt and 2.2 times at
+       ss rather than four times, and the loop's DC gain is about 30 dB.
+     - medium
+     - Taken in part. The design note now states the ratio and the gain.
+       The proposed sizes, wider inputs and a tail with a quarter of the
+       saturation voltage, still left the tail in triode at ss and moved
+       the replica drop there from 99.4% to 97.2% of VSW
+       (``sim/bias/run_sizing.py --ota saturated``), so the drawn sizes
+       stay. The regulation rows pass at tt and ss.
+     - kept; ``run_sizing.py`` prints the tail's margin and current ratio
+       at each corner
+   * - B2
+     - A data lane comes to 4.48 mA at tt with its inputs held (fifteen
+       tails and the bias slice, schematic), and the reviewer's estimate of
+       toggling CMOS ends at 4 Gb/s adds 0.68 mA, over the 5.0 mA limit of
+       data_lane_supply_current. The VBNL loop, unused in data lanes, costs
+       about 0.18 mA of it.
+     - medium
+     - None yet. The specification's row is written with the inputs held,
+       where the schematic gives 4.48 mA. Leaving the VBNL loop out of the
+       data lanes' bias slices, or replicas at a quarter of I_T, are the
+       ways out if the lane bench misses.
+     - open, ``bislice:spec:data_lane_supply_current``
+   * - B3
+     - ngspice 45 ignores OMP_NUM_THREADS and ran two threads in the
+       project's runner, 7.43 s of CPU time in 3.87 s of wall time.
+     - medium
+     - ``bislice/ngspice.py`` ends the run folder's .spiceinit with
+       ``set num_threads=1``.
+     - fixed; ``test_run_folder_asks_for_one_thread``
+   * - B4
+     - The LEF obstructs all of Metal3 over the slice, the head feed track
+       included, so a LEF-level check of the lane would see the feed as a
+       violation.
+     - low
+     - None. The tiler draws the feeds into the lane's GDS and writes the
+       lane's own LEF from it, so no router sees the slice's LEF there, and
+       a router that places the slice alone is kept off its wiring.
+     - not taken
+   * - B5
+     - The replica copies the switched state. A buffer at balance carries
+       96.3% of I_T at tt and 94.9% at ss.
+     - low
+     - The design note states the balance current
+       (``sim/bias/run_sizing.py``). The gain and delay rows of the buffer
+       bench (issue 4) run on this bias and include it.
+     - stated
+   * - B6
+     - VCKH stands for a clock shift of VDD / 7, which the clock buffer does
+       not exist to match yet. A stand-in latch at ss lost 6% of its current
+       with a real shift of 0.20 V and 24% with 0.30 V.
+     - low
+     - The clock buffer must take RCM = 3/7 R_L from the same rppd units,
+       and its bench compares its high level with VCKH.
+     - open, ``plan:check:cmlclk_high_level``
+
+The reviewer also found sound, in its own runs: start-up from ramps of
+100 ps, 10 ns and 10 us and from ramps held at 0.4, 0.6 and 0.8 V; phase
+margins of 85 to 89 degrees on VBN with one buffer, a lane and a clock-lane
+load; and DRC of three lanes with head feeds and Metal5 straps drawn in.

@@ -13,9 +13,10 @@ from the findings of the design review of the architecture. Where the plan
 states a figure we use it as it stands. Where it gives only a target, we chose
 a limit that a user of the library can rely on, and the last column says why.
 
-No row has been measured yet. Every row stands in ``signoff/pending`` until its
-bench exists, and measured values will be added to this page as the benches
-are run.
+The rows of the bias slice are measured and pass; their figures are in the
+section Measured rows below. Every other row stands in ``signoff/pending``
+until its bench exists, and its figures will be added as the benches are
+run.
 
 Corners
 -------
@@ -573,3 +574,54 @@ the divider.
      - ss
      - The chain carried 3 GHz at ss, and the clock lane is again rated one
        rung lower.
+
+Measured rows
+-------------
+
+These figures come from one run of ``signoff run signoff/bislice.toml --only
+spec`` with ngspice 45 and the kit's models, on the netlists that ``signoff
+extract`` wrote for the 36.0 um bias slice and the buffer. The bias bench
+holds the extracted bias slice with fifteen extracted buffers on VBN, the load
+of one data lane, and one more buffer whose supply current is the tail
+current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - Limit
+   * - bias_tail_current
+     - 100.76 %
+     - 99.45 %
+     - 90 to 110 %
+   * - bias_vbn_regulation
+     - 100.75 %
+     - 99.36 %
+     - 97 to 103 %
+   * - bias_vbnl_regulation
+     - 100.52 %
+     - 98.85 %
+     - 97 to 103 %
+   * - bias_vbn_startup
+     - 0 periods
+     - 0 periods
+     - at most 200
+   * - bias_vbnl_startup
+     - 0 periods
+     - 0 periods
+     - at most 200
+   * - bias_step_overshoot
+     - 0 %
+     - 0 %
+     - at most 10 %
+   * - bias_step_settling
+     - 0.92 ns
+     - 26.1 ns
+     - at most 100 ns
+
+The buffer's tail current on the extracted bias slice is therefore 100.76% of
+I_T at tt and 99.45% at ss. With the R_L that ``sim/sizing/run_sizing.py``
+gives for the load resistor, 1486 Ohm at tt and 1638 Ohm at ss, that is
+271 uA and 219 uA against I_T of 269 and 220 uA.

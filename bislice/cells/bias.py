@@ -100,14 +100,8 @@ class Rows:
         else:
             self.canvas.place(component, x, self.y(y), rotation=rotation)
 
-    def wire(self, metal, x0, y0, x1, y1, width=PAD):
-        half = width / 2
-        if abs(y0 - y1) < 1e-9:
-            self.box(metal, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-        elif abs(x0 - x1) < 1e-9:
-            self.box(metal, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-        else:
-            raise ValueError("wires run along one axis")
+    def wire(self, metal, x0, y0, x1, y1):
+        self.canvas.wire(metal, x0, self.y(y0), x1, self.y(y1))
 
     def column(self, x, y0, y1):
         self.box("Metal1", x - COLUMN / 2, y0, x + COLUMN / 2, y1)

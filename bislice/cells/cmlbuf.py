@@ -28,17 +28,6 @@ GATE_PAD = (0.34, PAD)
 NARROW_PAD = (PAD, 0.5)
 
 
-def wire(canvas, metal, x0, y0, x1, y1, width=PAD):
-    """A straight wire between two points on one axis."""
-    half = width / 2
-    if abs(y0 - y1) < 1e-9:
-        canvas.box(metal, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
-    elif abs(x0 - x1) < 1e-9:
-        canvas.box(metal, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
-    else:
-        raise ValueError("wires run along one axis")
-
-
 def extent(device):
     return devices.column_x(device)[-1] + devices.COLUMN_INSET
 
@@ -93,7 +82,7 @@ def build(template):
             canvas.box("Metal1", x - COLUMN / 2, bottom, x + COLUMN / 2, device_bottom + 0.01)
             canvas.via("Metal1", x, TAIL_NET_Y)
             tail_node.append(x)
-    wire(canvas, "Metal2", min(tail_node), TAIL_NET_Y, max(tail_node), TAIL_NET_Y)
+    canvas.wire("Metal2", min(tail_node), TAIL_NET_Y, max(tail_node), TAIL_NET_Y)
 
     # pair gates
     gate_y = pair_top + rules.GATE_ENDCAP + GATE_BAR / 2
@@ -110,16 +99,16 @@ def build(template):
     # INP: stub, riser, run to the left gate
     inp_y = template.signal_y("INP")
     frame.stub("INP", "left", INP_RISER_X)
-    wire(canvas, "Metal2", INP_RISER_X, inp_y, INP_RISER_X, gate_y)
-    wire(canvas, "Metal2", INP_RISER_X, gate_y, left_columns[0], gate_y)
+    canvas.wire("Metal2", INP_RISER_X, inp_y, INP_RISER_X, gate_y)
+    canvas.wire("Metal2", INP_RISER_X, gate_y, left_columns[0], gate_y)
 
     # INN: stub, riser, Metal3 run over the left half, drop to the right gate
     inn_y = template.signal_y("INN")
     frame.stub("INN", "left", INN_RISER_X)
-    wire(canvas, "Metal2", INN_RISER_X, inn_y, INN_RISER_X, INN_RUN_Y)
+    canvas.wire("Metal2", INN_RISER_X, inn_y, INN_RISER_X, INN_RUN_Y)
     canvas.via("Metal2", INN_RISER_X, INN_RUN_Y)
-    wire(canvas, "Metal3", INN_RISER_X, INN_RUN_Y, right_columns[-1], INN_RUN_Y)
-    wire(canvas, "Metal3", right_columns[-1], INN_RUN_Y, right_columns[-1], gate_y)
+    canvas.wire("Metal3", INN_RISER_X, INN_RUN_Y, right_columns[-1], INN_RUN_Y)
+    canvas.wire("Metal3", right_columns[-1], INN_RUN_Y, right_columns[-1], gate_y)
     canvas.via("Metal2", right_columns[-1], gate_y, lower_pad=NARROW_PAD)
 
     # loads, inner heads to the drains and outer heads up to VDD
@@ -140,18 +129,18 @@ def build(template):
         canvas.via("Metal1", x, DRAIN_VIA_Y)
     outn_y = template.signal_y("OUTN")
     outp_y = template.signal_y("OUTP")
-    wire(canvas, "Metal2", drain_n, DRAIN_VIA_Y, drain_n, outn_y)
-    wire(canvas, "Metal2", drain_n, LOAD_HEAD_Y, centre - inner_head, LOAD_HEAD_Y)
+    canvas.wire("Metal2", drain_n, DRAIN_VIA_Y, drain_n, outn_y)
+    canvas.wire("Metal2", drain_n, LOAD_HEAD_Y, centre - inner_head, LOAD_HEAD_Y)
     canvas.via("Metal1", centre - inner_head, LOAD_HEAD_Y)
-    wire(canvas, "Metal2", drain_p, DRAIN_VIA_Y, drain_p, outp_y)
-    wire(canvas, "Metal2", drain_p, LOAD_HEAD_Y, centre + inner_head, LOAD_HEAD_Y)
+    canvas.wire("Metal2", drain_p, DRAIN_VIA_Y, drain_p, outp_y)
+    canvas.wire("Metal2", drain_p, LOAD_HEAD_Y, centre + inner_head, LOAD_HEAD_Y)
     canvas.via("Metal1", centre + inner_head, LOAD_HEAD_Y)
 
     # OUTP straight out, OUTN over the right half on Metal3
     frame.stub("OUTP", "right", drain_p)
     canvas.via("Metal2", drain_n, outn_y)
     drop_x = width - OUTN_DROP_INSET
-    wire(canvas, "Metal3", drain_n, outn_y, drop_x, outn_y)
+    canvas.wire("Metal3", drain_n, outn_y, drop_x, outn_y)
     canvas.via("Metal2", drop_x, outn_y)
     frame.stub("OUTN", "right", drop_x)
     return canvas

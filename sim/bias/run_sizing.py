@@ -45,7 +45,7 @@ FIGURES = [
     ("vbn", "V"), ("vbnl", "V"),
     ("vbn_drop_pct", "%"), ("vbnl_drop_pct", "%"),
     ("vbn_offset_mv", "mV"), ("vbnl_offset_mv", "mV"),
-    ("tail_current_pct", "%"), ("r_load", "ohm"),
+    ("tail_current_pct", "%"), ("balance_current_pct", "%"), ("r_load", "ohm"),
     ("bias_supply_ua", "uA"), ("lane_tails_ma", "mA"),
     ("ota_tail_margin_mv", "mV"), ("ota_mirror_ratio", ""),
     ("ota_output_margin_mv", "mV"),
@@ -62,11 +62,15 @@ def deck(corner, circuit=BIAS):
 vsupply vdd 0 {{supply}}
 vbias vdd_bias 0 {{supply}}
 vdut vdd_dut 0 {{supply}}
+vbalance vdd_balance 0 {{supply}}
 vlow low 0 {{supply - swing}}
+vmiddle middle 0 {{supply - swing / 2}}
 xbias vbn vbnl vdd_bias 0 bislice_bias
 * the lane's tails, each buffer switched as the replica is
 {buffers}
 xdut vdd_dut low dut_outp dut_outn vbn vdd_dut 0 bislice_cmlbuf_1
+* one buffer at balance, both inputs at the common mode
+xbalance middle middle balance_outp balance_outn vbn vdd_balance 0 bislice_cmlbuf_1
 * R_L at this corner, with VSW across it
 xrl vdd rl_low 0 rppd w=0.5u l=2.65u
 vrl rl_low 0 {{supply - swing}}
@@ -86,10 +90,11 @@ let vbn_offset_mv = (v(xbias.rep) - v(xbias.vref)) * 1000
 let vbnl_offset_mv = (v(xbias.repl) - v(xbias.vref)) * 1000
 let r_load = swing / i(vrl)
 let tail_current_pct = -i(vdut) / i(vrl) * 100
+let balance_current_pct = -i(vbalance) / i(vrl) * 100
 let bias_supply_ua = -i(vbias) * 1e6
 let lane_tails_ma = -i(vsupply) * 1e3 - i(vrl) * 1e3
 print vbn vbnl vbn_drop_pct vbnl_drop_pct vbn_offset_mv vbnl_offset_mv
-print tail_current_pct r_load bias_supply_ua lane_tails_ma
+print tail_current_pct balance_current_pct r_load bias_supply_ua lane_tails_ma
 let ota_tail_margin_mv = (@n.xbias.xota_tail.nsg13_lv_nmos[vds] - @n.xbias.xota_tail.nsg13_lv_nmos[vdss]) * 1000
 let ota_mirror_ratio = @n.xbias.xota_tail.nsg13_lv_nmos[ids] / @n.xbias.xref_diode.nsg13_lv_nmos[ids]
 let ota_output_margin_mv = (@n.xbias.xota_in_ref.nsg13_lv_nmos[vds] - @n.xbias.xota_in_ref.nsg13_lv_nmos[vdss]) * 1000
