@@ -101,9 +101,11 @@ def _ota(prefix, replica, output, tail):
 # carries I_T / 2 at the buffer's current density and drops VSW. The VBNL
 # replica adds the latch's clock device, held on at VCKH = 6/7 VDD, which
 # stands for the clock buffer's high level (a shift of VDD / 7, 0.154 V at
-# ss and 0.171 V at tt). The OTA tails mirror four times the current that
-# the rhigh reference sets in ref_diode. The decoupling devices are NMOS
-# capacitors to VSS and set the loop's dominant pole (see doc/bias.rst).
+# ss and 0.171 V at tt). The OTA tails are four times as wide as ref_diode,
+# which the rhigh reference feeds, but they work in triode and carry only 3.1
+# times its current at tt and 2.2 times at ss. The decoupling devices are
+# NMOS capacitors to VSS and set each loop's dominant pole (the bias slice's
+# design note gives the reasons for these sizes).
 BIAS = Circuit(
     name="bislice_bias",
     ports=("VBN", "VBNL", "VDD", "VSS"),

@@ -48,9 +48,9 @@ and a five-transistor OTA.
   4/1 um tail. VREF = VDD - VSW = 2/3 VDD and VCKH come from one string of
   21 equal rppd units, 3 and 7 units below VDD, so both ratios are exact
   whatever the sheet and head resistances are.
-* The OTA tails mirror four times the current that an rhigh resistor of
-  0.5 x 14 um sets in a diode-connected NMOS. The mirror needs no start-up
-  circuit.
+* The OTA tails are mirrored from a diode-connected NMOS that an rhigh
+  resistor of 0.5 x 14 um feeds from VDD. They are four times as wide as the
+  diode. The mirror needs no start-up circuit.
 * NMOS capacitors to VSS, 88.5 um2 of gate on VBN and 15 um2 on VBNL, set the
   dominant pole of each loop. VBN needs the larger one because a step of VDD
   kicks VBN through the gate-drain capacitance of the lane's tails, and the
@@ -165,11 +165,14 @@ is), one more buffer whose supply current is the tail current, and an rppd
 of the load's size with VSW across it. The supply ramps up in 1 us, holds
 until 1.6 us, steps up by 5% in 100 ps and holds until 2 us.
 ``bislice/waveforms.py`` takes the start-up and step figures from the run's
-waveforms. The figures below come from one run of ``signoff run
-signoff/bislice.toml --only spec``, with ngspice 45 and the kit's models on
-the netlists that ``signoff extract`` writes.
+waveforms. The figures below come from the spec check of one whole run of
+``signoff run signoff/bislice.toml``, as ``bash .ci/run`` calls it on a fresh
+clone, with ngspice 45 and the kit's models on the netlists that ``signoff
+extract`` writes. The same run's faults check found the planted exchange of
+the OTA inputs (``tests/faults/ota_inputs_swapped.patch``), which brought the
+VBN replica drop to 0.63% of VSW.
 
-.. table:: Bias bench on the extracted netlists (signoff run --only spec)
+.. table:: Bias bench on the extracted netlists (the spec check of bash .ci/run)
 
    =====================================  =========  =========  ============
    Figure                                 tt         ss         Limit

@@ -578,9 +578,10 @@ the divider.
 Measured rows
 -------------
 
-These figures come from one run of ``signoff run signoff/bislice.toml --only
-spec`` with ngspice 45 and the kit's models, on the netlists that ``signoff
-extract`` wrote for the 36.0 um bias slice and the buffer. The bias bench
+These figures come from the spec check of one whole run of ``signoff run
+signoff/bislice.toml``, as ``bash .ci/run`` calls it on a fresh clone, with
+ngspice 45 and the kit's models, on the netlists that ``signoff extract``
+wrote for the 36.0 um bias slice and the buffer. The bias bench
 holds the extracted bias slice with fifteen extracted buffers on VBN, the load
 of one data lane, and one more buffer whose supply current is the tail
 current.

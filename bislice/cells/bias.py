@@ -11,8 +11,8 @@ DEVICES_X = 5.3
 # Metal2 risers between the rail via stacks, one for each net that crosses rows
 RISER_X = {"VBN": 0.72, "VBNL": 1.68, "VREF": 2.64, "NB": 3.60, "VCKH": 4.56}
 
-# Metal3 branches from the risers; clear of the bias tracks and of the
-# tiler's head feed band around 0.84 um
+# Metal3 branches from the risers, clear of the bias tracks and of the
+# template's head_feed track, which a test of the slice holds them to
 NB_BRANCH_Y = 1.68
 REP_RUN_Y = 4.2
 VREF_BRANCH_Y = 5.04

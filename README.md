@@ -20,9 +20,12 @@ On a fresh machine of this project's kind, two commands do all the set-up:
     make          # venv, then every cell's GDS, CDL and LEF under build/, copied to cells/
     make test     # unit tests, then signoff run signoff/bislice.toml
 
-`make cells` builds under `build/` only. `make views` copies the small views
-(CDL and LEF) into `cells/CELL/`; commit them with the generator change that
-made them.
+`make cells` builds under `build/` only, and again only when a generator
+source is newer than its last build. `make views` copies the small views (CDL
+and LEF) into `cells/CELL/`; commit them with the generator change that made
+them. `make extract` runs `signoff extract` on every cell, which the unit
+tests need, since the bias slice's hand calculations read its extracted
+netlist; `make test` does it first.
 
 ## Cells
 
