@@ -118,9 +118,9 @@ one net, which sit half a stack pitch from the first two stacks.
 The kit's DRC deck, with all rules but density, found nothing in the slice
 alone, nor in an array of a lane (the bias slice and three rows of three
 buffers, R0, MX and R0), the same lane flipped above it, and a second bias
-slice on its left. That array was a probe outside CI, built from the 33.6 um
-version of this generator's GDS with a throw-away KLayout script, and was not
-built again after the slice was widened.
+slice on its left. That array was a probe outside CI, built from this
+generator's GDS with a throw-away KLayout script, and was run on both the
+first 33.6 um slice and the present 36.0 um one.
 
 Schematic sizing
 ----------------
