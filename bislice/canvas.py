@@ -41,7 +41,7 @@ class Canvas:
 
     def wire(self, metal, x0, y0, x1, y1, width=None):
         """A straight wire between two points on one axis, as wide as a via pad unless told."""
-        half = (width or rules.VIA + 2 * rules.METAL_OVER_VIA) / 2
+        half = (width or rules.VIA_PAD) / 2
         if abs(y0 - y1) < 1e-9:
             self.box(metal, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
         elif abs(x0 - x1) < 1e-9:
@@ -54,7 +54,7 @@ class Canvas:
     def via(self, lower, x, y, lower_pad=None, upper_pad=None):
         """One cut from `lower` to the metal above, with square pads."""
         upper = layers.metal_above(lower)
-        pad = rules.VIA + 2 * rules.METAL_OVER_VIA
+        pad = rules.VIA_PAD
         self.centred(layers.VIA_ABOVE[lower], x, y, rules.VIA, rules.VIA)
         self.centred(lower, x, y, *(lower_pad or (pad, pad)))
         self.centred(upper, x, y, *(upper_pad or (pad, pad)))

@@ -58,10 +58,9 @@ DIVIDER_PITCH = 0.8
 REF_RES_X = 6.0
 REF_RES_Y = 5.5
 
-PAD = rules.VIA + 2 * rules.METAL_OVER_VIA
-COLUMN = 0.16
-# a gate contact's via pad stretches along x to meet the Metal1 area rule
-GATE_PAD = (0.34, PAD)
+PAD = rules.VIA_PAD
+COLUMN = devices.COLUMN_WIDTH
+GATE_PAD = rules.GATE_VIA_PAD
 TAP_VIA_RISE = 0.3
 DECAP_CONTACT_PITCH = 1.0
 

@@ -20,11 +20,11 @@ INN_RUN_Y = 5.46
 LOAD_HEAD_Y = 5.01
 OUTN_DROP_INSET = 0.4
 
-PAD = rules.VIA + 2 * rules.METAL_OVER_VIA
-COLUMN = 0.16
+PAD = rules.VIA_PAD
+COLUMN = devices.COLUMN_WIDTH
 # Lone pads beside a column or a riser stretch along the free axis to meet
 # the area rule (0.09 um2 on Metal1, 0.144 um2 above) without crowding it.
-GATE_PAD = (0.34, PAD)
+GATE_PAD = rules.GATE_VIA_PAD
 NARROW_PAD = (PAD, 0.5)
 
 
