@@ -263,7 +263,6 @@ def loop(frame, template, row, kind):
     gates = []
     for device, x_device in zip(stack, stack_x):
         contact_x = x_device - GATE_CONTACT_OFFSET
-        fingers = devices.finger_x(device)
         y_gate = gate_bar(rows, device, x_device, PAIR_BOTTOM, low=contact_x - 0.15)
         rows.contact(contact_x, y_gate)
         gates.append((contact_x, y_gate))
@@ -287,7 +286,7 @@ def loop(frame, template, row, kind):
     for name, y in ((f"{replica}_load_b", LOAD_LOW_Y), (f"{replica}_load_a", LOAD_HIGH_Y)):
         resistor = c.device(name)
         rows.place(resistor, load_left + devices.RPPD_EXTENT, y + resistor.width / 2, rotation=270)
-    along, across = devices.RPPD_HEAD_PAD
+    along = devices.RPPD_HEAD_PAD[0]
     right_head = load_left + reach + devices.RPPD_HEAD
     rows.via("Metal1", replica_drain, LOAD_LOW_Y)
     rows.box("Metal1", right_head - along / 2, LOAD_LOW_Y, right_head + along / 2, LOAD_HIGH_Y)
@@ -310,7 +309,8 @@ def loop(frame, template, row, kind):
 
 
 def decap(rows, template, device, x):
-    """An NMOS capacitor to VSS with contacts along its gate under the track of its net."""
+    """An NMOS capacitor to VSS, its gate contacted along its length under the
+    VBN track and joined to the track of its own net."""
     rows.place(device, x, DECAP_BOTTOM)
     for column_x in columns(device, x):
         rows.column(column_x, 0, DECAP_BOTTOM)
@@ -333,7 +333,7 @@ def decap(rows, template, device, x):
 def reference_row(frame, template):
     rows = Rows(frame, 2)
     c = BIAS
-    along, across = devices.RPPD_HEAD_PAD
+    along = devices.RPPD_HEAD_PAD[0]
 
     # divider, 21 vertical units with alternate heads joined
     units = [c.device(f"div_{index}") for index in range(1, 22)]
