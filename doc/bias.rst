@@ -45,17 +45,18 @@ and a five-transistor OTA.
   be sized for the same shift, or VCKH moved with it.
 * Each OTA has an NMOS input pair of 1/1 um with the replica drain on the
   diode side and VREF on the output side, a PMOS mirror of 4/0.5 um and a
-  4/1 um tail. VREF = VDD - VSW = 2/3 VDD and VCKH come from one string of
-  21 equal rppd units, 3 and 7 units below VDD, so both ratios are exact
-  whatever the sheet and head resistances are.
+  4/1 um tail. VCKH and VREF = VDD - VSW = 2/3 VDD come from one string of
+  21 equal rppd units, taken 3 and 7 units below VDD, so both ratios are
+  exact whatever the sheet and head resistances are.
 * The OTA tails are mirrored from a diode-connected NMOS that an rhigh
   resistor of 0.5 x 14 um feeds from VDD. They are four times as wide as the
   diode. The mirror needs no start-up circuit.
 * NMOS capacitors to VSS, 88.5 um2 of gate on VBN and 15 um2 on VBNL, set the
   dominant pole of each loop. VBN needs the larger one because a step of VDD
   kicks VBN through the gate-drain capacitance of the lane's tails, and the
-  kick must stay below the loop's own response to the step. With 71.5 um2 the
-  extracted slice overshot by 10.02% at tt in the bias bench, against the
+  kick must stay below the loop's own response to the step. With 71.5 um2,
+  in the first 33.6 um slice, signoff's run of the bias bench on the
+  extracted netlist gave an overshoot of 10.02% at tt against the
   specification's 10%, so the slice was widened by 2.4 um for more
   decoupling.
 
@@ -65,8 +66,8 @@ chose short, narrow input devices to pull that node down, since the pair's
 gain, and with it the systematic offset, fall sharply once the output device
 leaves saturation. The price is that the OTA tail works in triode at tt and
 ss, so it carries 3.1 times the reference current at tt and 2.2 times at ss
-rather than the four times its width sets, and the loop's DC gain is about
-30 dB. Giving the tail a quarter of the saturation voltage and the inputs
+rather than the four times its width sets, and the loop's DC gain is 30 to
+32 dB in the open-loop runs of the hand-calculation tests. Giving the tail a quarter of the saturation voltage and the inputs
 twice the width (``run_sizing.py --ota saturated``) still left the tail in
 triode at ss and moved the replica drop there from 99.4% to 97.2% of VSW, so
 we kept the drawn sizes. The offset that remains is largest at ff, where VDD
