@@ -2,7 +2,8 @@ bislice_bias: replica regulation, tail current, start-up and a 5% supply step
 
 * The run's times are written out as numbers because the control section
 * reads no parameters. The post of bench bias in signoff/bislice.toml names
-* the same ramp end, step and stop, so change them together.
+* the same ramp end, step and stop, and tests/test_waveforms.py holds the
+* two to each other.
 .param vdd=1.2
 
 * Supply: 1 us ramp, hold, 5% step in 100 ps

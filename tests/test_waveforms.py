@@ -1,4 +1,7 @@
 import math
+import re
+import shlex
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -258,3 +261,41 @@ def test_times_are_read_as_ngspice_writes_them():
     assert waveforms.seconds("100n") == pytest.approx(100e-9)
     assert waveforms.seconds("2e-6") == pytest.approx(2e-6)
     assert waveforms.seconds("50ps") == pytest.approx(50e-12)
+
+
+# The bench and its post
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench_times(deck):
+    """Ramp end, step and stop time of the bias bench, from its supply and its tran card."""
+    supply = re.search(r"^Vsupply\s+\S+\s+\S+\s+PWL\(([^)]*)\)", deck, re.M | re.I)
+    stop = re.search(r"^tran\s+\S+\s+(\S+)", deck, re.M | re.I)
+    if not supply or not stop:
+        raise ValueError("the bench has no PWL supply or no tran card")
+    times = supply.group(1).split()[0::2]
+    return waveforms.seconds(times[1]), waveforms.seconds(times[2]), waveforms.seconds(stop.group(1))
+
+
+def post_times(config):
+    (bench,) = [bench for bench in tomllib.loads(config)["bench"] if bench["name"] == "bias"]
+    words = shlex.split(bench["post"])
+    return tuple(waveforms.seconds(words[words.index(flag) + 1]) for flag in ("--ramp-end", "--step", "--end"))
+
+
+def test_post_reads_the_times_the_bench_runs():
+    deck = (ROOT / "benches" / "bias.sp").read_text()
+    config = (ROOT / "signoff" / "bislice.toml").read_text()
+    assert post_times(config) == pytest.approx(bench_times(deck))
+
+
+def test_a_bench_whose_step_moved_is_told_apart():
+    deck = (ROOT / "benches" / "bias.sp").read_text().replace("1.6u {vdd} 1.6001u", "1.7u {vdd} 1.7001u")
+    config = (ROOT / "signoff" / "bislice.toml").read_text()
+    assert post_times(config) != pytest.approx(bench_times(deck))
+
+
+def test_a_bench_without_its_supply_fails():
+    with pytest.raises(ValueError, match="no PWL supply"):
+        bench_times("bias bench\n.end\n")
