@@ -1,0 +1,498 @@
+"""Timing, capacitance, leakage and energy of the CML cells from ngspice runs on their extracted netlists."""
+
+import argparse
+import ast
+import itertools
+import operator
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty, ngspice, waveforms
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Table grid
+SLEWS_NS = (0.01, 0.02, 0.04, 0.08, 0.16)
+LOADS_FF = (2.0, 5.0, 10.0, 20.0, 40.0)
+
+# Thresholds as shares of each pin's own swing: an input's between its CML
+# levels, an output's between its settled levels before and after the edge.
+INPUT_MIDDLE = liberty.THRESHOLDS["input"] / 100
+OUTPUT_MIDDLE = liberty.THRESHOLDS["output"] / 100
+SLEW_LOWER = liberty.THRESHOLDS["slew_lower"] / 100
+SLEW_UPPER = liberty.THRESHOLDS["slew_upper"] / 100
+
+# Transient: the true inputs rise at the first edge and fall at the second
+SETTLE_NS = 2.0
+FIRST_EDGE_NS, SECOND_EDGE_NS, STOP_NS = SETTLE_NS, 2 * SETTLE_NS, 3 * SETTLE_NS
+MAX_STEP_PS = 5.0
+OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16"
+
+# Extra points: a table entry that its neighbours miss by more than BEND of
+# its value adds a point on each side of it, for at most REFINEMENTS rounds.
+BEND = 0.1
+BEND_FLOOR_NS = 0.001
+REFINEMENTS = 2
+
+# An output that crosses a threshold more than once must settle within this.
+CROSSING_SPREAD_NS = 0.001
+
+# An output counts as settled when its last tenth of a window moves by less
+# than this share of its swing.
+SETTLED_SHARE = 1e-3
+
+MODEL_FILES = {"MOSlv": "mos_{process}", "RES": "res_{res}", "CAP": "cap_{cap}"}
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    cap: str
+    lib: Path
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    """A differential CML cell: pairs of inputs that switch together, outputs that follow one input each."""
+
+    name: str
+    pairs: tuple
+    follows: dict
+    bias_pins: tuple = ()
+
+    @property
+    def inputs(self):
+        return tuple(pin for pair in self.pairs for pin in pair)
+
+    @property
+    def outputs(self):
+        return tuple(self.follows)
+
+
+CELLS = {
+    "bislice_cmlbuf_1": CellSpec("bislice_cmlbuf_1", pairs=(("INP", "INN"),), follows={"OUTP": "INP", "OUTN": "INN"},
+                                 bias_pins=("VBN",)),
+}
+
+
+@dataclass
+class Setup:
+    spec: CellSpec
+    levels: dict
+    fixture: str
+    netlists: tuple
+    area: float
+
+
+@dataclass
+class Edge:
+    """What one output did at one input edge."""
+
+    delay: float
+    slew: float
+    energy: float
+
+
+@dataclass
+class Point:
+    slew: float
+    load: float
+    edges: dict = field(default_factory=dict)
+    charges: dict = field(default_factory=dict)
+    static: dict = field(default_factory=dict)
+
+
+# Configuration
+
+_OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def volts(text, vdd):
+    """A level of the sign-off configuration, a number or arithmetic on vdd."""
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id == "vdd":
+            return vdd
+        if isinstance(node, ast.BinOp) and type(node.op) in _OPERATORS:
+            return _OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise CharacterisationError(f"level {text!r} is not arithmetic on numbers and vdd")
+    try:
+        return value(ast.parse(str(text), mode="eval").body)
+    except SyntaxError:
+        raise CharacterisationError(f"level {text!r} is not arithmetic on numbers and vdd") from None
+
+
+def read_corners(limits_path, root=ROOT):
+    limits = tomllib.loads(Path(limits_path).read_text())
+    corners = []
+    for entry in limits.get("corner", []):
+        libs = entry.get("lib", [])
+        if len(libs) != 1:
+            raise CharacterisationError(f"{limits_path}: corner {entry.get('name')} names {len(libs)} Liberty files, not one")
+        corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                              entry["res"], entry["cap"], root / libs[0]))
+    if not corners:
+        raise CharacterisationError(f"{limits_path}: no corner")
+    return corners
+
+
+def read_setup(config_path, name, extracted, lef_folder):
+    if name not in CELLS:
+        raise CharacterisationError(f"{name}: the characteriser has no description of this cell")
+    spec = CELLS[name]
+    config = tomllib.loads(Path(config_path).read_text())
+    entries = [entry for entry in config.get("cell", []) if entry.get("name") == name]
+    if len(entries) != 1:
+        raise CharacterisationError(f"{config_path}: {len(entries)} [[cell]] entries for {name}, not one")
+    entry = entries[0]
+    levels = entry.get("levels", {})
+    missing = [pin for pin in spec.inputs if pin not in levels]
+    if missing:
+        raise CharacterisationError(f"{config_path}: {name} has no levels for {', '.join(missing)}")
+    fixture = entry.get("fixture", "")
+    library = config.get("library", {}).get("cells", [])
+    around = [cell for cell in library if cell != name and cell in fixture.split()]
+    netlists = []
+    for cell in [name, *around]:
+        path = Path(extracted) / f"{cell}.spice"
+        if not path.is_file():
+            raise CharacterisationError(f"{name}: no extracted netlist {path}; run make extract")
+        netlists.append(path)
+    return Setup(spec, {pin: levels[pin] for pin in spec.inputs}, fixture, tuple(netlists), lef_area(lef_folder, name))
+
+
+def lef_area(folder, name):
+    path = Path(folder) / f"{name}.lef"
+    if not path.is_file():
+        raise CharacterisationError(f"{name}: no LEF {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            return float(words[1]) * float(words[3].rstrip(";"))
+    raise CharacterisationError(f"{path}: no SIZE line")
+
+
+# Decks
+
+def ramp_ns(slew):
+    """A straight ramp whose lower to upper threshold time is slew."""
+    return slew / (SLEW_UPPER - SLEW_LOWER)
+
+
+def source(pin, low, high, rising_first, slew):
+    half = ramp_ns(slew) / 2
+    start, end = (low, high) if rising_first else (high, low)
+    points = [(0, start), (FIRST_EDGE_NS - half, start), (FIRST_EDGE_NS + half, end),
+              (SECOND_EDGE_NS - half, end), (SECOND_EDGE_NS + half, start)]
+    text = " ".join(f"{time:.6g}n {level:.9g}" for time, level in points)
+    return f"v{pin.lower()} {pin.lower()} 0 pwl({text})"
+
+
+def deck(setup, corner, slew, load):
+    spec = setup.spec
+    lines = [f"* {spec.name} at {corner.name}, input slew {slew:g} ns, load {load:g} fF"]
+    lines += [f".lib corner{file}.lib {section.format(**vars(corner))}" for file, section in MODEL_FILES.items()]
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [f'.include "{path.resolve()}"' for path in setup.netlists]
+    lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for true, complement in spec.pairs:
+        for pin, rising_first in ((true, True), (complement, False)):
+            low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
+            lines.append(source(pin, low, high, rising_first, slew))
+    ports = " ".join(port.lower() for port in port_order(setup))
+    lines.append(f"xdut {ports} {spec.name}")
+    lines += [f"cload_{pin.lower()} {pin.lower()} 0 {load:g}f" for pin in spec.outputs]
+    lines += [line for line in setup.fixture.splitlines() if line.strip()]
+    probes = [*(f"v({pin.lower()})" for pin in spec.inputs + spec.outputs), "i(vvdd)",
+              *(f"i(v{pin.lower()})" for pin in spec.inputs)]
+    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"tran 0.1p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p", f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def port_order(setup):
+    path = setup.netlists[0]
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == setup.spec.name:
+            return words[2:]
+    raise CharacterisationError(f"{path}: no .subckt {setup.spec.name}")
+
+
+# Measurement
+
+def crossings(time, value, level, rising):
+    over = (value - level) * (1 if rising else -1)
+    index = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0))
+    return time[index] + (time[index + 1] - time[index]) * (-over[index]) / (over[index + 1] - over[index])
+
+
+def one_crossing(time, value, level, rising, what):
+    found = crossings(time, value, level, rising)
+    if found.size == 0:
+        raise CharacterisationError(f"{what} never crosses {level:.4g} V")
+    if found[-1] - found[0] > CROSSING_SPREAD_NS * 1e-9:
+        raise CharacterisationError(f"{what} crosses {level:.4g} V {found.size} times over {1e12 * (found[-1] - found[0]):.3g} ps")
+    return float(found[-1])
+
+
+def sample(waves, name, time, where):
+    """The last value of a column at or before time."""
+    before = waves[name][waves.time <= time]
+    if before.size == 0:
+        raise CharacterisationError(f"{where}: {name} has no value before {time:g} s")
+    return float(before[-1])
+
+
+def settled_levels(time, value, where):
+    """The output's levels at the window's two ends; the end must have settled."""
+    before, after = float(value[0]), float(value[-1])
+    tail = value[time >= time[-1] - 0.1 * (time[-1] - time[0])]
+    if np.ptp(tail) > SETTLED_SHARE * abs(after - before):
+        raise CharacterisationError(f"{where} has not settled by {time[-1]:g} s")
+    return before, after
+
+
+def charge(time, current):
+    """What a source delivers beyond its standing current, which is the window's last value."""
+    delivered = -(current - current[-1])
+    return float(np.sum((delivered[1:] + delivered[:-1]) / 2 * np.diff(time)))
+
+
+def measure(waves, setup, corner, slew, load, where):
+    spec = setup.spec
+    first, second, stop = (value * 1e-9 for value in (FIRST_EDGE_NS, SECOND_EDGE_NS, STOP_NS))
+    ramp = ramp_ns(slew) * 1e-9
+    point = Point(slew, load)
+    windows = {1: (first - ramp / 2 - 50e-12, second - ramp / 2), 0: (second - ramp / 2 - 50e-12, stop)}
+
+    # Static power in both states
+    for rising, (start, _) in windows.items():
+        powers = [corner.vdd * -sample(waves, "i(vvdd)", start, where)]
+        for pin in spec.inputs:
+            powers.append(sample(waves, f"v({pin.lower()})", start, where) * -sample(waves, f"i(v{pin.lower()})", start, where))
+        point.static[1 - rising] = sum(powers)
+
+    for rising, (start, end) in windows.items():
+        time, supply = waves.window("i(vvdd)", start, end)
+        drawn = corner.vdd * charge(time, supply)
+
+        # Inputs: the true pin moves with rising, its complement against it
+        moved = {}
+        for true, complement in spec.pairs:
+            moved[true], moved[complement] = rising, 1 - rising
+        entered = {}
+        for pin, direction in moved.items():
+            low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
+            _, pin_volts = waves.window(f"v({pin.lower()})", start, end)
+            entered[pin] = one_crossing(time, pin_volts, low + INPUT_MIDDLE * (high - low), direction, f"{where}: input {pin}")
+            _, current = waves.window(f"i(v{pin.lower()})", start, end)
+            point.charges[pin, direction] = abs(charge(time, current)) / (high - low)
+
+        # Outputs
+        switching = len(spec.outputs)
+        for pin, related in spec.follows.items():
+            direction = moved[related]
+            what = f"{where}: output {pin}"
+            _, value = waves.window(f"v({pin.lower()})", start, end)
+            before, after = settled_levels(time, value, what)
+            if (after - before) * (1 if direction else -1) <= 0:
+                raise CharacterisationError(f"{what} goes from {before:.4g} V to {after:.4g} V, against {related}")
+            middle, lower, upper = (one_crossing(time, value, before + share * (after - before), direction, what)
+                                    for share in (OUTPUT_MIDDLE, SLEW_LOWER, SLEW_UPPER))
+            energy = drawn / switching - load * 1e-15 * corner.vdd ** 2 / 2
+            point.edges[pin, direction] = Edge(middle - entered[related], abs(upper - lower), energy)
+    return point
+
+
+def simulate(setup, corner, slew, load, runs):
+    where = f"{setup.spec.name} at {corner.name}, input slew {slew:g} ns, load {load:g} fF"
+    folder = Path(runs) / setup.spec.name / corner.name / f"slew{slew:g}_load{load:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "waves.txt").unlink(missing_ok=True)
+    try:
+        ngspice.run(deck(setup, corner, slew, load), folder, expected=(), where=where)
+        waves = waveforms.read(folder / "waves.txt")
+        point = measure(waves, setup, corner, slew, load, where)
+    except (ngspice.SimulationError, waveforms.WaveformError) as error:
+        raise CharacterisationError(str(error) if where in str(error) else f"{where}: {error}") from None
+
+    # The deck and log stay for a look; the waves, a few hundred kB each, go.
+    (folder / "waves.txt").unlink()
+    return point
+
+
+# Grid
+
+def workers():
+    given = os.environ.get("BISLICE_JOBS")
+    return int(given) if given else len(os.sched_getaffinity(0))
+
+
+def run_points(setup, corner, pairs, runs, found, jobs):
+    wanted = [pair for pair in pairs if pair not in found]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(wanted) or 1))) as pool:
+        results = list(pool.map(lambda pair: simulate(setup, corner, *pair, runs), wanted))
+    found.update(zip(wanted, results))
+
+
+def bends(axis, values):
+    """Indices of the interior entries that linear interpolation from their neighbours misses by more than BEND."""
+    marked = []
+    for index in range(1, len(axis) - 1):
+        estimate = np.interp(axis[index], [axis[index - 1], axis[index + 1]], [values[index - 1], values[index + 1]])
+        scale = max(abs(values[index]), BEND_FLOOR_NS)
+        if abs(values[index] - estimate) > BEND * scale:
+            marked.append(index)
+    return marked
+
+
+def refined(axis, marked):
+    added = set()
+    for index in marked:
+        added.add(round((axis[index - 1] + axis[index]) / 2, 6))
+        added.add(round((axis[index] + axis[index + 1]) / 2, 6))
+    return tuple(sorted(set(axis) | added))
+
+
+def tables_of(found, slews, loads, spec):
+    """{(output, direction, kind): 2-D array over slews and loads} with kind delay, slew or energy."""
+    tables = {}
+    for pin, direction, kind in itertools.product(spec.outputs, (1, 0), ("delay", "slew", "energy")):
+        tables[pin, direction, kind] = np.array([[getattr(found[slew, load].edges[pin, direction], kind) for load in loads]
+                                                 for slew in slews])
+    return tables
+
+
+def characterise_corner(setup, corner, runs, jobs):
+    slews, loads, found = SLEWS_NS, LOADS_FF, {}
+    for _ in range(REFINEMENTS + 1):
+        run_points(setup, corner, list(itertools.product(slews, loads)), runs, found, jobs)
+        tables = tables_of(found, slews, loads, setup.spec)
+        timing = [values * 1e9 for (pin, direction, kind), values in tables.items() if kind != "energy"]
+        slew_marks = sorted({index for values in timing for column in values.T for index in bends(slews, column)})
+        load_marks = sorted({index for values in timing for row in values for index in bends(loads, row)})
+        if not slew_marks and not load_marks:
+            break
+        slews, loads = refined(slews, slew_marks), refined(loads, load_marks)
+    run_points(setup, corner, list(itertools.product(slews, loads)), runs, found, jobs)
+    return slews, loads, found
+
+
+# Liberty
+
+def capacitances(found, slews, loads, spec):
+    """Charge over swing at the lightest load, as the mean over the input slews, in F."""
+    lightest = loads[0]
+    return {(pin, direction): float(np.mean([found[slew, lightest].charges[pin, direction] for slew in slews]))
+            for pin in spec.inputs for direction in (1, 0)}
+
+
+def static_powers(found):
+    """Mean static power of each state over every run, in W."""
+    states = {}
+    for point in found.values():
+        for state, watts in point.static.items():
+            states.setdefault(state, []).append(watts)
+    return {state: float(np.mean(values)) for state, values in states.items()}
+
+
+def state_condition(spec, state):
+    """The Liberty condition of the state in which the true inputs sit at state."""
+    terms = []
+    for true, complement in spec.pairs:
+        terms += [true if state else f"!{true}", f"!{complement}" if state else complement]
+    return "&".join(terms)
+
+
+def liberty_cell(setup, corner, slews, loads, found):
+    spec = setup.spec
+    tables = tables_of(found, slews, loads, spec)
+    caps = capacitances(found, slews, loads, spec)
+    statics = static_powers(found)
+    pins = []
+    for pin in spec.bias_pins:
+        pins.append(liberty.Pin(pin, "input"))
+    for pin in spec.inputs:
+        rise, fall = caps[pin, 1] * 1e15, caps[pin, 0] * 1e15
+        pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall))
+    for pin, related in spec.follows.items():
+        table = lambda direction, kind, scale: liberty.Table(slews, loads, (tables[pin, direction, kind] * scale).tolist())
+        arc = liberty.Arc(related, "positive_unate",
+                          cell_rise=table(1, "delay", 1e9), rise_transition=table(1, "slew", 1e9),
+                          cell_fall=table(0, "delay", 1e9), fall_transition=table(0, "slew", 1e9),
+                          rise_power=table(1, "energy", 1e15), fall_power=table(0, "energy", 1e15))
+        pins.append(liberty.Pin(pin, "output", function=related, max_capacitance=loads[-1], arcs=(arc,)))
+    leakage = {state_condition(spec, state): watts * 1e9 for state, watts in sorted(statics.items())}
+    return liberty.Cell(spec.name, setup.area, pins, leakage)
+
+
+def library_name(corner):
+    return corner.lib.stem
+
+
+def write_libraries(cells_by_corner, corners, sources):
+    """Every file is written in full to a temporary name first, and all are renamed at the end."""
+    staged = []
+    for corner in corners:
+        text = liberty.render(library_name(corner), corner.vdd, corner.temp, cells_by_corner[corner.name],
+                              generator="bislice.characterise", sources=sources, corner=corner.name)
+        corner.lib.parent.mkdir(parents=True, exist_ok=True)
+        temporary = corner.lib.with_suffix(".lib.partial")
+        temporary.write_text(text)
+        staged.append((temporary, corner.lib))
+    for temporary, final in staged:
+        os.replace(temporary, final)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bislice.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "bislice.toml")
+    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "bislice.limits.toml")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterise")
+    args = parser.parse_args(argv)
+
+    try:
+        corners = read_corners(args.limits)
+        setups = [read_setup(args.config, name, args.extracted, args.lef) for name in args.cells]
+        jobs = workers()
+        cells_by_corner = {}
+        for corner in corners:
+            cells_by_corner[corner.name] = []
+            for setup in setups:
+                slews, loads, found = characterise_corner(setup, corner, args.runs, jobs)
+                cells_by_corner[corner.name].append(liberty_cell(setup, corner, slews, loads, found))
+                print(f"characterised {setup.spec.name} at {corner.name}: {len(slews)} x {len(loads)} points")
+        sources = sorted({str(path.relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else str(path)
+                          for setup in setups for path in setup.netlists})
+        write_libraries(cells_by_corner, corners, sources)
+    except CharacterisationError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for corner in corners:
+        print(f"wrote {corner.lib}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,273 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bislice import characterise, liberty, ngspice, waveforms
+from bislice.characterise import CharacterisationError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+EXTRACTED = ROOT / "build" / "extracted"
+SPEC = characterise.CELLS["bislice_cmlbuf_1"]
+TT = characterise.Corner("tt", "tt", 1.2, 25, "typ", "typ", Path("unused.lib"))
+LEVELS = {"INP": ["vdd - vdd / 3", "vdd"], "INN": ["vdd - vdd / 3", "vdd"]}
+
+
+def setup_of(netlists=(CASES / "ports.spice",)):
+    return characterise.Setup(SPEC, LEVELS, "", tuple(netlists), 61.6896)
+
+
+# Synthetic runs
+
+def ramp(time, centre, duration, start, end):
+    share = np.clip((time - centre) / duration + 0.5, 0, 1)
+    return start + share * (end - start)
+
+
+def synthetic(slew=0.03, delay_ns=0.02, rise_ns=0.04, fall_ns=0.025, sense=1, supply_amps=270e-6, pulse_coulombs=0.0,
+              input_coulombs=4e-15):
+    """A buffer that follows its inputs by delay_ns with straight output ramps, as wrdata would give it."""
+    time = np.arange(0, characterise.STOP_NS * 1e-9, 0.2e-12)
+    first, second = characterise.FIRST_EDGE_NS * 1e-9, characterise.SECOND_EDGE_NS * 1e-9
+    duration = characterise.ramp_ns(slew) * 1e-9
+    low, high = 0.8, 1.2
+    inp = ramp(time, first, duration, low, high) + ramp(time, second, duration, 0, low - high)
+    inn = ramp(time, first, duration, high, low) + ramp(time, second, duration, 0, high - low)
+
+    # Outputs: 20 to 80% times over 0.6 of the ramp
+    def output(rising_first):
+        up, down = (rise_ns, fall_ns) if rising_first else (fall_ns, rise_ns)
+        start, end = (low, high) if rising_first else (high, low)
+        first_ramp = ramp(time, first + delay_ns * 1e-9, up / 0.6 * 1e-9, start, end)
+        return first_ramp + ramp(time, second + delay_ns * 1e-9, down / 0.6 * 1e-9, 0, start - end)
+
+    outp, outn = output(sense == 1), output(sense != 1)
+
+    # Supply: a standing current with a short extra pulse at each edge
+    supply = np.full_like(time, -supply_amps)
+    for centre in (first, second):
+        inside = np.abs(time - centre) < 5e-12
+        supply[inside] -= pulse_coulombs / 10e-12
+    pins = {}
+    for name, centre_sign in (("inp", 1), ("inn", -1)):
+        current = np.zeros_like(time)
+        for centre, sign in ((first, centre_sign), (second, -centre_sign)):
+            inside = np.abs(time - centre) < 5e-12
+            current[inside] = -sign * input_coulombs / 10e-12
+        pins[name] = current
+    columns = {"v(inp)": inp, "v(inn)": inn, "v(outp)": outp, "v(outn)": outn, "i(vvdd)": supply,
+               "i(vinp)": pins["inp"], "i(vinn)": pins["inn"]}
+    return waveforms.Waves(Path("synthetic"), time, columns)
+
+
+def test_measure_reads_delay_and_slew_of_a_known_edge():
+    point = characterise.measure(synthetic(), setup_of(), TT, 0.03, 10, "synthetic")
+    rise, fall = point.edges["OUTP", 1], point.edges["OUTP", 0]
+    assert rise.delay == pytest.approx(20e-12, abs=0.05e-12)
+    assert rise.slew == pytest.approx(40e-12, abs=0.05e-12)
+    assert fall.slew == pytest.approx(25e-12, abs=0.05e-12)
+    assert point.edges["OUTN", 1].slew == pytest.approx(40e-12, abs=0.05e-12)
+    assert point.edges["OUTN", 0].slew == pytest.approx(25e-12, abs=0.05e-12)
+
+
+def test_measure_keeps_rise_and_fall_apart():
+    point = characterise.measure(synthetic(rise_ns=0.025, fall_ns=0.04), setup_of(), TT, 0.03, 10, "synthetic")
+    assert point.edges["OUTP", 1].slew == pytest.approx(25e-12, abs=0.05e-12)
+    assert point.edges["OUTP", 0].slew == pytest.approx(40e-12, abs=0.05e-12)
+
+
+def test_measure_refuses_an_output_of_the_wrong_sense():
+    with pytest.raises(CharacterisationError, match="against INP"):
+        characterise.measure(synthetic(sense=-1), setup_of(), TT, 0.03, 10, "synthetic")
+
+
+def test_energy_is_half_the_drawn_charge_less_the_load():
+    load_ff = 10
+    point = characterise.measure(synthetic(pulse_coulombs=2e-15), setup_of(), TT, 0.03, load_ff, "synthetic")
+    by_hand = 1.2 * 2e-15 / 2 - load_ff * 1e-15 * 1.2 ** 2 / 2
+    assert point.edges["OUTP", 1].energy == pytest.approx(by_hand, rel=0.02)
+
+
+def test_capacitance_is_charge_over_swing():
+    point = characterise.measure(synthetic(input_coulombs=4e-15), setup_of(), TT, 0.03, 10, "synthetic")
+    assert point.charges["INP", 1] == pytest.approx(4e-15 / 0.4, rel=0.02)
+
+
+def test_static_power_of_both_states():
+    point = characterise.measure(synthetic(supply_amps=270e-6), setup_of(), TT, 0.03, 10, "synthetic")
+    assert point.static[0] == pytest.approx(1.2 * 270e-6, rel=1e-6)
+    assert point.static[1] == pytest.approx(1.2 * 270e-6, rel=1e-6)
+
+
+def test_an_output_still_moving_at_the_window_end_fails_just_past_the_limit():
+    first_window = (characterise.SECOND_EDGE_NS - characterise.FIRST_EDGE_NS + 0.05) * 1e-9
+    limit = characterise.SETTLED_SHARE * 0.4 / (0.1 * first_window)
+    for factor, fails in ((0.9, False), (1.1, True)):
+        waves = synthetic()
+        waves.columns["v(outp)"] = waves.columns["v(outp)"] + factor * limit * waves.time
+        if fails:
+            with pytest.raises(CharacterisationError, match="not settled"):
+                characterise.measure(waves, setup_of(), TT, 0.03, 10, "synthetic")
+        else:
+            characterise.measure(waves, setup_of(), TT, 0.03, 10, "synthetic")
+
+
+# Crossings
+
+def test_one_crossing():
+    time = np.linspace(0, 1e-9, 101)
+    assert characterise.one_crossing(time, time * 1e9, 0.5, 1, "ramp") == pytest.approx(0.5e-9)
+
+
+def test_no_crossing_fails():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(CharacterisationError, match="never crosses"):
+        characterise.one_crossing(time, time * 1e9, 2.0, 1, "ramp")
+
+
+def test_crossings_spread_past_the_limit_fail_and_inside_pass():
+    time = np.linspace(0, 1e-9, 10001)
+    spread = characterise.CROSSING_SPREAD_NS * 1e-9
+    for gap, fails in ((0.9 * spread, False), (1.1 * spread, True)):
+        value = np.where(time < 0.5e-9, 0.0, 1.0)
+        value = np.where((time >= 0.5e-9 + gap / 2) & (time < 0.5e-9 + gap), 0.0, value)
+        if fails:
+            with pytest.raises(CharacterisationError, match="times over"):
+                characterise.one_crossing(time, value, 0.5, 1, "ringing")
+        else:
+            characterise.one_crossing(time, value, 0.5, 1, "ringing")
+
+
+# Extra points
+
+def test_bend_just_past_the_limit_adds_points_and_just_inside_does_not():
+    axis = (1.0, 2.0, 3.0)
+    edge = 2.0 / (1 - characterise.BEND)
+    assert characterise.bends(axis, [1.0, 0.99 * edge, 3.0]) == []
+    assert characterise.bends(axis, [1.0, 1.01 * edge, 3.0]) == [1]
+    assert characterise.refined(axis, [1]) == (1.0, 1.5, 2.0, 2.5, 3.0)
+
+
+def test_bend_of_a_straight_line_is_none():
+    assert characterise.bends((1.0, 2.0, 4.0), [1.0, 2.0, 4.0]) == []
+
+
+# Configuration
+
+def test_levels_are_arithmetic_on_vdd():
+    assert characterise.volts("vdd - vdd / 3", 1.2) == pytest.approx(0.8)
+    assert characterise.volts(0.9, 1.2) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("text", ["vdd ** 2", "vcc - 1", "__import__('os')", "vdd -"])
+def test_garbled_levels_fail(text):
+    with pytest.raises(CharacterisationError):
+        characterise.volts(text, 1.2)
+
+
+def test_corners_of_the_locked_limits():
+    corners = characterise.read_corners(ROOT / "signoff" / "bislice.limits.toml")
+    assert [(corner.name, corner.vdd, corner.res) for corner in corners] == [("tt", 1.2, "typ"), ("ss", 1.08, "wcs")]
+    assert corners[0].lib.name == "bislice_tt_1p20V_25C.lib"
+
+
+@pytest.mark.parametrize("case, message", [("two_libs.toml", "2 Liberty files"), ("no_corner.toml", "no corner")])
+def test_bad_corner_lists_fail(case, message):
+    with pytest.raises(CharacterisationError, match=message):
+        characterise.read_corners(CASES / case)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(CharacterisationError, match="no description"):
+        characterise.read_setup(ROOT / "signoff" / "bislice.toml", "nokit_inv_1", EXTRACTED, ROOT / "build" / "lef")
+
+
+def test_missing_netlist_names_the_cell(tmp_path):
+    with pytest.raises(CharacterisationError, match="bislice_cmlbuf_1: no extracted netlist"):
+        characterise.read_setup(ROOT / "signoff" / "bislice.toml", "bislice_cmlbuf_1", tmp_path, ROOT / "cells" / "bislice_cmlbuf_1")
+
+
+def test_missing_levels_fail(tmp_path):
+    with pytest.raises(CharacterisationError, match="no levels for INP, INN"):
+        characterise.read_setup(CASES / "no_levels.toml", "bislice_cmlbuf_1", tmp_path, tmp_path)
+
+
+def test_lef_area(tmp_path):
+    assert characterise.lef_area(ROOT / "cells" / "bislice_cmlbuf_1", "bislice_cmlbuf_1") == pytest.approx(8.16 * 7.56)
+    (tmp_path / "broken.lef").write_text("MACRO broken\nEND broken\n")
+    with pytest.raises(CharacterisationError, match="no SIZE"):
+        characterise.lef_area(tmp_path, "broken")
+
+
+# Runs that go wrong
+
+def fake_run(output):
+    def run(deck, folder, expected=(), where="ngspice"):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if output is None:
+            raise ngspice.SimulationError(f"{where}: ngspice reported: Error: singular matrix")
+        (folder / "waves.txt").write_text(output)
+        return {}
+    return run
+
+
+@pytest.mark.parametrize("output, message", [
+    (None, "singular matrix"),
+    ("time v(inp)\n0 0.8\n1e-12 0.8", "cut off"),
+    ("time v(inp)\n0 0.8\n1e-12 zero\n", "not a row of numbers"),
+    ("", "empty"),
+])
+def test_a_failed_or_garbled_run_names_cell_corner_and_point(monkeypatch, tmp_path, output, message):
+    monkeypatch.setattr(ngspice, "run", fake_run(output))
+    with pytest.raises(CharacterisationError) as error:
+        characterise.simulate(setup_of(), TT, 0.03, 10, tmp_path)
+    assert message in str(error.value)
+    assert "bislice_cmlbuf_1 at tt, input slew 0.03 ns, load 10 fF" in str(error.value)
+
+
+def test_a_stale_wave_file_is_not_read(monkeypatch, tmp_path):
+    folder = tmp_path / "bislice_cmlbuf_1" / "tt" / "slew0.03_load10"
+    folder.mkdir(parents=True)
+    (folder / "waves.txt").write_text("time v(inp)\n0 0.8\n1e-12 0.8\n")
+
+    def silent(deck, folder, expected=(), where="ngspice"):
+        return {}
+
+    monkeypatch.setattr(ngspice, "run", silent)
+    with pytest.raises(CharacterisationError, match="no such file"):
+        characterise.simulate(setup_of(), TT, 0.03, 10, tmp_path)
+
+
+def test_nothing_is_written_when_a_corner_fails(monkeypatch, tmp_path):
+    corners = [characterise.Corner(name, name, 1.2, 25, "typ", "typ", tmp_path / f"{name}.lib") for name in ("tt", "ss")]
+    real = liberty.render
+
+    def render(name, *args, **kwargs):
+        if kwargs["corner"] == "ss":
+            raise CharacterisationError("ss failed")
+        return real(name, *args, **kwargs)
+
+    monkeypatch.setattr(liberty, "render", render)
+    with pytest.raises(CharacterisationError):
+        characterise.write_libraries({"tt": [], "ss": []}, corners, ["none"])
+    assert not (tmp_path / "tt.lib").exists()
+
+
+def test_liberty_table_of_the_wrong_shape_fails():
+    with pytest.raises(ValueError, match="2 x 2"):
+        liberty.Table((0.01, 0.02), (2, 5), [[1, 2, 3], [4, 5, 6]])
+
+
+# One point on the extracted buffer
+
+def test_one_point_on_the_extracted_buffer(tmp_path):
+    setup = characterise.read_setup(ROOT / "signoff" / "bislice.toml", "bislice_cmlbuf_1", EXTRACTED, ROOT / "cells" / "bislice_cmlbuf_1")
+    point = characterise.simulate(setup, TT, 0.03, 10, tmp_path)
+    for pin, direction in point.edges:
+        edge = point.edges[pin, direction]
+        assert 5e-12 < edge.delay < 35e-12, f"{pin} {direction}: {edge.delay * 1e12:.2f} ps"
+
+    # The tail current is VSW / R_L, about 270 uA at tt
+    assert point.static[0] / 1.2 == pytest.approx(270e-6, rel=0.05)
