@@ -1,0 +1,516 @@
+"""A small reader of Liberty files as our characterisation writes them.
+
+It knows groups, simple and complex attributes and comments, and turns the
+library, cell, pin, timing and table groups into plain objects. Any other
+group is kept as a Group, so nothing in the file is dropped unread.
+"""
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9, "1us": 1e-6}
+CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    line: int
+    attributes: dict = field(default_factory=dict)
+    lines: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    @property
+    def title(self):
+        return f"{self.kind} ({', '.join(self.names)})"
+
+
+@dataclass
+class Table:
+    template: str
+    index_1: list
+    index_2: list
+    values: list
+    line: int
+
+    def entry(self, row, column):
+        return self.values[row][column]
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    timing_sense: str
+    timing_type: str
+    tables: dict
+    line: int
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str
+    attributes: dict
+    timing: list
+    line: int
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    attributes: dict
+    pins: dict
+    pg_pins: dict
+    line: int
+
+
+@dataclass
+class Library:
+    name: str
+    path: Path
+    attributes: dict
+    units: dict
+    templates: dict
+    cells: dict
+
+
+# tokens
+
+TOKEN = re.compile(r"""
+    (?P<space>[ \t\r\f]+|\\\n)
+  | (?P<newline>\n)
+  | (?P<comment>/\*.*?\*/)
+  | (?P<open_comment>/\*)
+  | (?P<string>"(?:[^"\\\n]|\\.)*")
+  | (?P<punct>[{}():;,])
+  | (?P<word>[^\s{}():;,"]+)
+""", re.S | re.X)
+
+
+def tokens(text, path):
+    line = 1
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.lastgroup == "open_comment":
+            if match:
+                raise LibertyError(f"{path}:{line}: comment is not closed")
+            if text.startswith('"', position):
+                raise LibertyError(f"{path}:{line}: string is not closed on its line")
+            raise LibertyError(f"{path}:{line}: cannot read {text[position:position + 20]!r}")
+        kind = match.lastgroup
+        value = match.group(kind)
+        if kind == "string":
+            yield "string", value[1:-1], line
+        elif kind in ("punct", "word"):
+            yield kind, value, line
+        line += value.count("\n")
+        position = match.end()
+    yield "end", "", line
+
+
+class Parser:
+    def __init__(self, text, path):
+        self.path = path
+        self.stream = tokens(text, path)
+        self.advance()
+
+    def advance(self):
+        self.kind, self.value, self.line = next(self.stream)
+
+    def fail(self, message, line=None):
+        raise LibertyError(f"{self.path}:{line or self.line}: {message}")
+
+    def unexpected(self, wanted):
+        if self.kind == "end":
+            self.fail(f"expected {wanted}, found the end of file; the file is truncated")
+        self.fail(f"expected {wanted}, found {self.value!r}")
+
+    def at(self, punct):
+        return self.kind == "punct" and self.value == punct
+
+    def expect(self, punct):
+        if not self.at(punct):
+            self.unexpected(f"'{punct}'")
+        self.advance()
+
+    def name(self):
+        if self.kind != "word":
+            self.unexpected("a name")
+        value = self.value
+        self.advance()
+        return value
+
+    def value_token(self):
+        if self.kind not in ("word", "string"):
+            self.unexpected("a value")
+        value = self.value
+        self.advance()
+        return value
+
+    def arguments(self):
+        self.expect("(")
+        values = []
+        while not self.at(")"):
+            values.append(self.value_token())
+            if self.at(","):
+                self.advance()
+            elif not self.at(")") and self.kind not in ("word", "string"):
+                self.unexpected("',' or ')'")
+        self.advance()
+        return values
+
+    def document(self):
+        if self.kind == "end":
+            self.fail("the file is empty")
+        top = self.statement()
+        if not isinstance(top, Group):
+            self.fail("the file does not begin with a group", top[1])
+        if self.kind != "end":
+            self.fail(f"text after the end of group {top.title}")
+        return top
+
+    def statement(self):
+        line = self.line
+        key = self.name()
+        if self.at(":"):
+            self.advance()
+            value = self.value_token()
+            self.expect(";")
+            return key, line, value
+        values = self.arguments()
+        if self.at("{"):
+            self.advance()
+            group = Group(key, values, line)
+            while not self.at("}"):
+                if self.kind == "end":
+                    self.fail(f"end of file inside group {group.title} opened at line {line}; "
+                              f"the file is truncated")
+                self.store(group, self.statement())
+            self.advance()
+            if self.at(";"):
+                self.advance()
+            return group
+        self.expect(";")
+        return key, line, values
+
+    def store(self, group, item):
+        if isinstance(item, Group):
+            group.groups.append(item)
+            return
+        key, line, value = item
+        if isinstance(value, list):
+            group.complex.setdefault(key, []).append((value, line))
+            return
+        if key in group.attributes:
+            self.fail(f"attribute {key} set twice in {group.title}", line)
+        group.attributes[key] = value
+        group.lines[key] = line
+
+
+def read_groups(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LibertyError(f"{path}: no such Liberty file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: cannot read: {error}") from None
+    return Parser(text, path).document()
+
+
+# values
+
+def number(text, path, line, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LibertyError(f"{path}:{line}: {what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{path}:{line}: {what} is not finite: {text!r}")
+    return value
+
+
+def number_list(arguments, path, line, what):
+    numbers = []
+    for argument in arguments:
+        for item in argument.split(","):
+            item = item.strip()
+            if not item:
+                raise LibertyError(f"{path}:{line}: {what} has an empty entry")
+            numbers.append(number(item, path, line, what))
+    return numbers
+
+
+def single_complex(group, key, path):
+    entries = group.complex.get(key)
+    if entries is None:
+        return None, group.line
+    if len(entries) > 1:
+        raise LibertyError(f"{path}:{entries[1][1]}: {key} given twice in {group.title}")
+    return entries[0]
+
+
+def read_template(group, path):
+    indices = {}
+    for key in ("index_1", "index_2"):
+        arguments, line = single_complex(group, key, path)
+        indices[key] = None if arguments is None else number_list(arguments, path, line, key)
+    variables = {key: group.attributes[key] for key in ("variable_1", "variable_2") if key in group.attributes}
+    return {"variables": variables, **indices}
+
+
+def read_table(group, templates, path):
+    template_name = group.names[0] if group.names else ""
+    template = templates.get(template_name)
+    if template is None and template_name != "scalar":
+        raise LibertyError(f"{path}:{group.line}: {group.kind} uses template {template_name!r}, "
+                           f"which the library does not define")
+    indices = {}
+    for key in ("index_1", "index_2"):
+        arguments, line = single_complex(group, key, path)
+        if arguments is not None:
+            indices[key] = number_list(arguments, path, line, key)
+        else:
+            indices[key] = (template or {}).get(key) or []
+        if any(b <= a for a, b in zip(indices[key], indices[key][1:])):
+            raise LibertyError(f"{path}:{line}: {key} of {group.kind} is not increasing")
+    rows, line = single_complex(group, "values", path)
+    if rows is None:
+        raise LibertyError(f"{path}:{group.line}: {group.kind} has no values")
+    values = [number_list([row], path, line, "values") for row in rows]
+    index_1, index_2 = indices["index_1"], indices["index_2"]
+    if index_2:
+        if len(values) != len(index_1):
+            raise LibertyError(f"{path}:{line}: {group.kind} has {len(values)} rows of values "
+                               f"for {len(index_1)} entries of index_1")
+        for row in values:
+            if len(row) != len(index_2):
+                raise LibertyError(f"{path}:{line}: {group.kind} has a row of {len(row)} values "
+                                   f"for {len(index_2)} entries of index_2")
+    else:
+        flat = [value for row in values for value in row]
+        if len(flat) != max(len(index_1), 1):
+            raise LibertyError(f"{path}:{line}: {group.kind} has {len(flat)} values "
+                               f"for {len(index_1)} entries of index_1")
+        values = [flat]
+    return Table(template_name, index_1, index_2, values, group.line)
+
+
+def check_tables(group, templates, path):
+    """Every table below group, read only to find a garbled one."""
+    for child in group.groups:
+        if "values" in child.complex:
+            read_table(child, templates, path)
+        else:
+            check_tables(child, templates, path)
+
+
+def read_timing(group, templates, path):
+    related = group.attributes.get("related_pin")
+    if related is None:
+        raise LibertyError(f"{path}:{group.line}: timing group has no related_pin")
+    tables = {}
+    for child in group.groups:
+        if child.kind in tables:
+            raise LibertyError(f"{path}:{child.line}: {child.kind} given twice in one timing group")
+        tables[child.kind] = read_table(child, templates, path)
+    return Timing(related, group.attributes.get("timing_sense", ""),
+                  group.attributes.get("timing_type", "combinational"), tables, group.line)
+
+
+def read_pin(group, templates, path):
+    direction = group.attributes.get("direction")
+    if direction not in ("input", "output", "inout", "internal"):
+        raise LibertyError(f"{path}:{group.line}: pin {group.names[0]} has direction {direction!r}")
+    timing = []
+    for child in group.groups:
+        if child.kind == "timing":
+            timing.append(read_timing(child, templates, path))
+        else:
+            check_tables(child, templates, path)
+    return Pin(group.names[0], direction, group.attributes.get("function"),
+               dict(group.attributes), timing, group.line)
+
+
+def read_cell(group, templates, path):
+    area = None
+    if "area" in group.attributes:
+        area = number(group.attributes["area"], path, group.lines["area"], "area")
+    pins, pg_pins = {}, {}
+    for child in group.groups:
+        if child.kind not in ("pin", "pg_pin"):
+            check_tables(child, templates, path)
+            continue
+        if len(child.names) != 1:
+            raise LibertyError(f"{path}:{child.line}: {child.kind} needs one name")
+        name = child.names[0]
+        if name in pins or name in pg_pins:
+            raise LibertyError(f"{path}:{child.line}: pin {name} of cell {group.names[0]} defined again")
+        if child.kind == "pin":
+            pins[name] = read_pin(child, templates, path)
+        else:
+            pg_pins[name] = dict(child.attributes)
+    return Cell(group.names[0], area, dict(group.attributes), pins, pg_pins, group.line)
+
+
+def read_units(group, path):
+    time_unit = group.attributes.get("time_unit")
+    if time_unit not in TIME_UNITS:
+        line = group.lines.get("time_unit", group.line)
+        raise LibertyError(f"{path}:{line}: time_unit {time_unit!r} is not one of {', '.join(TIME_UNITS)}")
+    load, line = single_complex(group, "capacitive_load_unit", path)
+    if load is None or len(load) != 2 or load[1].lower() not in CAPACITANCE_UNITS:
+        raise LibertyError(f"{path}:{line}: capacitive_load_unit must be (number, ff or pf), found {load}")
+    capacitance = number(load[0], path, line, "capacitive_load_unit") * CAPACITANCE_UNITS[load[1].lower()]
+    return {"time": TIME_UNITS[time_unit], "capacitance": capacitance}
+
+
+def read(path):
+    """The library in path, with its cells by name."""
+    path = Path(path)
+    top = read_groups(path)
+    if top.kind != "library" or len(top.names) != 1:
+        raise LibertyError(f"{path}:{top.line}: the file is not one library group")
+    units = read_units(top, path)
+    templates = {}
+    for group in top.groups:
+        if group.kind in ("lu_table_template", "power_lut_template"):
+            if group.names[0] in templates:
+                raise LibertyError(f"{path}:{group.line}: template {group.names[0]} defined again")
+            templates[group.names[0]] = read_template(group, path)
+    cells = {}
+    for group in top.children("cell"):
+        if len(group.names) != 1:
+            raise LibertyError(f"{path}:{group.line}: cell needs one name")
+        name = group.names[0]
+        if name in cells:
+            raise LibertyError(f"{path}:{group.line}: cell {name} defined again "
+                               f"(first at line {cells[name].line})")
+        cells[name] = read_cell(group, templates, path)
+    return Library(top.names[0], path, dict(top.attributes), units, templates, cells)
+
+
+# functions
+
+class Function:
+    """A Liberty boolean function of pins, such as "INP", "!A" or "(A B)+C'"."""
+
+    OPERATORS = {"|": "|", "+": "|", "&": "&", "*": "&", "^": "^"}
+
+    def __init__(self, text):
+        self.text = text
+        self.items = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'()|+&*^]|\S", text)
+        self.position = 0
+        if not self.items:
+            raise LibertyError(f"function {text!r} is empty")
+        self.tree = self.either()
+        if self.position != len(self.items):
+            raise LibertyError(f"function {text!r}: cannot read from {self.items[self.position]!r}")
+
+    def peek(self):
+        return self.items[self.position] if self.position < len(self.items) else None
+
+    def take(self):
+        item = self.peek()
+        self.position += 1
+        return item
+
+    # Inversion binds first, then XOR, then AND, then OR, as the Liberty format has it.
+    def either(self):
+        tree = self.both()
+        while self.peek() in ("|", "+"):
+            self.take()
+            tree = ("|", tree, self.both())
+        return tree
+
+    def both(self):
+        tree = self.exclusive()
+        while self.peek() not in (None, "|", "+", ")"):
+            if self.peek() in ("&", "*"):
+                self.take()
+            tree = ("&", tree, self.exclusive())
+        return tree
+
+    def exclusive(self):
+        tree = self.inverted()
+        while self.peek() == "^":
+            self.take()
+            tree = ("^", tree, self.inverted())
+        return tree
+
+    def inverted(self):
+        if self.peek() == "!":
+            self.take()
+            tree = ("!", self.inverted())
+        else:
+            tree = self.atom()
+        while self.peek() == "'":
+            self.take()
+            tree = ("!", tree)
+        return tree
+
+    def atom(self):
+        item = self.take()
+        if item == "(":
+            tree = self.either()
+            if self.take() != ")":
+                raise LibertyError(f"function {self.text!r}: a parenthesis is not closed")
+            return tree
+        if item in ("0", "1"):
+            return ("const", int(item))
+        if item is not None and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]]*", item):
+            return ("pin", item)
+        raise LibertyError(f"function {self.text!r}: unexpected {item or 'end'}")
+
+    @property
+    def pins(self):
+        found = []
+
+        def walk(tree):
+            if tree[0] == "pin":
+                if tree[1] not in found:
+                    found.append(tree[1])
+            elif tree[0] != "const":
+                for branch in tree[1:]:
+                    walk(branch)
+        walk(self.tree)
+        return found
+
+    def evaluate(self, values):
+        def walk(tree):
+            kind = tree[0]
+            if kind == "const":
+                return tree[1]
+            if kind == "pin":
+                return int(values[tree[1]])
+            if kind == "!":
+                return 1 - walk(tree[1])
+            a, b = walk(tree[1]), walk(tree[2])
+            return {"&": a & b, "|": a | b, "^": a ^ b}[kind]
+        return walk(self.tree)
+
+    def verilog(self):
+        def walk(tree, top=False):
+            kind = tree[0]
+            if kind == "const":
+                return f"1'b{tree[1]}"
+            if kind == "pin":
+                return tree[1]
+            if kind == "!":
+                return f"~{walk(tree[1])}"
+            text = f"{walk(tree[1])} {kind} {walk(tree[2])}"
+            return text if top else f"({text})"
+        return walk(self.tree, top=True)
