@@ -5,15 +5,18 @@ UV := $(TOOLS)/bin/uv
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := bislice_cmlbuf_1 bislice_bias
+# Cells with logic, which the characteriser times and the model generator covers
+TIMED := bislice_cmlbuf_1
+LIBS := build/lib/bislice_tt_1p20V_25C.lib build/lib/bislice_ss_1p08V_125C.lib
 
 export UV_PYTHON_DOWNLOADS := never
 export UV_CACHE_DIR ?= $(CURDIR)/.cache/uv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup cells views extract test unit signoff clean
+.PHONY: all setup cells views layout-views model-views extract kpex lib verilog datasheets test unit signoff clean
 
-all: cells views
+all: cells layout-views
 
 setup: $(VENV)/.installed
 
@@ -23,7 +26,7 @@ $(UV):
 	$(TOOLS)/bin/pip install --quiet --disable-pip-version-check uv==0.13.8
 
 $(VENV)/.installed: requirements.txt | $(UV)
-	$(UV) venv --quiet --python $(PYTHON312) $(VENV)
+	$(UV) venv --quiet --allow-existing --python $(PYTHON312) $(VENV)
 	$(UV) pip install --quiet --python $(PYTHON) -r requirements.txt
 	$(UV) pip install --quiet --python $(PYTHON) --no-deps ihp-gdsfactory==2.0.1
 	touch $@
@@ -40,23 +43,48 @@ $(BUILT): $(SOURCES) $(VENV)/.installed
 
 # Committed views are copied from build/ here and nowhere else, so the
 # rebuilt check in signoff compares what was committed with what was built.
-views: cells
+views: layout-views model-views
+
+layout-views: cells
 	@for cell in $(CELLS); do \
 	  mkdir -p cells/$$cell; \
 	  cp build/cdl/$$cell.cdl build/lef/$$cell.lef cells/$$cell/; \
 	done
 
+model-views: verilog datasheets
+	@mkdir -p lib doc/datasheet
+	cp $(LIBS) lib/
+	@for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/; done
+	cp build/datasheet/*.rst build/datasheet/*.png doc/datasheet/
+
 # The hand calculations of the bias slice read the netlist that signoff extracts.
 extract: cells
 	signoff extract signoff/bislice.toml $(CELLS)
 
-unit: extract
+# Liberty at tt and ss from our own ngspice runs on the extracted netlists.
+# Everything is written or nothing: a failed point leaves the old files.
+lib: extract
+	$(PYTHON) -m bislice.characterise $(TIMED)
+
+verilog: lib
+	$(PYTHON) -m bislice.verilog --lib $(word 1,$(LIBS)) --other-corner $(word 2,$(LIBS)) --out build/verilog $(TIMED)
+
+# The datasheets take the specification's figures from the last whole
+# sign-off run, so make signoff comes first.
+datasheets: lib
+	$(PYTHON) -m bislice.datasheet --out build/datasheet $(CELLS)
+
+# A second extraction, by klayout-pex's 2.5D engine, for the cross-check of the characterisation
+kpex: cells
+	$(PYTHON) -m bislice.kpex $(TIMED)
+
+unit: extract kpex verilog
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells verilog
 	signoff run signoff/bislice.toml
 
-test: unit signoff
+test: unit signoff datasheets
 
 clean:
 	rm -rf build

@@ -205,11 +205,16 @@ def source(pin, low, high, rising_first, slew):
     return f"v{pin.lower()} {pin.lower()} 0 pwl({text})"
 
 
+def model_lines(corner):
+    """The kit's model sections, temperature and supply of a corner."""
+    lines = [f".lib corner{file}.lib {section.format(**vars(corner))}" for file, section in MODEL_FILES.items()]
+    return lines + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
 def deck(setup, corner, slew, load):
     spec = setup.spec
     lines = [f"* {spec.name} at {corner.name}, input slew {slew:g} ns, load {load:g} fF"]
-    lines += [f".lib corner{file}.lib {section.format(**vars(corner))}" for file, section in MODEL_FILES.items()]
-    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += model_lines(corner)
     lines += [f'.include "{path.resolve()}"' for path in setup.netlists]
     lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     for true, complement in spec.pairs:

@@ -109,7 +109,9 @@ def render(name, vdd, temp, cells, generator, sources, corner):
              "   CML levels, an output's between its settled levels before and after",
              "   the edge. Internal energy is what the supplies deliver beyond the",
              "   static current, shared between the outputs that switch, less half",
-             "   of C VDD^2 of the output's load. */",
+             "   of C VDD^2 of the output's load. It is negative by design: it cancels",
+             "   the switching power that a power tool adds for each output edge, so",
+             "   a tool must not clamp it to zero. */",
              f"library ({name}) {{",
              "  delay_model : table_lookup;",
              "  technology (cmos);",
@@ -137,9 +139,11 @@ def render(name, vdd, temp, cells, generator, sources, corner):
               f"  voltage_map (VDD, {number(vdd)});",
               "  voltage_map (VSS, 0);"]
     for _, table in sorted(templates(cells).items()):
+        # OpenSTA's report_power stops on a power table over input_net_transition,
+        # so the power template names the same axis input_transition_time.
         for group, power in (("lu_table_template", False), ("power_lut_template", True)):
             lines += [f"  {group} ({template_name(table, power)}) {{",
-                      "    variable_1 : input_net_transition;",
+                      f"    variable_1 : {'input_transition_time' if power else 'input_net_transition'};",
                       "    variable_2 : total_output_net_capacitance;",
                       f"    index_1 ({index(table.slews)});",
                       f"    index_2 ({index(table.loads)});",

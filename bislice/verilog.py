@@ -25,10 +25,12 @@ from pathlib import Path
 
 from .liberty_reader import Function, LibertyError, read
 
-# The table point of every model delay: an input slew of 0.03 ns and a load
-# of 5 fF and one buffer's input, 11 fF at tt. Each is the nearest index of
-# the table, and on a tie between two indices the larger one.
-TABLE_SLEW = 0.03e-9
+# The table point of every model delay: a load of 5 fF and one buffer's input,
+# 11 fF at tt, and an input slew of 0.04 ns, about the mean of the buffer's
+# own rise and fall transitions into that load (50 and 33 ps at tt), since a
+# buffer is driven by another. Each is the nearest index of the table, and on
+# a tie between two indices the larger one.
+TABLE_SLEW = 0.04e-9
 TABLE_LOAD = 16e-15
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 

@@ -1,0 +1,1052 @@
+"""Datasheets of the CML buffer and the bias slice, from the sign-off run, the Liberty files and our own runs."""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import shlex
+import sys
+import textwrap
+import time as clock
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import characterise, circuits, liberty_reader, ngspice, verilog, waveforms
+
+ROOT = Path(__file__).resolve().parent.parent
+BUFFER = "bislice_cmlbuf_1"
+BIAS = "bislice_bias"
+
+# Rate ladder: the plan's rungs, continued for the buffer alone
+RUNGS_GBPS = (2, 2.5, 3, 4, 5, 6, 8, 10, 12.5, 16, 20, 25)
+PATTERN = "0100110111000101"
+COPIES = 2
+EDGE_PS = 20
+STAGES = 4
+STAGE_LOAD_FF = 5
+STEPS_PER_BIT = 100
+PHASES_PER_BIT = 50
+
+# The judge looks for the fourth stage's bits this far after the input's,
+# which is several times the chain's latency at ss.
+LATENCY_SEARCH_NS = 0.5
+
+# A rung passes when the eye at its best phase stays open by this share of
+# the full differential swing 2 VSW, every one at least VSW / 2 above zero
+# and every zero as far below.
+EYE_SHARE = 0.5
+
+# Transfer curve: the differential input swept over the CML range
+SWEEP_POINTS = 161
+
+# Span of the bias plot after the supply step
+STEP_VIEW_NS = (-5, 100)
+
+# Liberty entries shown beside the bench's delay, at the models' table point
+DELAY_SLEW_NS = verilog.TABLE_SLEW * 1e9
+DELAY_LOAD_FF = verilog.TABLE_LOAD * 1e15
+
+POWER_UNITS = {"1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6, "1mw": 1e-3, "1w": 1.0}
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SIGNOFF_HINT = "run make signoff first, whose whole sign-off run writes it"
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+# Specification rows
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    cell: str
+    minimum: float
+    maximum: float
+    unit: str
+    about: str
+    corners: tuple
+
+
+@dataclass(frozen=True)
+class Value:
+    value: float
+    unit: str
+    netlist: str
+
+
+def read_rows(limits_path, corners):
+    """The [[spec]] rows of the limits file; a row without corners holds at every corner."""
+    limits = tomllib.loads(Path(limits_path).read_text())
+    names = tuple(corner.name for corner in corners)
+    rows = []
+    for entry in limits.get("spec", []):
+        if "min" not in entry and "max" not in entry:
+            raise DatasheetError(f"{limits_path}: row {entry.get('name')} has no limit")
+        rows.append(Row(entry["name"], entry.get("cell", ""), entry.get("min"), entry.get("max"), entry.get("unit", ""),
+                        entry.get("about", ""), tuple(entry.get("corners", names))))
+    return rows
+
+
+def read_values(path):
+    """{(row, where): [Value, ...]} from the spec check's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; {SIGNOFF_HINT}")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: the first line is not the header {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}: line {number} has {len(line)} fields, not {len(VALUES_HEADER)}")
+        row, where, text, unit, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number}: value {text!r} of row {row} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: line {number}: value {text!r} of row {row} is not finite")
+        values.setdefault((row, where), []).append(Value(value, unit, netlist))
+    return values
+
+
+def margin(row, value):
+    """How far a value lies inside the row's limit, negative when it misses."""
+    inside = []
+    if row.minimum is not None:
+        inside.append(value - row.minimum)
+    if row.maximum is not None:
+        inside.append(row.maximum - value)
+    return min(inside)
+
+
+def worst(row, values):
+    return min(values, key=lambda value: margin(row, value.value))
+
+
+@dataclass(frozen=True)
+class Measured:
+    row: Row
+    corner: str
+    value: float
+
+    @property
+    def missed(self):
+        return margin(self.row, self.value) < 0
+
+
+def measured_rows(rows, values, cell, source, names=None):
+    """The worst value of each row of the cell at each of its corners, in the order of the limits file."""
+    found = []
+    for row in rows:
+        if row.cell != cell or (names is not None and row.name not in names):
+            continue
+        known = {where for name, where in values if name == row.name}
+        stray = sorted(known - set(row.corners))
+        if stray:
+            raise DatasheetError(f"{source}: row {row.name} has values at {', '.join(stray)}, "
+                                 f"where the limits file does not run it")
+        for corner in row.corners:
+            printed = values.get((row.name, corner))
+            if not printed:
+                raise DatasheetError(f"{source}: no value of row {row.name} at {corner}; {SIGNOFF_HINT}")
+            netlists = sorted({value.netlist for value in printed if value.netlist != "layout"})
+            if netlists:
+                raise DatasheetError(f"{source}: row {row.name} at {corner} was run on the {', '.join(netlists)} "
+                                     f"netlist, not on the extracted one")
+            units = sorted({value.unit for value in printed if value.unit != row.unit})
+            if units:
+                raise DatasheetError(f"{source}: row {row.name} at {corner} is given in {', '.join(units)}, "
+                                     f"the limit in {row.unit or 'no unit'}")
+            found.append(Measured(row, corner, worst(row, printed).value))
+    if not found:
+        raise DatasheetError(f"{source}: the limits file holds no row of {cell}")
+    return found
+
+
+def read_report(path):
+    """Verdict, signoff version and the spec check's status of the whole run."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; {SIGNOFF_HINT}")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not JSON: {error}") from None
+    missing = [key for key in ("version", "verdict", "checks") if key not in report]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    spec = report["checks"].get("spec")
+    if not isinstance(spec, dict) or "status" not in spec:
+        raise DatasheetError(f"{path}: the run has no spec check, so its values.csv is from another run; {SIGNOFF_HINT}")
+    return {"version": str(report["version"]), "verdict": str(report["verdict"]), "spec": str(spec["status"])}
+
+
+# Liberty
+
+@dataclass(frozen=True)
+class LibertyFigures:
+    static_current: float
+    delays: dict
+    slew_ns: float
+    load_ff: float
+
+
+def nearest(axis, wanted):
+    return int(np.argmin(np.abs(np.asarray(axis) - wanted)))
+
+
+def liberty_number(text, path, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}: {what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: {what} is not finite: {text!r}")
+    return value
+
+
+def liberty_figures(path, corner, cell=BUFFER):
+    """Static supply current, and the slower output's delay on each edge at the nearest table entry."""
+    try:
+        library = liberty_reader.read(path)
+    except liberty_reader.LibertyError as error:
+        raise DatasheetError(f"{error}; run make lib") from None
+    if cell not in library.cells:
+        raise DatasheetError(f"{path}: no cell {cell}")
+    found = library.cells[cell]
+
+    # Supply
+    if "nom_voltage" not in library.attributes:
+        raise DatasheetError(f"{path}: no nom_voltage")
+    voltage = liberty_number(library.attributes["nom_voltage"], path, "nom_voltage")
+    if not math.isclose(voltage, corner.vdd, rel_tol=1e-6):
+        raise DatasheetError(f"{path}: nom_voltage {voltage:g} V, the corner {corner.name} has {corner.vdd:g} V")
+    unit = library.attributes.get("leakage_power_unit", "").lower()
+    if unit not in POWER_UNITS:
+        raise DatasheetError(f"{path}: leakage_power_unit {unit!r} is not one of {', '.join(POWER_UNITS)}")
+    if "cell_leakage_power" not in found.attributes:
+        raise DatasheetError(f"{path}: cell {cell} has no cell_leakage_power")
+    power = liberty_number(found.attributes["cell_leakage_power"], path, f"cell_leakage_power of {cell}")
+    current = power * POWER_UNITS[unit] / corner.vdd
+
+    # Delay
+    time_unit, load_unit = library.units["time"], library.units["capacitance"]
+    delays, entry = {}, None
+    for pin in found.pins.values():
+        if pin.direction != "output":
+            continue
+        if not pin.timing:
+            raise DatasheetError(f"{path}: output {pin.name} of {cell} has no timing")
+        for timing in pin.timing:
+            for edge in ("rise", "fall"):
+                table = timing.tables.get(f"cell_{edge}")
+                if table is None:
+                    raise DatasheetError(f"{path}: pin {pin.name} of {cell} has no cell_{edge}")
+                row = nearest(np.array(table.index_1) * time_unit * 1e9, DELAY_SLEW_NS)
+                column = nearest(np.array(table.index_2) * load_unit * 1e15, DELAY_LOAD_FF)
+                point = (table.index_1[row] * time_unit * 1e9, table.index_2[column] * load_unit * 1e15)
+                if entry not in (None, point):
+                    raise DatasheetError(f"{path}: the tables of {cell} have different indices")
+                entry = point
+                delays[edge] = max(delays.get(edge, -math.inf), table.entry(row, column) * time_unit)
+    if set(delays) != {"rise", "fall"}:
+        raise DatasheetError(f"{path}: cell {cell} has no timing arcs")
+    return LibertyFigures(current, delays, *entry)
+
+
+# Decks
+
+def model_lines(corner):
+    return characterise.model_lines(corner) + [".option seed=1"]
+
+
+def subcircuit_ports(path, cell):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word.lower() for word in words[2:]]
+    raise DatasheetError(f"{path}: no .subckt {cell}")
+
+
+def instance(name, cell, ports, nodes):
+    """An instance line with its nodes given by port name."""
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise DatasheetError(f"{cell} has ports {', '.join(missing)} that the deck does not connect")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+@dataclass(frozen=True)
+class Netlists:
+    buffer: Path
+    bias: Path
+
+    @classmethod
+    def find(cls, folder):
+        paths = [Path(folder) / f"{cell}.spice" for cell in (BUFFER, BIAS)]
+        for path in paths:
+            if not path.is_file():
+                raise DatasheetError(f"no extracted netlist {path}; run make extract")
+        return cls(*paths)
+
+    def header(self, title, corner):
+        lines = [f"* {title} at {corner.name}", *model_lines(corner),
+                 f'.include "{self.buffer.resolve()}"', f'.include "{self.bias.resolve()}"',
+                 f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+        lines.append(instance("xbias", BIAS, subcircuit_ports(self.bias, BIAS),
+                              {"vbn": "vbn", "vbnl": "vbnl", "vdd": "vdd", "vss": "vss"}))
+        return lines
+
+    def buffer_line(self, name, inputs, outputs):
+        nodes = {"inp": inputs[0], "inn": inputs[1], "outp": outputs[0], "outn": outputs[1],
+                 "vbn": "vbn", "vdd": "vdd", "vss": "vss"}
+        return instance(name, BUFFER, subcircuit_ports(self.buffer, BUFFER), nodes)
+
+
+def bits():
+    return [int(bit) for bit in PATTERN * COPIES]
+
+
+def pattern_source(name, node, levels, bit_time):
+    """A PWL source through the pattern, each change an EDGE_PS ramp centred on the bit boundary."""
+    sequence = bits()
+    edge = EDGE_PS * 1e-12
+    points = [(0.0, levels[sequence[0]])]
+    for index in range(1, len(sequence)):
+        if sequence[index] != sequence[index - 1]:
+            boundary = index * bit_time
+            points += [(boundary - edge / 2, levels[sequence[index - 1]]), (boundary + edge / 2, levels[sequence[index]])]
+    text = " ".join(f"{moment:.6e} {level:.9g}" for moment, level in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def stop_time(bit_time):
+    return len(bits()) * bit_time + max(bit_time, LATENCY_SEARCH_NS * 1e-9) + bit_time
+
+
+def rate_deck(netlists, corner, rate_gbps):
+    bit_time = 1e-9 / rate_gbps
+    swing = corner.vdd / 3
+    high, low = corner.vdd, corner.vdd - swing
+    lines = netlists.header(f"{BUFFER} chain at {rate_gbps:g} Gb/s", corner)
+    lines.append(pattern_source("vinp", "inp", {1: high, 0: low}, bit_time))
+    lines.append(pattern_source("vinn", "inn", {1: low, 0: high}, bit_time))
+
+    # Chain, each output loaded by the next buffer and 5 fF; the fifth buffer loads the fourth
+    nodes = [("inp", "inn")] + [(f"p{stage}", f"n{stage}") for stage in range(1, STAGES + 2)]
+    for stage in range(1, STAGES + 2):
+        lines.append(netlists.buffer_line(f"x{stage}", nodes[stage - 1], nodes[stage]))
+    for stage in range(1, STAGES + 2):
+        lines += [f"c{node} {node} 0 {STAGE_LOAD_FF:g}f" for node in nodes[stage]]
+
+    step = bit_time / STEPS_PER_BIT
+    last = nodes[STAGES]
+    lines += [characterise.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"tran {step:.6e} {stop_time(bit_time):.6e} 0 {step:.6e}",
+              f"wrdata waves.txt v(inp) v(inn) v({last[0]}) v({last[1]})", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transfer_deck(netlists, corner):
+    swing = corner.vdd / 3
+    lines = netlists.header(f"{BUFFER} transfer curve", corner)
+    lines += [f"vcommon common 0 {corner.vdd - swing / 2:.9g}", "vdiff diff 0 0",
+              "einp inp common diff 0 0.5", "einn inn common diff 0 -0.5",
+              netlists.buffer_line("xdut", ("inp", "inn"), ("outp", "outn")),
+              netlists.buffer_line("xload", ("outp", "outn"), ("loadp", "loadn"))]
+    step = 2 * swing / (SWEEP_POINTS - 1)
+    lines += [characterise.OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+              f"dc vdiff {-swing:.9g} {swing + step / 2:.9g} {step:.9g}",
+              "let vin = v(inp) - v(inn)", "let vout = v(outp) - v(outn)",
+              "wrdata sweep.txt vin vout", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Rate judge
+
+@dataclass(frozen=True)
+class Eye:
+    passed: bool
+    margin: float
+    offset: float
+
+
+def judge(time, differential, bit_time, swing):
+    """The judged copy sampled at the best offset after each input bit.
+
+    The offset runs over at least one bit and over LATENCY_SEARCH_NS, so the
+    samples may lie some bits behind their input bits. The margin is the
+    least distance past VSW / 2 on the right side of zero, over the bits.
+    """
+    sequence = np.array(bits())
+    judged = np.arange(len(PATTERN) * (COPIES - 1), len(sequence))
+    sign = 2 * sequence[judged] - 1
+    span = max(bit_time, LATENCY_SEARCH_NS * 1e-9)
+
+    # Past one pattern the search would take a copy for the next one
+    if span >= len(PATTERN) * bit_time:
+        raise DatasheetError(f"a search over {span:g} s reaches past one pattern of {len(PATTERN)} bits")
+    offsets = np.arange(int(math.ceil(span / bit_time * PHASES_PER_BIT))) * bit_time / PHASES_PER_BIT
+    moments = judged[None, :] * bit_time + offsets[:, None]
+    if time[0] > 0 or time[-1] < moments.max():
+        raise DatasheetError(f"the waveform runs from {time[0]:g} s to {time[-1]:g} s, "
+                             f"not over the judged bits up to {moments.max():g} s")
+    samples = np.interp(moments, time, differential)
+    bound = EYE_SHARE * 2 * swing / 2
+    margins = (sign[None, :] * samples).min(axis=1) - bound
+    best = int(np.argmax(margins))
+    return Eye(bool(margins[best] >= 0), float(margins[best]), float(offsets[best]))
+
+
+def ladder(passes):
+    """The highest rung passed below the first miss, None when the first misses, and whether the top passed."""
+    highest = None
+    for rate in sorted(passes):
+        if not passes[rate]:
+            return highest, False
+        highest = rate
+    return highest, True
+
+
+# Runs
+
+@dataclass(frozen=True)
+class Rung:
+    corner: str
+    rate: float
+    eye: Eye
+    folder: Path
+
+
+@dataclass(frozen=True)
+class Sweep:
+    corner: str
+    inputs: np.ndarray
+    outputs: np.ndarray
+
+    @property
+    def slope(self):
+        """Gain at zero input, the central difference about the point nearest zero."""
+        middle = nearest(self.inputs, 0.0)
+        if not 0 < middle < len(self.inputs) - 1:
+            raise DatasheetError(f"the transfer sweep at {self.corner} does not run through zero")
+        return float((self.outputs[middle + 1] - self.outputs[middle - 1])
+                     / (self.inputs[middle + 1] - self.inputs[middle - 1]))
+
+
+def read_sweep(path, corner):
+    """The wrdata file of the transfer deck: the sweep, vin and vout, SWEEP_POINTS rows of numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; the transfer run at {corner} wrote nothing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split()[1:] != ["vin", "vout"]:
+        raise DatasheetError(f"{path}: the first line does not name the sweep, vin and vout")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise DatasheetError(f"{path}: line {number} is not a row of numbers") from None
+        if len(row) != 3 or not all(map(math.isfinite, row)):
+            raise DatasheetError(f"{path}: line {number} does not hold three finite numbers")
+        rows.append(row)
+    if len(rows) != SWEEP_POINTS:
+        raise DatasheetError(f"{path}: {len(rows)} points, the sweep has {SWEEP_POINTS}")
+    data = np.array(rows)
+    return Sweep(corner, data[:, 1], data[:, 2])
+
+
+def run_rung(netlists, corner, rate, runs):
+    folder = Path(runs) / "rate" / corner.name / f"{rate:g}gbps"
+    where = f"{BUFFER} chain at {corner.name}, {rate:g} Gb/s"
+    try:
+        ngspice.run(rate_deck(netlists, corner, rate), folder, expected=(), where=where)
+        waves = waveforms.read(folder / "waves.txt")
+        differential = waves[f"v(p{STAGES})"] - waves[f"v(n{STAGES})"]
+        eye = judge(waves.time, differential, 1e-9 / rate, corner.vdd / 3)
+    except (ngspice.SimulationError, waveforms.WaveformError, DatasheetError) as error:
+        raise DatasheetError(f"{where}: {error}") from None
+    return Rung(corner.name, rate, eye, folder)
+
+
+def run_sweep(netlists, corner, runs):
+    folder = Path(runs) / "transfer" / corner.name
+    where = f"{BUFFER} transfer curve at {corner.name}"
+    try:
+        ngspice.run(transfer_deck(netlists, corner), folder, expected=(), where=where)
+    except ngspice.SimulationError as error:
+        raise DatasheetError(str(error)) from None
+    return read_sweep(folder / "sweep.txt", corner.name)
+
+
+def simulate(netlists, corners, runs, jobs):
+    """Every rung at every corner and the transfer sweeps, all at once on jobs threads."""
+    tasks = [(run_rung, netlists, corner, rate, runs) for corner in corners for rate in RUNGS_GBPS]
+    tasks += [(run_sweep, netlists, corner, runs) for corner in corners]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
+        results = list(pool.map(lambda task: task[0](*task[1:]), tasks))
+    rungs = {(rung.corner, rung.rate): rung for rung in results if isinstance(rung, Rung)}
+    sweeps = {sweep.corner: sweep for sweep in results if isinstance(sweep, Sweep)}
+    return rungs, sweeps
+
+
+def maximum_rate(rungs, corner):
+    return ladder({rate: rungs[corner, rate].eye.passed for rate in RUNGS_GBPS})
+
+
+def rate_text(highest, topped):
+    if highest is None:
+        return f"below {RUNGS_GBPS[0]:g} Gb/s"
+    return f"at least {highest:g} Gb/s" if topped else f"{highest:g} Gb/s"
+
+
+# Plots
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.linewidth": 0.4, "lines.linewidth": 1.0,
+                         "figure.dpi": 90, "savefig.dpi": 90})
+    return plt
+
+
+def save(figure, path):
+    """A PNG without the software and date chunks, so the same data gives the same file."""
+    figure.tight_layout()
+    figure.savefig(path, format="png", metadata={"Software": None})
+    figure.clear()
+
+
+def plot_transfer(sweeps, corners, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(5.0, 3.2))
+    for corner in corners:
+        sweep = sweeps[corner.name]
+        axes.plot(sweep.inputs, sweep.outputs, label=f"{corner.name}, {corner.vdd:g} V, {corner.temp:g} C")
+    axes.set_xlabel("VINP - VINN (V)")
+    axes.set_ylabel("VOUTP - VOUTN (V)")
+    axes.legend(loc="upper left")
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_rate(rungs, corners, path):
+    plt = pyplot()
+    figure, panels = plt.subplots(len(corners), 1, figsize=(6.0, 1.9 * len(corners)))
+    for axes, corner in zip(np.atleast_1d(panels), corners):
+        highest, _ = maximum_rate(rungs, corner.name)
+        rung = rungs[corner.name, highest if highest is not None else RUNGS_GBPS[0]]
+        waves = waveforms.read(rung.folder / "waves.txt")
+        bit_time = 1e-9 / rung.rate
+        differential = waves[f"v(p{STAGES})"] - waves[f"v(n{STAGES})"]
+        axes.plot(waves.time * 1e9, differential, color="C0")
+        bound = EYE_SHARE * corner.vdd / 3
+        for level in (bound, -bound):
+            axes.axhline(level, color="C3", linestyle="--", linewidth=0.7)
+        judged = np.arange(len(PATTERN) * (COPIES - 1), len(PATTERN) * COPIES)
+        moments = judged * bit_time + rung.eye.offset
+        axes.plot(moments * 1e9, np.interp(moments, waves.time, differential), "o", color="C1", markersize=2.5)
+        axes.axvspan(judged[0] * bit_time * 1e9, (judged[-1] + 1) * bit_time * 1e9, color="0.92", zorder=0)
+        verdict = "passed" if rung.eye.passed else "missed"
+        axes.set_title(f"{corner.name}, {rung.rate:g} Gb/s ({verdict})", fontsize=8)
+        axes.set_ylabel("stage 4 (V)")
+    axes.set_xlabel("time (ns)")
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_bias(waves_by_corner, step_at, path):
+    plt = pyplot()
+    figure, (start, step) = plt.subplots(1, 2, figsize=(6.4, 2.6))
+    for index, (corner, waves) in enumerate(waves_by_corner.items()):
+        before = waves.time <= step_at
+        for name, style in (("v(vbn)", "-"), ("v(vbnl)", "--")):
+            label = f"{name[2:-1].upper()}, {corner}"
+            start.plot(waves.time[before] * 1e6, waves[name][before], style, color=f"C{index}", label=label)
+            after = (waves.time >= step_at + STEP_VIEW_NS[0] * 1e-9) & (waves.time <= step_at + STEP_VIEW_NS[1] * 1e-9)
+            level = np.interp(step_at, waves.time, waves[name])
+            step.plot((waves.time[after] - step_at) * 1e9, (waves[name][after] - level) * 1e3, style,
+                      color=f"C{index}", label=label)
+    start.set_xlabel("time (us)")
+    start.set_ylabel("V")
+    start.set_title("start-up", fontsize=8)
+    step.set_xlabel("time after the step (ns)")
+    step.set_ylabel("change (mV)")
+    step.set_title("5% supply step", fontsize=8)
+    start.legend(loc="upper left", fontsize=7)
+    save(figure, path)
+    plt.close(figure)
+
+
+# Text
+
+PORT_USES = {
+    BUFFER: {
+        "INP": "true input, Metal2 stub on the left edge",
+        "INN": "complement input, Metal2 stub on the left edge",
+        "OUTP": "true output, which follows INP, Metal2 stub on the right edge on the track of INP",
+        "OUTN": "complement output, Metal2 stub on the right edge on the track of INN",
+        "VBN": "tail gate bias from the bias slice, Metal3 track across the slice",
+        "VDD": "Metal1 rail centred on the top edge, with via stacks to Metal5 pads for the tiler's straps",
+        "VSS": "Metal1 rail centred on the bottom edge, with via stacks to Metal5 pads",
+    },
+    BIAS: {
+        "VBN": "tail gate bias of the two-high stacks, on the VBN track of each of the three rows",
+        "VBNL": "tail gate bias of the three-high stacks, on the VBNL track of each row",
+        "VDD": "Metal1 rails at 7.56 and 22.68 um, joined inside by Metal4, with via stacks to Metal5 pads",
+        "VSS": "Metal1 rails at 0 and 15.12 um, joined inside by Metal4, with via stacks to Metal5 pads",
+    },
+}
+DIRECTIONS = {"input": "in", "output": "out", "power": "supply", "ground": "supply"}
+BIAS_PINS = ("VBN", "VBNL")
+
+
+def number(value):
+    """Four significant digits, never in exponent form."""
+    return np.format_float_positional(value, precision=4, unique=False, fractional=False, trim="-")
+
+
+def quantity(value, unit):
+    return f"{number(value)} {unit}" if unit else number(value)
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.minimum is not None and row.maximum is not None:
+        return f"{row.minimum:g} to {row.maximum:g}{unit}"
+    if row.minimum is not None:
+        return f"at least {row.minimum:g}{unit}"
+    return f"at most {row.maximum:g}{unit}"
+
+
+def missed_text(found):
+    return (f"``{found.row.name}`` at {found.corner}: {quantity(found.value, found.row.unit)} "
+            f"against {limit_text(found.row)}")
+
+
+def paragraph(text):
+    return textwrap.wrap(" ".join(text.split()), width=78) + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def list_table(title, header, rows, widths=None):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header, *rows]:
+        for index, cell in enumerate(row):
+            marker = "   * -" if index == 0 else "     -"
+            text = " ".join(str(cell).split())
+            if not text:
+                lines.append(marker)
+                continue
+            lines += textwrap.wrap(text, width=78, initial_indent=marker + " ", subsequent_indent=" " * 7)
+    return lines + [""]
+
+
+def figure(name, caption):
+    return [f".. figure:: {name}", f"   :alt: {caption.split('.')[0]}", ""] + ["   " + line if line else ""
+                                                                           for line in paragraph(caption)]
+
+
+def relative(path):
+    path = Path(path)
+    resolved = path.resolve()
+    return str(resolved.relative_to(ROOT)) if resolved.is_relative_to(ROOT) else str(path)
+
+
+def port_table(cell, circuit):
+    uses = PORT_USES[cell]
+    missing = [port for port in circuit.ports if port not in uses]
+    if missing:
+        raise DatasheetError(f"{cell}: the datasheet has no use for ports {', '.join(missing)}")
+    rows = []
+    for port in circuit.ports:
+        direction = DIRECTIONS[circuit.directions[port]]
+        if port in BIAS_PINS and direction != "supply":
+            direction = f"bias {direction}"
+        rows.append([port, direction, uses[port]])
+    return list_table("Ports", ["Port", "Direction", "Use"], rows, widths=[12, 14, 74])
+
+
+def corner_section(corners):
+    words = {"typ": "typical"}
+    rows = []
+    for corner in corners:
+        passives = words.get(corner.res, corner.res) if corner.res == corner.cap else \
+            f"resistors {words.get(corner.res, corner.res)}, capacitors {words.get(corner.cap, corner.cap)}"
+        rows.append([corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temp:g} C", passives])
+    lines = heading("Corners", "-")
+    lines += list_table("Corners that were run", ["Corner", "Process", "VDD", "Temperature", "Resistors and capacitors"],
+                        rows)
+    lines += paragraph("The ff corner (1.32 V, -40 C), which the plan keeps for the datasheets, was not run, "
+                       "so no figure here is given at ff.")
+    return lines
+
+
+def missed_section(found):
+    lines = heading("Cases that missed", "-")
+    missed = [item for item in found if item.missed]
+    if not missed:
+        return lines + paragraph("No row missed its limit at any corner that was run.")
+    lines += paragraph("These rows missed their limits in the sign-off run.")
+    return lines + [f"* {missed_text(item)}" for item in missed] + [""]
+
+
+def by_corner(found, corners):
+    """{row name: {corner: Measured}} in the order of the limits file."""
+    table = {}
+    for item in found:
+        table.setdefault(item.row.name, {})[item.corner] = item
+    return table
+
+
+def row_cell(item):
+    if item is None:
+        return "not run"
+    text = quantity(item.value, item.row.unit)
+    return f"{text}, missed" if item.missed else text
+
+
+def signoff_run(report):
+    return (f"The spec check of the whole run of ``signoff run signoff/bislice.toml`` (signoff {report['version']}). "
+            f"The run's verdict was {report['verdict']}, and its spec check's status was {report['spec']}.")
+
+
+@dataclass
+class BufferSheet:
+    corners: list
+    found: list
+    tail: list
+    liberty: dict
+    rungs: dict
+    sweeps: dict
+    report: dict
+    size: tuple
+    values_path: Path
+    netlists: Netlists
+    ngspice_version: str
+
+    TRANSFER = f"{BUFFER}_transfer.png"
+    RATE = f"{BUFFER}_rate.png"
+
+    def measured(self):
+        names = [corner.name for corner in self.corners]
+        rows = []
+        for name, items in by_corner(self.found + self.tail, self.corners).items():
+            row = next(iter(items.values())).row
+            rows.append([row.about, *(row_cell(items.get(corner)) for corner in names), limit_text(row),
+                         f"sign-off, ``{name}``"])
+        rows.append(["Static supply current of the characterisation, the cell's leakage power over VDD",
+                     *(f"{number(self.liberty[corner].static_current * 1e6)} uA" for corner in names), "",
+                     "characterisation"])
+        first = self.liberty[names[0]]
+        for edge, word in (("rise", "rising"), ("fall", "falling")):
+            rows.append([f"Delay of the slower output, {word}, from the Liberty table at an input slew of "
+                         f"{first.slew_ns:g} ns and a load of {first.load_ff:g} fF",
+                         *(f"{number(self.liberty[corner].delays[edge] * 1e12)} ps" for corner in names), "",
+                         "characterisation"])
+        rows.append(["Slope of the transfer curve at zero input",
+                     *(f"{number(self.sweeps[corner].slope)} V/V" for corner in names), "", "transfer sweep"])
+        rows.append(["Maximum rate of a chain of four buffers (section Maximum rate)",
+                     *(rate_text(*maximum_rate(self.rungs, corner)) for corner in names), "", "rate ladder"])
+        return list_table("Measured figures", ["Figure", *names, "Limit", "Run"], rows, widths=[40, 13, 13, 13, 21])
+
+    def rung_table(self):
+        names = [corner.name for corner in self.corners]
+        rows = []
+        for rate in RUNGS_GBPS:
+            cells = []
+            for corner in names:
+                eye = self.rungs[corner, rate].eye
+                cells.append(f"{'passed' if eye.passed else 'missed'}, {number(eye.margin * 1e3)} mV")
+            rows.append([f"{rate:g} Gb/s", *cells])
+        return list_table("Rungs of the rate ladder, with the eye's margin past VSW / 2",
+                          ["Rate", *names], rows, widths=[30, 35, 35])
+
+    def text(self):
+        names = [corner.name for corner in self.corners]
+        lines = heading(f"Datasheet of the CML buffer {BUFFER}", "=")
+        lines += heading("Design", "-")
+        lines += paragraph(
+            f"{BUFFER} is the CML buffer of the lanes, {self.size[0]:g} x {self.size[1]:g} um. A differential pair "
+            "steers the tail current I_T, which the bias slice sets through VBN, into one of two rppd loads R_L, "
+            "so each output swings by VSW = VDD / 3 below VDD and OUTP follows INP. The figures below were "
+            "measured on the netlists that ``signoff extract`` wrote from the layout, with the extracted bias "
+            "slice on VBN. Each one names its run, and the section Runs says what each run was.")
+        lines += port_table(BUFFER, circuits.CMLBUF_1)
+        lines += corner_section(self.corners)
+
+        lines += heading("Measured figures", "-")
+        lines += paragraph(
+            "The swing, gain, delay and common mode are the specification's rows of the buffer, and the tail "
+            "current is given twice: as the static supply current of the characterisation and as the bias bench's "
+            "row, a share of I_T = VSW / R_L. The Liberty delay is the slower of OUTP and OUTN at the table "
+            "entry nearest an input slew of "
+            f"{DELAY_SLEW_NS:g} ns and a load of {DELAY_LOAD_FF:g} fF, one buffer's input and 5 fF, as in the Verilog model. The bench's "
+            "delay is another figure, since its stage is driven by a buffer rather than a ramp and drives one "
+            "buffer and 5 fF.")
+        lines += self.measured()
+        lines += missed_section(self.found + self.tail)
+
+        lines += heading("Transfer curve", "-")
+        lines += paragraph(
+            "One buffer, loaded by a second one, has its differential input swept from -VSW to VSW around the "
+            "balance common mode VDD - VSW / 2. The slope at zero is the gain at balance, "
+            + " and ".join(f"{number(self.sweeps[name].slope)} at {name}" for name in names) + ".")
+        lines += figure(self.TRANSFER, "Differential output against differential input of one buffer loaded by "
+                        "another, from the transfer sweep at " + " and ".join(names) + ".")
+
+        lines += heading("Maximum rate", "-")
+        lines += paragraph(
+            f"A chain of four buffers on one extracted bias slice, each output loaded by the next buffer and "
+            f"{STAGE_LOAD_FF:g} fF, is driven by ideal CML sources. INP and INN move between VDD and VDD - VSW with "
+            f"{EDGE_PS:g} ps edges through the pattern {PATTERN}, twice, which holds isolated ones and zeros and "
+            "runs of three. The first copy is not judged. A rung passes when, at the best sampling phase, every "
+            "bit of the second copy at the fourth stage's differential output lies on the side of zero that its "
+            "input bit gives, by at least VSW / 2, so that the eye is open by half the full differential swing 2 VSW. The samples may "
+            f"lie up to {LATENCY_SEARCH_NS:g} ns, or one bit if that is longer, behind their input bits.")
+        lines += paragraph(
+            "The ladder is the plan's 2, 2.5, 3, 4, 5, 6, 8 and 10 Gb/s, continued with 12.5, 16, 20 and 25 Gb/s, "
+            "since no CMOS end limits a chain of buffers. Every rung is run, and the maximum rate is the highest "
+            "rung passed below the first that missed, so a rung passed above a miss does not count.")
+        lines += self.rung_table()
+        lines += figure(self.RATE, "Differential output of the fourth stage at the maximum rate, from the rate "
+                        "ladder. The dots are the samples of the judged copy at the best phase, on the shaded "
+                        "span, and the dashed lines lie at VSW / 2 either side of zero.")
+
+        lines += heading("Runs", "-")
+        libs = " and ".join(f"``{relative(corner.lib)}``" for corner in self.corners)
+        netlists = f"``{relative(self.netlists.buffer)}`` and ``{relative(self.netlists.bias)}``"
+        lines += list_table("Runs behind the figures", ["Run", "What was run"], [
+            ["sign-off", signoff_run(self.report) + " A bench that prints a row twice at a corner, once for each "
+                         f"output, has the value nearer the limit given here. The values are in "
+                         f"``{relative(self.values_path)}``."],
+            ["characterisation", f"``python -m bislice.characterise {BUFFER}``, ngspice on the extracted netlists, "
+                                 f"which wrote {libs}."],
+            ["transfer sweep", f"A DC sweep of {SWEEP_POINTS} points by ``python -m bislice.datasheet``, "
+                               f"{self.ngspice_version} on {netlists}."],
+            ["rate ladder", f"One transient a rung by ``python -m bislice.datasheet``, {self.ngspice_version} on "
+                            f"{netlists}, with one thread a run and a largest time step of 1/{STEPS_PER_BIT} "
+                            "of a bit."],
+        ], widths=[20, 80])
+
+        lines += heading("What was not run", "-")
+        lines += paragraph(
+            "The ff corner was not run, and no mismatch was simulated. The rate ladder uses a 16-bit pattern "
+            "rather than a PRBS, so it shows no effect of runs longer than three bits. The Liberty delay is a "
+            "table entry, not an interpolation to the named slew and load.")
+        return "\n".join(lines).rstrip("\n") + "\n"
+
+
+@dataclass
+class BiasSheet:
+    corners: list
+    found: list
+    report: dict
+    size: tuple
+    values_path: Path
+    waves_paths: dict
+    times: tuple
+
+    STARTUP = f"{BIAS}_startup.png"
+
+    def text(self):
+        names = [corner.name for corner in self.corners]
+        lines = heading(f"Datasheet of the bias slice {BIAS}", "=")
+        lines += heading("Design", "-")
+        lines += paragraph(
+            f"{BIAS} is the replica bias of a lane, {self.size[0]:g} x {self.size[1]:g} um. It holds the drop "
+            "across a replica of the loads at VSW = VDD / 3, so that every CML stage on its outputs swings by VSW "
+            "and carries I_T = VSW / R_L at every corner. VBN biases the two-high stacks of the buffers and "
+            "converters, and VBNL the three-high stacks of the latch and the divider. Its circuit and sizing are "
+            'in the design note "Bias slice bislice_bias".')
+        lines += port_table(BIAS, circuits.BIAS)
+        lines += corner_section(self.corners)
+
+        lines += heading("Measured rows", "-")
+        lines += paragraph(
+            "The bias bench holds the extracted bias slice with the VBN load of one data lane, fifteen extracted "
+            "buffers, and one more buffer whose supply current is the tail current. Every figure comes from the "
+            "sign-off run.")
+        rows = []
+        for name, items in by_corner(self.found, self.corners).items():
+            row = next(iter(items.values())).row
+            rows.append([f"``{name}``", row.about, *(row_cell(items.get(corner)) for corner in names),
+                         limit_text(row)])
+        lines += list_table("Specification rows of the bias slice (sign-off run)",
+                            ["Row", "Figure", *names, "Limit"], rows, widths=[20, 40, 13, 13, 14])
+        lines += missed_section(self.found)
+
+        lines += heading("Start-up and supply step", "-")
+        ramp_end, step_at, _ = self.times
+        lines += paragraph(
+            f"The supply of the bench ramps up in {ramp_end * 1e6:g} us, holds until {step_at * 1e6:g} us and then "
+            "steps up by 5% in 100 ps. The plot shows VBN and VBNL during the ramp and hold, and their change "
+            "after the step, from the waveforms of the bias bench that the sign-off run wrote at "
+            + " and ".join(names) + ".")
+        lines += figure(self.STARTUP, "VBN and VBNL during start-up and after a 5% supply step, from the bias "
+                        "bench of the sign-off run.")
+
+        lines += heading("Runs", "-")
+        waves = " and ".join(f"``{relative(path)}``" for path in self.waves_paths.values())
+        lines += list_table("Runs behind the figures", ["Run", "What was run"], [
+            ["sign-off", signoff_run(self.report) + f" The values are in ``{relative(self.values_path)}`` and the "
+                                                    f"waveforms in {waves}."],
+        ], widths=[20, 80])
+
+        lines += heading("What was not run", "-")
+        lines += paragraph("The ff corner was not run, and no mismatch was simulated. The VBNL replica was not "
+                           "checked against a latch, since the latch is not built yet.")
+        return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# Inputs of the bias sheet
+
+def lef_size(folder, cell):
+    path = Path(folder) / f"{cell}.lef"
+    if not path.is_file():
+        raise DatasheetError(f"no LEF {path}; run make cells")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            return float(words[1]), float(words[3].rstrip(";"))
+    raise DatasheetError(f"{path}: no SIZE line")
+
+
+def bias_times(config_path):
+    """Ramp end, step and end of the bias bench, as its post in the sign-off configuration names them."""
+    config = tomllib.loads(Path(config_path).read_text())
+    benches = [bench for bench in config.get("bench", []) if bench.get("name") == "bias"]
+    if len(benches) != 1:
+        raise DatasheetError(f"{config_path}: {len(benches)} benches named bias, not one")
+    words = shlex.split(benches[0].get("post", ""))
+    times = {}
+    for option in ("--ramp-end", "--step", "--end"):
+        if option not in words or words.index(option) + 1 >= len(words):
+            raise DatasheetError(f"{config_path}: the post of bench bias gives no {option}")
+        try:
+            times[option] = waveforms.seconds(words[words.index(option) + 1])
+        except argparse.ArgumentTypeError as error:
+            raise DatasheetError(f"{config_path}: {error}") from None
+    return times["--ramp-end"], times["--step"], times["--end"]
+
+
+def read_bias_waves(pattern, corners, end):
+    found = {}
+    for corner in corners:
+        path = Path(str(pattern).format(corner=corner.name))
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no waveforms of the bias bench at {corner.name}; {SIGNOFF_HINT}")
+        waves = waveforms.read(path)
+        missing = [name for name in ("v(vbn)", "v(vbnl)") if name not in waves.columns]
+        if missing:
+            raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+        if waves.time[-1] < end * (1 - 1e-6):
+            raise DatasheetError(f"{path}: ends at {waves.time[-1]:g} s, before the bench's end {end:g} s")
+        found[corner.name] = (path, waves)
+    return found
+
+
+# Command
+
+def ngspice_version(folder):
+    match = re.search(r"\bngspice-(\d+)\b", (Path(folder) / "ngspice.out").read_text())
+    return f"ngspice {match.group(1)}" if match else "ngspice"
+
+
+def stage(path):
+    return path.with_name(path.name + ".partial")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m bislice.datasheet")
+    parser.add_argument("cells", nargs="+", choices=(BUFFER, BIAS))
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheet")
+    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "bislice.limits.toml")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "bislice.toml")
+    parser.add_argument("--values", type=Path, default=ROOT / "build" / "signoff" / "bislice" / "spec" / "values.csv",
+                        help="values.csv of the whole sign-off run")
+    parser.add_argument("--report", type=Path, default=ROOT / "build" / "signoff" / "bislice" / "report.json",
+                        help="report.json of the same run")
+    parser.add_argument("--bias-waves", type=str,
+                        default=str(ROOT / "build" / "signoff" / "bislice" / "spec" / "bias" / "{corner}" / "bias_waves.txt"),
+                        help="wrdata file of the bias bench, with {corner} for the corner's name")
+    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "datasheet_runs")
+    args = parser.parse_args(argv)
+
+    staged = []
+    try:
+        # Inputs, all read before any simulation
+        corners = characterise.read_corners(args.limits)
+        rows = read_rows(args.limits, corners)
+        values = read_values(args.values)
+        report = read_report(args.report)
+        if BUFFER in args.cells:
+            found = measured_rows(rows, values, BUFFER, args.values)
+            tail = measured_rows(rows, values, BIAS, args.values, names=("bias_tail_current",))
+            liberty = {corner.name: liberty_figures(corner.lib, corner) for corner in corners}
+            netlists = Netlists.find(args.extracted)
+            size = lef_size(args.lef, BUFFER)
+        if BIAS in args.cells:
+            bias_found = measured_rows(rows, values, BIAS, args.values)
+            times = bias_times(args.config)
+            _, step_at, end = times
+            bias_waves = read_bias_waves(args.bias_waves, corners, end)
+            bias_size = lef_size(args.lef, BIAS)
+
+        # Simulations and plots, staged beside their final names
+        args.out.mkdir(parents=True, exist_ok=True)
+        if BUFFER in args.cells:
+            started = clock.monotonic()
+            jobs = characterise.workers()
+            rungs, sweeps = simulate(netlists, corners, args.runs, jobs)
+            print(f"rate ladder and transfer sweeps: {len(rungs) + len(sweeps)} runs on {jobs} threads "
+                  f"in {clock.monotonic() - started:.0f} s")
+            for corner in corners:
+                print(f"maximum rate at {corner.name}: {rate_text(*maximum_rate(rungs, corner.name))}")
+            version = ngspice_version(next(iter(rungs.values())).folder)
+            sheet = BufferSheet(corners, found, tail, liberty, rungs, sweeps, report, size, args.values, netlists,
+                                version)
+            staged += [args.out / sheet.TRANSFER, args.out / sheet.RATE, args.out / f"{BUFFER}.rst"]
+            plot_transfer(sweeps, corners, stage(args.out / sheet.TRANSFER))
+            plot_rate(rungs, corners, stage(args.out / sheet.RATE))
+            stage(args.out / f"{BUFFER}.rst").write_text(sheet.text())
+        if BIAS in args.cells:
+            sheet = BiasSheet(corners, bias_found, report, bias_size, args.values,
+                              {name: path for name, (path, _) in bias_waves.items()}, times)
+            staged += [args.out / sheet.STARTUP, args.out / f"{BIAS}.rst"]
+            plot_bias({name: waves for name, (_, waves) in bias_waves.items()}, step_at,
+                      stage(args.out / sheet.STARTUP))
+            stage(args.out / f"{BIAS}.rst").write_text(sheet.text())
+    except (DatasheetError, characterise.CharacterisationError, waveforms.WaveformError) as error:
+        for path in staged:
+            stage(path).unlink(missing_ok=True)
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    for path in staged:
+        os.replace(stage(path), path)
+    for path in staged:
+        print(f"wrote {relative(path)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

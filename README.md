@@ -32,7 +32,7 @@ netlist; `make test` does it first.
 | cell | function | state |
 |---|---|---|
 | bislice_cmlbuf_1 | CML buffer, 8.16 x 7.56 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; logic, Liberty, arcs and bench rows wait for the characterisation |
-| bislice_bias | replica bias of a lane, lane-height, 33.6 x 22.68 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; its bench rows are listed in `doc/spec.rst` |
+| bislice_bias | replica bias of a lane, lane-height, 36.0 x 22.68 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; its bench rows are listed in `doc/spec.rst` |
 
 Every other cell of the plan is listed in `signoff/pending` until it is built.
 
