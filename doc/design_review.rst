@@ -420,3 +420,78 @@ The reviewer also found sound, in its own runs: start-up from ramps of
 100 ps, 10 ns and 10 us and from ramps held at 0.4, 0.6 and 0.8 V; phase
 margins of 85 to 89 degrees on VBN with one buffer, a lane and a clock-lane
 load; and DRC of three lanes with head feeds and Metal5 straps drawn in.
+
+Review of the characterisation
+------------------------------
+
+The characterisation fixed conventions that the plan leaves open: thresholds
+taken against each pin's own CML swing, a negative internal energy, the bias
+slice on a supply of its own in the characterisation circuit, and the table
+point of the Verilog models. A reviewer with no part in the work read the
+plan, issue 4 and the change (the characteriser, the Liberty writer and its
+files, the buffer's sign-off entries and bench, and the model generator), and
+ran its own ngspice decks on the extracted netlists and OpenSTA on the Liberty
+files. Its five findings are below. It also checked the grid: between grid
+points, bilinear interpolation of the tables agreed with fresh runs within
+0.15 ps in delay and 1.6 ps in transition, at 0.07 ns and 12.5 fF and at
+0.05 ns and 17.5 fF, tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - C1
+     - The gain row misses at ss, 1.447 V/V against 1.5, while the delay row
+       holds with 32.6 ps against 35. Resized copies of the extracted netlist
+       at ss gave 1.512 and 34.98 ps with a 7 um pair, 1.570 and 37.31 ps with
+       8 um, and 1.531 and 33.35 ps with a 9 um pair and an rppd of l = 2.1 um,
+       which raises I_T by 23%. A longer pair lowers the gain (1.399 at
+       L = 0.15 um), and the two-finger pair already shares its drain.
+     - high
+     - None yet. No pair width meets both rows with margin at the plan's
+       current, so the choice lies between more current per stage and the
+       specification's gain limit, which protects the fourth-stage swing
+       (96.7% at ss, limit 95%).
+     - open, ``bislice:spec:cmlbuf_gain``
+   * - C2
+     - OpenSTA's ``report_power`` stopped with "unsupported table axes" on the
+       Liberty, whose power template named ``input_net_transition``.
+       ``read_liberty`` printed nothing, so a check that only loads the file
+       passed.
+     - high
+     - The power template names ``input_transition_time``. A test runs
+       ``report_power`` on three chained buffers at tt and ss and requires
+       the total within 1% of their static power, and a copy with the old
+       axis must fail.
+     - fixed, ``tests/test_liberty_power.py``
+   * - C3
+     - Each arc is characterised with INP and INN on one ramp, while in a
+       chain the rising input is slower than the falling one. OpenSTA on a
+       chain of five extracted buffers was early at the fourth stage by 1.6 to
+       3.9 ps at tt and 4.7 to 6.1 ps at ss, and its fall slews were 31 to 38%
+       short.
+     - medium
+     - None yet. The characterisation should drive each cell through a
+       buffer, or state differential arcs as the bench measures them.
+     - open, ``plan:check:chain_timing``
+   * - C4
+     - The bias slice draws 412 uA at tt and 311 uA at ss, about one and a half
+       buffers, and appears in no Liberty, so a lane's power report would
+       miss about 0.5 mW. The buffer's own leakage is right, 1.2 V times
+       271.3 uA at tt.
+     - medium
+     - The lane Liberty that the tiler brings must carry every bias slice.
+     - open, ``plan:liberty:bislice_bias``
+   * - C5
+     - The Verilog delay was the table entry at 0.03 ns and 10 fF, 18.9 ps at
+       tt, while a buffer in a chain drives one buffer's input of 11 fF and
+       5 fF with 33 to 50 ps edges and takes about 28 ps.
+     - low
+     - The models take the entry at 0.04 ns and 15 fF, 24.0 ps rising and
+       26.0 ps falling on OUTP at tt. The remaining gap to the chain is C3.
+     - fixed

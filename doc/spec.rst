@@ -13,10 +13,11 @@ from the findings of the design review of the architecture. Where the plan
 states a figure we use it as it stands. Where it gives only a target, we chose
 a limit that a user of the library can rely on, and the last column says why.
 
-The rows of the bias slice are measured and pass; their figures are in the
-section Measured rows below. Every other row stands in ``signoff/pending``
-until its bench exists, and its figures will be added as the benches are
-run.
+The rows of the bias slice and the buffer are measured, and their figures
+are in the section Measured rows below. All pass but the buffer's gain at ss,
+which stands in ``signoff/pending`` with its reason. Every other row stands
+there until its bench exists, and its figures will be added as the benches
+are run.
 
 Corners
 -------
@@ -85,8 +86,11 @@ slices run on a real VBN and VBNL.
      - Set-up
    * - cmlbuf
      - bislice_cmlbuf_1
-     - a chain of buffers driven at full swing, each loaded by the next buffer
-       and 5 fF
+     - a chain of five buffers driven at full swing by ideal CML sources, each
+       output loaded by the next buffer and 5 fF; the first stage gives swing,
+       common mode and tail current, the third stage the delay and the fourth
+       the chain's swing; one more buffer held at balance, loaded in the same
+       way, gives the gain from an AC run at 1 MHz
    * - bias
      - bislice_bias
      - the bias slice with the VBN load of one data lane (fifteen tails and the
@@ -579,9 +583,11 @@ Measured rows
 -------------
 
 These figures come from the spec check of one whole run of ``signoff run
-signoff/bislice.toml``, as ``bash .ci/run`` calls it on a fresh clone, with
-ngspice 45 and the kit's models, on the netlists that ``signoff extract``
-wrote for the 36.0 um bias slice and the buffer. The bias bench
+signoff/bislice.toml``, as ``bash .ci/run`` calls it on a fresh clone of
+commit 06e860c, with ngspice 45 and the kit's models, on the netlists that
+``signoff extract`` wrote for the 36.0 um bias slice and the buffer. Where a
+bench prints a row once for each output, the value nearer the limit is
+given. The bias bench
 holds the extracted bias slice with fifteen extracted buffers on VBN, the load
 of one data lane, and one more buffer whose supply current is the tail
 current.
@@ -593,6 +599,26 @@ current.
      - tt
      - ss
      - Limit
+   * - cmlbuf_swing
+     - 100.37 %
+     - 97.45 %
+     - 95 to 105 %
+   * - cmlbuf_stage4_swing
+     - 100.35 %
+     - 96.70 %
+     - at least 95 %
+   * - cmlbuf_gain
+     - 1.709
+     - 1.447, missed
+     - at least 1.5
+   * - cmlbuf_delay
+     - 28.19 ps
+     - 32.62 ps
+     - at most 35 ps
+   * - cmlbuf_common_mode
+     - -1.62 mV
+     - 0.94 mV
+     - -25 to 25 mV
    * - bias_tail_current
      - 100.76 %
      - 99.45 %
@@ -626,3 +652,8 @@ The buffer's tail current on the extracted bias slice is therefore 100.76% of
 I_T at tt and 99.45% at ss. With the R_L that ``sim/sizing/run_sizing.py``
 gives for the load resistor, 1486 Ohm at tt and 1638 Ohm at ss, that is
 271 uA and 219 uA against I_T of 269 and 220 uA.
+
+The gain at ss misses by 3.5%. The schematic sizing run had already put it
+at 1.495, and the extracted layout lowers it further. Resizing cannot meet
+both the gain and the delay rows with margin at the plan's current (review
+finding C1 in the design review), so the row stays pending.

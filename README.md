@@ -18,21 +18,34 @@ abstract is written from the layout.
 On a fresh machine of this project's kind, two commands do all the set-up:
 
     make          # venv, then every cell's GDS, CDL and LEF under build/, copied to cells/
-    make test     # unit tests, then signoff run signoff/bislice.toml
+    make test     # characterisation and unit tests, signoff run signoff/bislice.toml, datasheets
 
 `make cells` builds under `build/` only, and again only when a generator
-source is newer than its last build. `make views` copies the small views (CDL
-and LEF) into `cells/CELL/`; commit them with the generator change that made
-them. `make extract` runs `signoff extract` on every cell, which the unit
-tests need, since the bias slice's hand calculations read its extracted
-netlist; `make test` does it first.
+source is newer than its last build. The other build steps write under
+`build/` too:
+
+| target | what it writes |
+|---|---|
+| `make extract` | `build/extracted/CELL.spice`, by `signoff extract`, the netlists that the characterisation, the hand calculations and the sign-off simulate |
+| `make kpex` | `build/kpex/CELL.spice`, a second extraction by klayout-pex for the cross-check of the characterisation |
+| `make lib` | `build/lib/bislice_tt_1p20V_25C.lib` and `bislice_ss_1p08V_125C.lib`, from our own ngspice runs (`doc/characterisation.rst`) |
+| `make verilog` | `build/verilog/CELL.v`, models whose delays come from the Liberty |
+| `make datasheets` | `build/datasheet/CELL.rst` and its plots, from the Liberty, our own rate and transfer runs and the last whole sign-off run |
+
+`make layout-views` copies CDL and LEF into `cells/CELL/`, and `make views`
+also copies the Liberty into `lib/`, the models into `cells/CELL/` and the
+datasheets into `doc/datasheet/`. The datasheets need a whole sign-off run
+first, so run `make test` before `make views`, and commit the views with the
+change that made them. The sign-off's rebuilt check compares the committed
+CDL, LEF, Liberty and models with the ones just built. The datasheets are not
+compared, since they are built after the sign-off run.
 
 ## Cells
 
 | cell | function | state |
 |---|---|---|
-| bislice_cmlbuf_1 | CML buffer, 8.16 x 7.56 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; logic, Liberty, arcs and bench rows wait for the characterisation |
-| bislice_bias | replica bias of a lane, lane-height, 36.0 x 22.68 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; its bench rows are listed in `doc/spec.rst` |
+| bislice_cmlbuf_1 | CML buffer, 8.16 x 7.56 um | DRC, LVS, extraction, LEF, originality, logic, Liberty, arcs and rebuilt pass; four of its five bench rows pass, and the gain at ss misses (`doc/spec.rst`); datasheet in `doc/datasheet/` |
+| bislice_bias | replica bias of a lane, lane-height, 36.0 x 22.68 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; its bench rows pass and stand in for logic and arcs; datasheet in `doc/datasheet/` |
 
 Every other cell of the plan is listed in `signoff/pending` until it is built.
 
@@ -62,7 +75,10 @@ design and sizing are in `doc/bias.rst`.
 |---|---|
 | signoff | the project's sign-off (DRC, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification, faults) |
 | Python 3.12, uv | the venv with gdsfactory, ihp-gdsfactory 2.0.1 and the packages it imports, klayout and pytest; every package that the plan names is served, so none is replaced |
-| ngspice 45 with the kit's models | hand-calculation tests and benches |
+| ngspice 45 with the kit's models | characterisation, hand-calculation tests, benches and datasheet runs |
+| klayout-pex 0.6.12 (in the venv) and KLayout | the second extraction of the buffer |
+| Icarus Verilog 13, Verilator 5 | the transport test of the Verilog models |
+| OpenSTA (sta) | the power test of the Liberty; signoff also reads the Liberty with it and with Yosys |
 | Magic, Netgen, KLayout | run by signoff |
 | the IHP SG13G2 kit under PDK_ROOT | devices, rules and models |
 
@@ -76,10 +92,11 @@ a row.
 | path | content |
 |---|---|
 | template/sg13g2.toml | slice height, grids, rails, wells, tracks, the head feed track, straps and rail vias |
-| bislice/ | template loader, slice frame, generators, schematic and LEF writers |
-| cells/CELL/ | committed CDL and LEF of each cell |
+| bislice/ | template loader, slice frame, generators, schematic and LEF writers, characteriser, Liberty, model and datasheet generators, klayout-pex run |
+| cells/CELL/ | committed CDL, LEF and Verilog model of each cell |
+| lib/ | committed Liberty at tt and ss |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | benches/ | sign-off benches, plain ngspice decks run by `signoff run` at each corner |
-| doc/ | specification, design review, sizing notes and the bias slice's design note |
+| doc/ | specification, design review, sizing notes, the design notes of the bias slice and of the characterisation, and the datasheets in doc/datasheet |
 | sim/ | schematic-level sizing runs of the buffer and the bias slice, and the second review's cases |
 | tests/ | unit tests; inputs written here are in tests/cases, files from elsewhere in tests/fixtures |
