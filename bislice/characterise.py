@@ -178,15 +178,21 @@ def read_setup(config_path, name, extracted, lef_folder):
     return Setup(spec, {pin: levels[pin] for pin in spec.inputs}, fixture, tuple(netlists), lef_area(lef_folder, name))
 
 
-def lef_area(folder, name):
+def lef_size(folder, name):
+    """Width and height of the cell's LEF abstract, in um."""
     path = Path(folder) / f"{name}.lef"
     if not path.is_file():
-        raise CharacterisationError(f"{name}: no LEF {path}")
+        raise CharacterisationError(f"{name}: no LEF {path}; run make cells")
     for line in path.read_text().splitlines():
         words = line.split()
         if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-            return float(words[1]) * float(words[3].rstrip(";"))
+            return float(words[1]), float(words[3].rstrip(";"))
     raise CharacterisationError(f"{path}: no SIZE line")
+
+
+def lef_area(folder, name):
+    width, height = lef_size(folder, name)
+    return width * height
 
 
 # Decks

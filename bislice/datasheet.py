@@ -918,17 +918,6 @@ class BiasSheet:
 
 # Inputs of the bias sheet
 
-def lef_size(folder, cell):
-    path = Path(folder) / f"{cell}.lef"
-    if not path.is_file():
-        raise DatasheetError(f"no LEF {path}; run make cells")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-            return float(words[1]), float(words[3].rstrip(";"))
-    raise DatasheetError(f"{path}: no SIZE line")
-
-
 def bias_times(config_path):
     """Ramp end, step and end of the bias bench, as its post in the sign-off configuration names them."""
     config = tomllib.loads(Path(config_path).read_text())
@@ -1004,13 +993,13 @@ def main(argv=None):
             tail = measured_rows(rows, values, BIAS, args.values, names=("bias_tail_current",))
             liberty = {corner.name: liberty_figures(corner.lib, corner) for corner in corners}
             netlists = Netlists.find(args.extracted)
-            size = lef_size(args.lef, BUFFER)
+            size = characterise.lef_size(args.lef, BUFFER)
         if BIAS in args.cells:
             bias_found = measured_rows(rows, values, BIAS, args.values)
             times = bias_times(args.config)
             _, step_at, end = times
             bias_waves = read_bias_waves(args.bias_waves, corners, end)
-            bias_size = lef_size(args.lef, BIAS)
+            bias_size = characterise.lef_size(args.lef, BIAS)
 
         # Simulations and plots, staged beside their final names
         args.out.mkdir(parents=True, exist_ok=True)
