@@ -394,7 +394,7 @@ def tables_of(found, slews, loads, spec):
 
 def characterise_corner(setup, corner, runs, jobs):
     slews, loads, found = SLEWS_NS, LOADS_FF, {}
-    for _ in range(REFINEMENTS + 1):
+    for _ in range(REFINEMENTS):
         run_points(setup, corner, list(itertools.product(slews, loads)), runs, found, jobs)
         tables = tables_of(found, slews, loads, setup.spec)
         timing = [values * 1e9 for (pin, direction, kind), values in tables.items() if kind != "energy"]

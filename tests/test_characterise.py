@@ -1,3 +1,4 @@
+import itertools
 from pathlib import Path
 
 import numpy as np
@@ -147,6 +148,31 @@ def test_bend_just_past_the_limit_adds_points_and_just_inside_does_not():
     assert characterise.bends(axis, [1.0, 0.99 * edge, 3.0]) == []
     assert characterise.bends(axis, [1.0, 1.01 * edge, 3.0]) == [1]
     assert characterise.refined(axis, [1]) == (1.0, 1.5, 2.0, 2.5, 3.0)
+
+
+def sharp_point(setup, corner, slew, load, runs):
+    """A point of a table that bends at every scale."""
+    point = characterise.Point(slew, load, static={0: 1.0, 1: 1.0})
+    for pin in SPEC.outputs:
+        for direction in (1, 0):
+            point.edges[pin, direction] = characterise.Edge(1e-11 * (2 + np.sin(1000 * slew) + np.sin(100 * load)), 1e-11, 0.0)
+    point.charges = {(pin, direction): 1e-15 for pin in SPEC.inputs for direction in (1, 0)}
+    return point
+
+
+def test_refinement_stops_after_its_rounds(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "simulate", sharp_point)
+    batches = []
+    real = characterise.run_points
+
+    def counted(setup, corner, pairs, runs, found, jobs):
+        batches.append(len([pair for pair in pairs if pair not in found]))
+        return real(setup, corner, pairs, runs, found, jobs)
+
+    monkeypatch.setattr(characterise, "run_points", counted)
+    slews, loads, found = characterise.characterise_corner(setup_of(), TT, tmp_path, 1)
+    assert len([batch for batch in batches if batch]) == characterise.REFINEMENTS + 1
+    assert set(itertools.product(slews, loads)) <= set(found)
 
 
 def test_bend_of_a_straight_line_is_none():
