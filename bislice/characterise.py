@@ -6,6 +6,7 @@ import itertools
 import operator
 import os
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -491,9 +492,11 @@ def main(argv=None):
         for corner in corners:
             cells_by_corner[corner.name] = []
             for setup in setups:
+                started = time.monotonic()
                 slews, loads, found = characterise_corner(setup, corner, args.runs, jobs)
                 cells_by_corner[corner.name].append(liberty_cell(setup, corner, slews, loads, found))
-                print(f"characterised {setup.spec.name} at {corner.name}: {len(slews)} x {len(loads)} points")
+                print(f"characterised {setup.spec.name} at {corner.name}: {len(slews)} x {len(loads)} points, "
+                      f"{len(found)} runs on {jobs} threads in {time.monotonic() - started:.0f} s")
         sources = sorted({str(path.relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else str(path)
                           for setup in setups for path in setup.netlists})
         write_libraries(cells_by_corner, corners, sources)
