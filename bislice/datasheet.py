@@ -417,6 +417,69 @@ def ladder(passes):
     return highest, True
 
 
+# Cross-checks
+
+# The transfer sweep's slope and the bench's AC gain are two simulations of one figure
+SLOPE_AGREEMENT = 0.03
+
+# A linear chain of first-order stages, each with tau = delay / 0.69 from the
+# bench's delay row, opens the ladder's eye up to a rate by hand. The real
+# stages limit, which restores the swing, so the ladder reaches a higher rung.
+# The band still shuts out a factor of 2 either way.
+RATE_RATIO = (1.2, 2.4)
+HAND_STAGES = 4
+
+
+def step_share(x, stages=HAND_STAGES):
+    """Step response of a chain of equal first-order stages, at x time constants."""
+    if x <= 0:
+        return 0.0
+    return 1 - math.exp(-x) * sum(x ** k / math.factorial(k) for k in range(stages))
+
+
+def isolated_bit_peak(bit_time, tau, points=2000):
+    """Peak of the chain's response to one bit, as a share of a full step."""
+    times = np.linspace(0, bit_time + 12 * tau, points)
+    return max(step_share(t / tau) - step_share((t - bit_time) / tau) for t in times)
+
+
+def hand_rate(delay, bisections=50):
+    """The rate in Gb/s at which an isolated bit opens the linear chain's eye by EYE_SHARE."""
+    if not delay > 0:
+        raise DatasheetError(f"the bench's delay {delay!r} is not positive")
+    tau = delay / 0.69
+    low, high = 0.1, 1000.0
+    for _ in range(bisections):
+        middle = (low + high) / 2
+        if 2 * isolated_bit_peak(1e-9 / middle, tau) - 1 >= EYE_SHARE:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def check_slope(slope, gain, corner):
+    if abs(slope - gain) > SLOPE_AGREEMENT * abs(gain):
+        raise DatasheetError(f"at {corner} the transfer sweep's slope {slope:.4g} and the bench's gain {gain:.4g} "
+                             f"differ by more than {100 * SLOPE_AGREEMENT:g}%")
+
+
+def check_rate(measured, by_hand, corner):
+    if measured is None:
+        raise DatasheetError(f"at {corner} the ladder passed no rung, against {by_hand:.3g} Gb/s by hand")
+    ratio = measured / by_hand
+    if not RATE_RATIO[0] <= ratio <= RATE_RATIO[1]:
+        raise DatasheetError(f"at {corner} the ladder's {measured:g} Gb/s is {ratio:.2f} times the {by_hand:.3g} Gb/s "
+                             f"of the linear chain by hand, outside {RATE_RATIO[0]:g} to {RATE_RATIO[1]:g}")
+
+
+def row_value(found, name, corner):
+    for item in found:
+        if item.row.name == name and item.corner == corner:
+            return item.value
+    raise DatasheetError(f"no value of row {name} at {corner}; {SIGNOFF_HINT}")
+
+
 # Runs
 
 @dataclass(frozen=True)
@@ -741,6 +804,7 @@ class BufferSheet:
     values_path: Path
     netlists: Netlists
     ngspice_version: str
+    hand_rates: dict
 
     TRANSFER = f"{BUFFER}_transfer.png"
     RATE = f"{BUFFER}_rate.png"
@@ -765,6 +829,8 @@ class BufferSheet:
                      *(f"{number(self.sweeps[corner].slope)} V/V" for corner in names), "", "transfer sweep"])
         rows.append(["Maximum rate of a chain of four buffers (section Maximum rate)",
                      *(rate_text(*maximum_rate(self.rungs, corner)) for corner in names), "", "rate ladder"])
+        rows.append(["The same for a linear chain of four first-order stages with the bench's delay, by hand",
+                     *(f"{number(self.hand_rates[corner])} Gb/s" for corner in names), "", "hand calculation"])
         return list_table("Measured figures", ["Figure", *names, "Limit", "Run"], rows, widths=[40, 13, 13, 13, 21])
 
     def rung_table(self):
@@ -844,6 +910,13 @@ class BufferSheet:
             ["rate ladder", f"One transient a rung by ``python -m bislice.datasheet``, {self.ngspice_version} on "
                             f"{netlists}, with one thread a run and a largest time step of 1/{STEPS_PER_BIT} "
                             "of a bit."],
+            ["hand calculation", f"A chain of {HAND_STAGES} equal first-order stages, each with a time constant of the "
+                                 "bench's delay row over 0.69, and the rate at which one isolated bit opens "
+                                 "the ladder's eye, by ``python -m bislice.datasheet``. The real stages limit and "
+                                 "restore the swing, so the ladder must reach "
+                                 f"{RATE_RATIO[0]:g} to {RATE_RATIO[1]:g} times this rate, or the datasheet "
+                                 "is not written. The transfer sweep's slope must also lie within "
+                                 f"{100 * SLOPE_AGREEMENT:g}% of the bench's gain row."],
         ], widths=[20, 80])
 
         lines += heading("What was not run", "-")
@@ -1009,11 +1082,15 @@ def main(argv=None):
             rungs, sweeps = simulate(netlists, corners, args.runs, jobs)
             print(f"rate ladder and transfer sweeps: {len(rungs) + len(sweeps)} runs on {jobs} threads "
                   f"in {clock.monotonic() - started:.0f} s")
+            hand = {}
             for corner in corners:
                 print(f"maximum rate at {corner.name}: {rate_text(*maximum_rate(rungs, corner.name))}")
+                check_slope(sweeps[corner.name].slope, row_value(found, "cmlbuf_gain", corner.name), corner.name)
+                hand[corner.name] = hand_rate(row_value(found, "cmlbuf_delay", corner.name) * 1e-12)
+                check_rate(maximum_rate(rungs, corner.name)[0], hand[corner.name], corner.name)
             version = ngspice_version(next(iter(rungs.values())).folder)
             sheet = BufferSheet(corners, found, tail, liberty, rungs, sweeps, report, size, args.values, netlists,
-                                version)
+                                version, hand)
             staged += [args.out / sheet.TRANSFER, args.out / sheet.RATE, args.out / f"{BUFFER}.rst"]
             plot_transfer(sweeps, corners, stage(args.out / sheet.TRANSFER))
             plot_rate(rungs, corners, stage(args.out / sheet.RATE))

@@ -304,3 +304,55 @@ def test_garbled_leakage_fails(tmp_path):
                                                                  "cell_leakage_power : 324o00;"))
     with pytest.raises(DatasheetError, match="cell_leakage_power of bislice_cmlbuf_1 is not a number"):
         datasheet.liberty_figures(path, TT)
+
+
+# Cross-checks of the ladder and the transfer sweep
+
+def test_hand_rate_of_the_tt_delay():
+    # Four stages of tau = 28.19 ps / 0.69 open the eye by half up to 5.90 Gb/s
+    assert datasheet.hand_rate(28.19e-12) == pytest.approx(5.90, abs=0.01)
+
+
+def test_hand_rate_falls_as_the_delay_grows():
+    assert datasheet.hand_rate(56.38e-12) == pytest.approx(datasheet.hand_rate(28.19e-12) / 2, rel=0.01)
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-12, float("nan")])
+def test_hand_rate_refuses_a_delay_that_is_not_positive(delay):
+    with pytest.raises(DatasheetError, match="not positive"):
+        datasheet.hand_rate(delay)
+
+
+def test_rate_ratio_just_inside_and_just_past_each_bound():
+    low, high = datasheet.RATE_RATIO
+    datasheet.check_rate(low * 1.01 * 5, 5, "tt")
+    datasheet.check_rate(high * 0.99 * 5, 5, "tt")
+    for ratio in (low * 0.99, high * 1.01):
+        with pytest.raises(DatasheetError, match="times the"):
+            datasheet.check_rate(ratio * 5, 5, "tt")
+
+
+def test_rate_a_factor_of_two_off_fails_both_ways():
+    datasheet.check_rate(10, 5.9, "tt")
+    for measured in (20, 5):
+        with pytest.raises(DatasheetError):
+            datasheet.check_rate(measured, 5.9, "tt")
+
+
+def test_rate_of_a_ladder_that_passed_nothing_fails():
+    with pytest.raises(DatasheetError, match="passed no rung"):
+        datasheet.check_rate(None, 5.9, "ss")
+
+
+def test_slope_just_inside_and_just_past_the_agreement_both_ways():
+    share = datasheet.SLOPE_AGREEMENT
+    for slope in (1.709 * (1 + 0.99 * share), 1.709 * (1 - 0.99 * share)):
+        datasheet.check_slope(slope, 1.709, "tt")
+    for slope in (1.709 * (1 + 1.01 * share), 1.709 * (1 - 1.01 * share)):
+        with pytest.raises(DatasheetError, match="differ by more than"):
+            datasheet.check_slope(slope, 1.709, "tt")
+
+
+def test_a_slope_of_the_wrong_sense_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.check_slope(-1.709, 1.709, "tt")

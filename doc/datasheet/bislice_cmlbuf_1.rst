@@ -150,6 +150,12 @@ driven by a buffer rather than a ramp and drives one buffer and 5 fF.
      - 8 Gb/s
      -
      - rate ladder
+   * - The same for a linear chain of four first-order stages with the bench's
+       delay, by hand
+     - 5.899 Gb/s
+     - 5.1 Gb/s
+     -
+     - hand calculation
 
 Cases that missed
 -----------------
@@ -268,6 +274,13 @@ Runs
        ``build/extracted/bislice_cmlbuf_1.spice`` and
        ``build/extracted/bislice_bias.spice``, with one thread a run and a
        largest time step of 1/100 of a bit.
+   * - hand calculation
+     - A chain of 4 equal first-order stages, each with a time constant of the
+       bench's delay row over 0.69, and the rate at which one isolated bit
+       opens the ladder's eye, by ``python -m bislice.datasheet``. The real
+       stages limit and restore the swing, so the ladder must reach 1.2 to 2.4
+       times this rate, or the datasheet is not written. The transfer sweep's
+       slope must also lie within 3% of the bench's gain row.
 
 What was not run
 ----------------
