@@ -57,7 +57,8 @@ model-views: verilog datasheets
 	@for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/; done
 	cp build/datasheet/*.rst build/datasheet/*.png doc/datasheet/
 
-# The hand calculations of the bias slice read the netlist that signoff extracts.
+# The characterisation, the hand calculations and the sign-off all simulate
+# the netlists that signoff extract writes.
 extract: cells
 	signoff extract signoff/bislice.toml $(CELLS)
 
