@@ -1,19 +1,32 @@
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
 from . import schematic, template as template_module
 from .circuits import CIRCUITS
-from .cells import bias, cmlbuf
 
-GENERATORS = {"bislice_cmlbuf_1": cmlbuf.build, "bislice_bias": bias.build}
+# cell: module under bislice.cells whose build(template) draws it
+GENERATORS = {
+    "bislice_cmlbuf_1": "cmlbuf",
+    "bislice_bias": "bias",
+    "bislice_cmos2cml_1": "cmos2cml",
+    "bislice_cml2cmos_1": "cml2cmos",
+    "bislice_tap": "tap",
+    "bislice_fill": "fill",
+    "bislice_bitrow": "bitrow",
+}
+
+
+def generator(name):
+    if name not in GENERATORS:
+        raise SystemExit(f"no generator for cell {name}")
+    return importlib.import_module(f"bislice.cells.{GENERATORS[name]}").build
 
 
 def build_cell(name, out, template):
-    if name not in GENERATORS:
-        raise SystemExit(f"no generator for cell {name}")
     from . import lef
-    canvas = GENERATORS[name](template)
+    canvas = generator(name)(template)
     canvas.write(out / "gds" / f"{name}.gds")
     schematic.write(CIRCUITS[name], out / "cdl" / f"{name}.cdl")
     lef.write(canvas, CIRCUITS[name], template, out / "lef" / f"{name}.lef")

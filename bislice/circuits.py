@@ -34,6 +34,14 @@ class Resistor:
 
 
 @dataclass(frozen=True)
+class Instance:
+    """A slice placed inside an assembly, with its nets in the slice's port order."""
+    name: str
+    cell: str
+    nets: tuple
+
+
+@dataclass(frozen=True)
 class Circuit:
     name: str
     ports: tuple
@@ -132,4 +140,88 @@ BIAS = Circuit(
     ),
 )
 
-CIRCUITS = {circuit.name: circuit for circuit in (CMLBUF_1, BIAS)}
+
+def _tail(prefix=""):
+    return (
+        Mos(f"{prefix}tail_a", "sg13_lv_nmos", "TAIL", "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+        Mos(f"{prefix}tail_b", "sg13_lv_nmos", "TAIL", "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+    )
+
+
+def _inverter(name, input_net, output_net, nmos_width, pmos_width, fingers=1):
+    return (
+        Mos(f"{name}_n", "sg13_lv_nmos", output_net, input_net, "VSS", "VSS", nmos_width, 0.13, fingers),
+        Mos(f"{name}_p", "sg13_lv_pmos", output_net, input_net, "VDD", "VDD", pmos_width, 0.13, fingers),
+    )
+
+
+# CMOS to CML converter of the architecture plan (section Circuits). A
+# drives the complement inverter and the first inverter of the true path,
+# and the buffer's own pair, tail and loads follow.
+CMOS2CML_1 = Circuit(
+    name="bislice_cmos2cml_1",
+    ports=("A", "OUTP", "OUTN", "VBN", "VDD", "VSS"),
+    directions={"A": "input", "OUTP": "output", "OUTN": "output",
+                "VBN": "input", "VDD": "power", "VSS": "ground"},
+    devices=(
+        *_inverter("inv_complement", "A", "AN", 1.0, 2.0),
+        *_inverter("inv_first", "A", "AF", 1.0, 2.0),
+        *_inverter("inv_true", "AF", "AT", 1.0, 2.0),
+        Mos("pair_p", "sg13_lv_nmos", "OUTN", "AT", "TAIL", "VSS", 6.0, 0.13, 2),
+        Mos("pair_n", "sg13_lv_nmos", "OUTP", "AN", "TAIL", "VSS", 6.0, 0.13, 2),
+        *_tail(),
+        Resistor("load_p", "rppd", "VDD", "OUTP", "VDD", 0.5, 2.65),
+        Resistor("load_n", "rppd", "VDD", "OUTN", "VDD", 0.5, 2.65),
+    ),
+)
+
+# CML to CMOS converter of the architecture plan (section Circuits). The
+# mirror's output sits on the INN side, so that Y is high while INP is
+# above INN after the two restoring inverters.
+CML2CMOS_1 = Circuit(
+    name="bislice_cml2cmos_1",
+    ports=("INP", "INN", "Y", "VBN", "VDD", "VSS"),
+    directions={"INP": "input", "INN": "input", "Y": "output",
+                "VBN": "input", "VDD": "power", "VSS": "ground"},
+    devices=(
+        Mos("pair_p", "sg13_lv_nmos", "DIODE", "INP", "TAIL", "VSS", 6.0, 0.13, 2),
+        Mos("pair_n", "sg13_lv_nmos", "MIRROR", "INN", "TAIL", "VSS", 6.0, 0.13, 2),
+        *_tail(),
+        Mos("mirror_diode", "sg13_lv_pmos", "DIODE", "DIODE", "VDD", "VDD", 2.0, 0.13, 1),
+        Mos("mirror_out", "sg13_lv_pmos", "MIRROR", "DIODE", "VDD", "VDD", 2.0, 0.13, 1),
+        *_inverter("inv_restore", "MIRROR", "YN", 1.0, 2.0),
+        *_inverter("inv_out", "YN", "Y", 1.0, 2.0),
+    ),
+)
+
+# Tap and end slice of a lane (lane-height) and the filler (one row). Their
+# wells, taps and rails come from the frame alone.
+TAP = Circuit(
+    name="bislice_tap",
+    ports=("VDD", "VSS"),
+    directions={"VDD": "power", "VSS": "ground"},
+)
+
+FILL = Circuit(
+    name="bislice_fill",
+    ports=("VDD", "VSS"),
+    directions={"VDD": "power", "VSS": "ground"},
+)
+
+# One bit row of a data lane, abutted as a cell so that signoff checks the
+# slices' junctions before the tiler exists.
+BITROW = Circuit(
+    name="bislice_bitrow",
+    ports=("A", "Y", "VBN", "VDD", "VSS"),
+    directions={"A": "input", "Y": "output", "VBN": "input", "VDD": "power", "VSS": "ground"},
+    devices=(
+        Instance("convert_in", "bislice_cmos2cml_1", ("A", "P0", "N0", "VBN", "VDD", "VSS")),
+        Instance("buffer_1", "bislice_cmlbuf_1", ("P0", "N0", "P1", "N1", "VBN", "VDD", "VSS")),
+        Instance("buffer_2", "bislice_cmlbuf_1", ("P1", "N1", "P2", "N2", "VBN", "VDD", "VSS")),
+        Instance("buffer_3", "bislice_cmlbuf_1", ("P2", "N2", "P3", "N3", "VBN", "VDD", "VSS")),
+        Instance("convert_out", "bislice_cml2cmos_1", ("P3", "N3", "Y", "VBN", "VDD", "VSS")),
+    ),
+)
+
+CIRCUITS = {circuit.name: circuit for circuit in
+            (CMLBUF_1, BIAS, CMOS2CML_1, CML2CMOS_1, TAP, FILL, BITROW)}

@@ -1,4 +1,4 @@
-from .circuits import Mos, Resistor
+from .circuits import Instance, Mos, Resistor
 
 PININFO = {"input": "I", "output": "O", "power": "B", "ground": "B"}
 
@@ -16,6 +16,8 @@ def device_line(device, dialect):
         prefix = "R" if dialect == "cdl" else "X"
         return (f"{prefix}{device.name} {' '.join(device.nets)} {device.model} "
                 f"w={_um(device.width)} l={_um(device.length)}")
+    if isinstance(device, Instance):
+        return f"X{device.name} {' '.join(device.nets)} {device.cell}"
     raise TypeError(f"no netlist form for {type(device).__name__}")
 
 

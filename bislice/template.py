@@ -28,6 +28,8 @@ SCHEMA = {
     "signal_tracks.OUTP": "length",
     "signal_tracks.INN": "length",
     "signal_tracks.OUTN": "length",
+    "signal_tracks.A": "length",
+    "signal_tracks.Y": "length",
     "bias_tracks.layer": "layer",
     "bias_tracks.width": "length",
     "bias_tracks.VBN": "length",
