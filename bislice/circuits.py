@@ -157,16 +157,17 @@ def _inverter(name, input_net, output_net, nmos_width, pmos_width, fingers=1):
 
 # CMOS to CML converter of the architecture plan (section Circuits). A
 # drives the complement inverter and the first inverter of the true path,
-# and the buffer's own pair, tail and loads follow.
+# and the buffer's own pair, tail and loads follow. The converter's note
+# gives the reasons for the inverter sizes.
 CMOS2CML_1 = Circuit(
     name="bislice_cmos2cml_1",
     ports=("A", "OUTP", "OUTN", "VBN", "VDD", "VSS"),
     directions={"A": "input", "OUTP": "output", "OUTN": "output",
                 "VBN": "input", "VDD": "power", "VSS": "ground"},
     devices=(
-        *_inverter("inv_complement", "A", "AN", 1.0, 2.0),
-        *_inverter("inv_first", "A", "AF", 1.0, 2.0),
-        *_inverter("inv_true", "AF", "AT", 1.0, 2.0),
+        *_inverter("inv_complement", "A", "AN", 2.0, 3.6, 2),
+        *_inverter("inv_first", "A", "AF", 2.0, 3.6, 2),
+        *_inverter("inv_true", "AF", "AT", 2.75, 3.6, 2),
         Mos("pair_p", "sg13_lv_nmos", "OUTN", "AT", "TAIL", "VSS", 6.0, 0.13, 2),
         Mos("pair_n", "sg13_lv_nmos", "OUTP", "AN", "TAIL", "VSS", 6.0, 0.13, 2),
         *_tail(),
@@ -177,7 +178,11 @@ CMOS2CML_1 = Circuit(
 
 # CML to CMOS converter of the architecture plan (section Circuits). The
 # mirror's output sits on the INN side, so that Y is high while INP is
-# above INN after the two restoring inverters.
+# above INN after the two restoring inverters. The pair and tail are the
+# buffer's, so the last buffer of a lane sees a buffer's load. PMOS fingers
+# stay within the well band's pSD edges, and each inverter's NMOS and PMOS
+# share their fingers. The mirror and inverters split the rise and fall
+# mismatch between tt and ss, as the converter's note describes.
 CML2CMOS_1 = Circuit(
     name="bislice_cml2cmos_1",
     ports=("INP", "INN", "Y", "VBN", "VDD", "VSS"),
@@ -187,10 +192,10 @@ CML2CMOS_1 = Circuit(
         Mos("pair_p", "sg13_lv_nmos", "DIODE", "INP", "TAIL", "VSS", 6.0, 0.13, 2),
         Mos("pair_n", "sg13_lv_nmos", "MIRROR", "INN", "TAIL", "VSS", 6.0, 0.13, 2),
         *_tail(),
-        Mos("mirror_diode", "sg13_lv_pmos", "DIODE", "DIODE", "VDD", "VDD", 2.0, 0.13, 1),
-        Mos("mirror_out", "sg13_lv_pmos", "MIRROR", "DIODE", "VDD", "VDD", 2.0, 0.13, 1),
-        *_inverter("inv_restore", "MIRROR", "YN", 1.0, 2.0),
-        *_inverter("inv_out", "YN", "Y", 1.0, 2.0),
+        Mos("mirror_diode", "sg13_lv_pmos", "DIODE", "DIODE", "VDD", "VDD", 6.8, 0.13, 4),
+        Mos("mirror_out", "sg13_lv_pmos", "MIRROR", "DIODE", "VDD", "VDD", 6.8, 0.13, 4),
+        *_inverter("inv_restore", "MIRROR", "YN", 1.36, 3.4, fingers=2),
+        *_inverter("inv_out", "YN", "Y", 2.4, 2.6, fingers=2),
     ),
 )
 
