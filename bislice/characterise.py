@@ -1,4 +1,4 @@
-"""Timing, capacitance, leakage and energy of the CML cells from ngspice runs on their extracted netlists."""
+"""Timing, capacitance, leakage and energy of the cells with logic from ngspice runs on their extracted netlists."""
 
 import argparse
 import ast
@@ -9,7 +9,7 @@ import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -48,6 +48,9 @@ CROSSING_SPREAD_NS = 0.001
 # than this share of its swing.
 SETTLED_SHARE = 1e-3
 
+# Levels of a CMOS input, which the configuration does not give
+RAILS = ("0", "vdd")
+
 MODEL_FILES = {"MOSlv": "mos_{process}", "RES": "res_{res}", "CAP": "cap_{cap}"}
 
 
@@ -68,25 +71,65 @@ class Corner:
 
 @dataclass(frozen=True)
 class CellSpec:
-    """A differential CML cell: pairs of inputs that switch together, outputs that follow one input each."""
+    """A cell with logic: CML pairs that switch together, single CMOS inputs, and outputs that follow one input each.
+
+    An output named in against moves against its input. The true pin of each
+    pair and every single input rise at the first edge of a run.
+    """
 
     name: str
-    pairs: tuple
     follows: dict
+    pairs: tuple = ()
+    singles: tuple = ()
+    against: tuple = ()
     bias_pins: tuple = ()
+    slews: tuple = SLEWS_NS
+    loads: tuple = LOADS_FF
+    refinements: int = REFINEMENTS
+    settle: float = SETTLE_NS
 
     @property
     def inputs(self):
-        return tuple(pin for pair in self.pairs for pin in pair)
+        return tuple(pin for pair in self.pairs for pin in pair) + tuple(self.singles)
 
     @property
     def outputs(self):
         return tuple(self.follows)
 
+    @property
+    def edges(self):
+        """Times of the first edge, the second edge and the end of a run, in ns."""
+        return self.settle, 2 * self.settle, 3 * self.settle
+
+    def sense(self, output):
+        return "negative_unate" if output in self.against else "positive_unate"
+
+    def function(self, output):
+        related = self.follows[output]
+        return f"!{related}" if output in self.against else related
+
+
+# The bit row's grid is what a lane's ends see, by the kit's Liberty. On A,
+# 0.04 ns is the rise transition of sg13g2_dfrbp_1 into about 5 fF at tt and
+# 0.16 ns its transition into 23 fF at ss. On Y, 5 fF is a flip-flop's D
+# input (1.5 fF) and a short route, 20 fF a long route. Each run simulates
+# five slices, so the row has these 2 x 2 points and no refinement, and
+# 1.5 ns of settling after each edge, about three times the specification's
+# lane delay limit at ss.
+BITROW_SLEWS_NS = (0.04, 0.16)
+BITROW_LOADS_FF = (5.0, 20.0)
+BITROW_SETTLE_NS = 1.5
 
 CELLS = {
     "bislice_cmlbuf_1": CellSpec("bislice_cmlbuf_1", pairs=(("INP", "INN"),), follows={"OUTP": "INP", "OUTN": "INN"},
                                  bias_pins=("VBN",)),
+    "bislice_cmos2cml_1": CellSpec("bislice_cmos2cml_1", singles=("A",), follows={"OUTP": "A", "OUTN": "A"},
+                                   against=("OUTN",), bias_pins=("VBN",)),
+    "bislice_cml2cmos_1": CellSpec("bislice_cml2cmos_1", pairs=(("INP", "INN"),), follows={"Y": "INP"},
+                                   bias_pins=("VBN",)),
+    "bislice_bitrow": CellSpec("bislice_bitrow", singles=("A",), follows={"Y": "A"}, bias_pins=("VBN",),
+                               slews=BITROW_SLEWS_NS, loads=BITROW_LOADS_FF, refinements=0,
+                               settle=BITROW_SETTLE_NS),
 }
 
 
@@ -164,19 +207,50 @@ def read_setup(config_path, name, extracted, lef_folder):
         raise CharacterisationError(f"{config_path}: {len(entries)} [[cell]] entries for {name}, not one")
     entry = entries[0]
     levels = entry.get("levels", {})
-    missing = [pin for pin in spec.inputs if pin not in levels]
+    missing = [pin for pair in spec.pairs for pin in pair if pin not in levels]
     if missing:
         raise CharacterisationError(f"{config_path}: {name} has no levels for {', '.join(missing)}")
+
+    # A CMOS input without levels swings between the rails
+    levels = {pin: levels.get(pin, RAILS) for pin in spec.inputs}
+    for pin, pair in levels.items():
+        if not isinstance(pair, (list, tuple)) or len(pair) != 2:
+            raise CharacterisationError(f"{config_path}: levels of {name} pin {pin} are {pair!r}, not a low and a high")
     fixture = entry.get("fixture", "")
     library = config.get("library", {}).get("cells", [])
     around = [cell for cell in library if cell != name and cell in fixture.split()]
-    netlists = []
-    for cell in [name, *around]:
+    netlists, wanted = [], [name, *around]
+    while wanted:
+        cell = wanted.pop(0)
         path = Path(extracted) / f"{cell}.spice"
         if not path.is_file():
             raise CharacterisationError(f"{name}: no extracted netlist {path}; run make extract")
         netlists.append(path)
-    return Setup(spec, {pin: levels[pin] for pin in spec.inputs}, fixture, tuple(netlists), lef_area(lef_folder, name))
+
+        # An assembly extracted with its hierarchy needs its slices' netlists too
+        named = {netlist.stem for netlist in netlists} | set(wanted)
+        wanted += [part for part in undefined_cells(path, library) if part not in named]
+    return Setup(spec, levels, fixture, tuple(netlists), lef_area(lef_folder, name))
+
+
+def undefined_cells(path, library):
+    """Library cells that the netlist instantiates but does not define, in order."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    defined, used = set(), []
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            defined.add(words[1])
+        elif words and words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes and nodes[-1] in library and nodes[-1] not in used:
+                used.append(nodes[-1])
+    return [cell for cell in used if cell not in defined]
 
 
 def lef_size(folder, name):
@@ -203,11 +277,11 @@ def ramp_ns(slew):
     return slew / (SLEW_UPPER - SLEW_LOWER)
 
 
-def source(pin, low, high, rising_first, slew):
+def source(pin, low, high, rising_first, slew, edges):
     half = ramp_ns(slew) / 2
+    first, second, _ = edges
     start, end = (low, high) if rising_first else (high, low)
-    points = [(0, start), (FIRST_EDGE_NS - half, start), (FIRST_EDGE_NS + half, end),
-              (SECOND_EDGE_NS - half, end), (SECOND_EDGE_NS + half, start)]
+    points = [(0, start), (first - half, start), (first + half, end), (second - half, end), (second + half, start)]
     text = " ".join(f"{time:.6g}n {level:.9g}" for time, level in points)
     return f"v{pin.lower()} {pin.lower()} 0 pwl({text})"
 
@@ -224,10 +298,9 @@ def deck(setup, corner, slew, load):
     lines += model_lines(corner)
     lines += [f'.include "{path.resolve()}"' for path in setup.netlists]
     lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
-    for true, complement in spec.pairs:
-        for pin, rising_first in ((true, True), (complement, False)):
-            low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
-            lines.append(source(pin, low, high, rising_first, slew))
+    for pin, rising_first in first_moves(spec).items():
+        low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
+        lines.append(source(pin, low, high, rising_first, slew, spec.edges))
     ports = " ".join(port.lower() for port in port_order(setup))
     lines.append(f"xdut {ports} {spec.name}")
     lines += [f"cload_{pin.lower()} {pin.lower()} 0 {load:g}f" for pin in spec.outputs]
@@ -235,8 +308,18 @@ def deck(setup, corner, slew, load):
     probes = [*(f"v({pin.lower()})" for pin in spec.inputs + spec.outputs), "i(vvdd)",
               *(f"i(v{pin.lower()})" for pin in spec.inputs)]
     lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran 0.1p {STOP_NS:g}n 0 {MAX_STEP_PS:g}p", f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+              f"tran 0.1p {spec.edges[2]:g}n 0 {MAX_STEP_PS:g}p", f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def first_moves(spec):
+    """{input: 1 if it rises at the first edge, 0 if it falls}"""
+    moves = {}
+    for true, complement in spec.pairs:
+        moves[true], moves[complement] = 1, 0
+    for pin in spec.singles:
+        moves[pin] = 1
+    return moves
 
 
 def port_order(setup):
@@ -290,7 +373,7 @@ def charge(time, current):
 
 def measure(waves, setup, corner, slew, load, where):
     spec = setup.spec
-    first, second, stop = (value * 1e-9 for value in (FIRST_EDGE_NS, SECOND_EDGE_NS, STOP_NS))
+    first, second, stop = (value * 1e-9 for value in spec.edges)
     ramp = ramp_ns(slew) * 1e-9
     point = Point(slew, load)
     windows = {1: (first - ramp / 2 - 50e-12, second - ramp / 2), 0: (second - ramp / 2 - 50e-12, stop)}
@@ -306,10 +389,8 @@ def measure(waves, setup, corner, slew, load, where):
         time, supply = waves.window("i(vvdd)", start, end)
         drawn = corner.vdd * charge(time, supply)
 
-        # Inputs: the true pin moves with rising, its complement against it
-        moved = {}
-        for true, complement in spec.pairs:
-            moved[true], moved[complement] = rising, 1 - rising
+        # Inputs: the true pins and single inputs move with rising, the complements against it
+        moved = {pin: initial if rising else 1 - initial for pin, initial in first_moves(spec).items()}
         entered = {}
         for pin, direction in moved.items():
             low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
@@ -321,12 +402,13 @@ def measure(waves, setup, corner, slew, load, where):
         # Outputs
         switching = len(spec.outputs)
         for pin, related in spec.follows.items():
-            direction = moved[related]
+            direction = 1 - moved[related] if pin in spec.against else moved[related]
             what = f"{where}: output {pin}"
             _, value = waves.window(f"v({pin.lower()})", start, end)
             before, after = settled_levels(time, value, what)
             if (after - before) * (1 if direction else -1) <= 0:
-                raise CharacterisationError(f"{what} goes from {before:.4g} V to {after:.4g} V, against {related}")
+                raise CharacterisationError(f"{what} goes from {before:.4g} V to {after:.4g} V, "
+                                            f"{'with' if pin in spec.against else 'against'} {related}")
             middle, lower, upper = (one_crossing(time, value, before + share * (after - before), direction, what)
                                     for share in (OUTPUT_MIDDLE, SLEW_LOWER, SLEW_UPPER))
             energy = drawn / switching - load * 1e-15 * corner.vdd ** 2 / 2
@@ -394,8 +476,8 @@ def tables_of(found, slews, loads, spec):
 
 
 def characterise_corner(setup, corner, runs, jobs):
-    slews, loads, found = SLEWS_NS, LOADS_FF, {}
-    for _ in range(REFINEMENTS):
+    slews, loads, found = setup.spec.slews, setup.spec.loads, {}
+    for _ in range(setup.spec.refinements):
         run_points(setup, corner, list(itertools.product(slews, loads)), runs, found, jobs)
         tables = tables_of(found, slews, loads, setup.spec)
         timing = [values * 1e9 for (pin, direction, kind), values in tables.items() if kind != "energy"]
@@ -431,6 +513,7 @@ def state_condition(spec, state):
     terms = []
     for true, complement in spec.pairs:
         terms += [true if state else f"!{true}", f"!{complement}" if state else complement]
+    terms += [pin if state else f"!{pin}" for pin in spec.singles]
     return "&".join(terms)
 
 
@@ -447,11 +530,11 @@ def liberty_cell(setup, corner, slews, loads, found):
         pins.append(liberty.Pin(pin, "input", capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall))
     for pin, related in spec.follows.items():
         table = lambda direction, kind, scale: liberty.Table(slews, loads, (tables[pin, direction, kind] * scale).tolist())
-        arc = liberty.Arc(related, "positive_unate",
+        arc = liberty.Arc(related, spec.sense(pin),
                           cell_rise=table(1, "delay", 1e9), rise_transition=table(1, "slew", 1e9),
                           cell_fall=table(0, "delay", 1e9), fall_transition=table(0, "slew", 1e9),
                           rise_power=table(1, "energy", 1e15), fall_power=table(0, "energy", 1e15))
-        pins.append(liberty.Pin(pin, "output", function=related, max_capacitance=loads[-1], arcs=(arc,)))
+        pins.append(liberty.Pin(pin, "output", function=spec.function(pin), max_capacitance=loads[-1], arcs=(arc,)))
     leakage = {state_condition(spec, state): watts * 1e9 for state, watts in sorted(statics.items())}
     return liberty.Cell(spec.name, setup.area, pins, leakage)
 
@@ -482,10 +565,15 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterise")
+    parser.add_argument("--lib-out", type=Path, help="folder for the Liberty files, instead of the limits' paths")
+    parser.add_argument("--physical", nargs="*", default=[],
+                        help="cells without signal pins, such as tap and fill, written with their area alone")
     args = parser.parse_args(argv)
 
     try:
         corners = read_corners(args.limits)
+        if args.lib_out:
+            corners = [replace(corner, lib=args.lib_out / corner.lib.name) for corner in corners]
         setups = [read_setup(args.config, name, args.extracted, args.lef) for name in args.cells]
         jobs = workers()
         cells_by_corner = {}
@@ -497,6 +585,10 @@ def main(argv=None):
                 cells_by_corner[corner.name].append(liberty_cell(setup, corner, slews, loads, found))
                 print(f"characterised {setup.spec.name} at {corner.name}: {len(slews)} x {len(loads)} points, "
                       f"{len(found)} runs on {jobs} threads in {time.monotonic() - started:.0f} s")
+
+            # Tap and fill hold no device, so they have no leakage to state
+            for name in args.physical:
+                cells_by_corner[corner.name].append(liberty.Cell(name, lef_area(args.lef, name), []))
         sources = sorted({str(path.relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else str(path)
                           for setup in setups for path in setup.netlists})
         write_libraries(cells_by_corner, corners, sources)

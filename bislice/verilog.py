@@ -262,7 +262,8 @@ def header(name, library, others, arcs):
             "// Each delay is that library's cell_rise or cell_fall at the input_net_transition index",
             f"// nearest {TABLE_SLEW * 1e9:g} ns and the total_output_net_capacitance index nearest "
             f"{TABLE_LOAD * 1e15:g} fF",
-            "// (5 fF and one buffer's input, 11 fF at tt), the larger index on a tie, to the femtosecond.",
+            "// (a CML output's load in a lane, 5 fF and one buffer's input), the larger index on a tie,",
+            "// to the femtosecond.",
             "// Outputs follow their functions by transport delays, and the specify block repeats the",
             "// same parameters: a simulator that honours it takes the longer of the two, not the sum.",
             "// Icarus with -gspecify keeps these delays only while an input's edges are further apart",
@@ -296,8 +297,10 @@ def model(name, library, cdl, others=()):
         comma = "," if position < len(signals) - 1 else ""
         lines.append(f"    {pin.direction} {kind} {port}{comma}")
     if supplies:
+        # A cell of supplies alone, such as the tap, has no comma before its first
         lines.append("`ifdef USE_POWER_PINS")
-        lines += [f"    , inout wire {port}" for port in supplies]
+        lines += [f"    {', ' if signals or position else ''}inout wire {port}"
+                  for position, port in enumerate(supplies)]
         lines.append("`endif")
     lines.append(");")
 

@@ -7,25 +7,49 @@ that ``signoff extract`` writes from its layout. The characteriser,
 of the specification, ``build/lib/bislice_tt_1p20V_25C.lib`` and
 ``build/lib/bislice_ss_1p08V_125C.lib``. The model generator reads those files
 and writes a Verilog model per cell, and the datasheet generator reads them
-together with the last whole sign-off run. Today the buffer bislice_cmlbuf_1
-is the only cell with logic.
+together with the last whole sign-off run. The cells with logic are the
+buffer bislice_cmlbuf_1, the converters bislice_cmos2cml_1 and
+bislice_cml2cmos_1, and the bit row bislice_bitrow, which abuts one converter
+in, three buffers and one converter out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+     - Outputs
+   * - bislice_cmlbuf_1
+     - INP, INN (CML pair)
+     - OUTP = INP, OUTN = INN (CML)
+   * - bislice_cmos2cml_1
+     - A (CMOS)
+     - OUTP = A, OUTN = !A (CML)
+   * - bislice_cml2cmos_1
+     - INP, INN (CML pair)
+     - Y = INP (CMOS)
+   * - bislice_bitrow
+     - A (CMOS)
+     - Y = A (CMOS)
 
 Circuit
 -------
 
 The cell's extracted netlist runs with the extracted bias slice on VBN, as the
 sign-off configuration's fixture puts it. The bias slice has a supply source
-of its own, so the buffer's supply current, and with it its leakage and
-energy, is the buffer's alone. Both outputs carry the same load capacitor, and
-INP and INN are driven together by straight ramps between the input levels of
-the configuration, VDD and VDD - VDD / 3. One run holds a rising and a falling
-edge, each followed by 2 ns of settling.
+of its own, so the cell's supply current, and with it its leakage and
+energy, is the cell's alone. Every output carries the same load capacitor.
+A CML pair such as INP and INN is driven together by straight ramps between
+the input levels of the configuration, VDD and VDD - VDD / 3, and a CMOS input
+such as A by a straight ramp between the rails, since the configuration gives
+it no levels. One run holds a rising and a falling edge of the true inputs,
+each followed by 2 ns of settling, or 1.5 ns in the bit row.
 
 Thresholds are shares of each pin's own swing, since a CML pin never reaches
-the rails. An input's 50% lies midway between its CML levels. An output's 20%,
-50% and 80% lie between its settled levels before and after the edge, so the
-delay runs from the input's middle to the output's middle and the transition
-from 20% to 80% of the output's own step. The Liberty files state the same
+the rails. An input's 50% lies midway between its CML levels, or between the
+rails for a CMOS input. An output's 20%, 50% and 80% lie between its settled
+levels before and after the edge, so the delay runs from the input's middle to
+the output's middle and the transition from 20% to 80% of the output's own
+step. A CMOS output settles at the rails. The Liberty files state the same
 percentages, and the sign-off's arcs check measures in the same way.
 
 Measurements
@@ -48,7 +72,8 @@ Measurements
        averaged over the input slews, rising and falling apart
    * - leakage
      - the static power of all sources in each of the two input states, before
-       each edge; for a CML cell this is VDD times the tail current
+       each edge; this is VDD times the cell's tail currents, since the
+       leakage of the CMOS inverters is far smaller
    * - internal energy
      - what VDD delivers over the edge beyond its standing current, shared
        between the outputs that switch, less C VDD\ :sup:`2` / 2 of the
@@ -61,11 +86,24 @@ charging the output net must be taken back in the cell's own figure. OpenSTA's
 ``report_power`` of three chained buffers toggling at 1 GHz then gives their
 static power within 0.1% at tt and ss (``tests/test_liberty_power.py``). A
 tool that clamps negative internal power to zero would overstate the power.
+The same test holds the bit row's ``report_power`` from its own Liberty to
+that of its five slices in a chain, within 1% in total.
 
-The grid has input slews of 0.01 to 0.16 ns and loads of 2 to 40 fF. Where
-linear interpolation from its neighbours misses a table entry by more than
-10%, the characteriser adds a point on each side of it, for at most two
-rounds. The runs go in parallel, one ngspice thread each, as many as the
+The grid of the buffer and the converters has input slews of 0.01 to 0.16 ns
+and loads of 2 to 40 fF. Where linear interpolation from its neighbours
+misses a table entry by more than 10%, the characteriser adds a point on each
+side of it, for at most two rounds.
+
+The bit row has a 2 x 2 grid and no extra points, which keeps its share of
+the CI budget small, since each of its runs simulates five slices. The points
+are what a lane's ends see by the kit's Liberty. The input slews are 0.04 ns,
+the rise transition of sg13g2_dfrbp_1 into about 5 fF at tt, and 0.16 ns, its
+transition into 23 fF at ss. The loads are 5 fF, a flip-flop's D input of
+1.5 fF with a short route, and 20 fF for a long route. Its settling of 1.5 ns
+after each edge is about three times the specification's lane delay limit at
+ss.
+
+The runs go in parallel, one ngspice thread each, as many as the
 machine's cores, and each run has its own folder under
 ``build/characterise``. A failed run, a failed measurement or a missing
 netlist stops the characteriser with the cell, corner and grid point in the
@@ -81,7 +119,10 @@ delays for tools that annotate them. The delays are the tt table entries at
 an input slew of 0.04 ns and a load of 15 fF, the index nearest one buffer's
 input and 5 fF. The models pass the transport test of the second review in
 Icarus and Verilator at 10 GHz with the tt delays and at 4 GHz with the ss
-delays (``tests/test_verilog.py``).
+delays (``tests/test_verilog.py``), and so do models of the converters and
+the bit row written from synthetic tables. Icarus with -gspecify times a path
+from its input's last edge, so for these slower cells its clock is slowed
+until the half period exceeds the longest delay by 10 ps.
 
 Results
 -------
@@ -122,7 +163,7 @@ falling one is pulled down by the tail current.
 Cross-checks
 ------------
 
-The characterisation is checked twice outside the sign-off.
+The buffer's characterisation is checked twice outside the sign-off.
 
 The hand calculations of ``tests/test_cmlbuf_hand_calc.py`` put the buffer
 bench's figures against I_T R_L and 0.69 R_L C_L, with C_L the wiring of the
@@ -158,6 +199,34 @@ run on it, lies within 10% of the Liberty entry
      - 28.38 ps
      - 28.28 ps
 
+The converters and the bit row were checked by a separate deck of our own,
+with a pulse source, ``.meas`` statements and a step of at most 0.5 ps, on the
+first extracted netlists of the converters and a bit row made of the extracted
+slices. Every delay agreed with the characteriser's table within 0.43 ps and
+every transition within 0.51 ps.
+
+.. list-table:: Delays by the characteriser and by the separate deck, in ps
+   :header-rows: 1
+
+   * - Arc, point
+     - tt
+     - ss
+   * - bislice_cmos2cml_1, A to OUTP rising, 0.04 ns, 20 fF
+     - 60.55, 60.57
+     - 73.47, 73.58
+   * - bislice_cmos2cml_1, A to OUTN falling, 0.04 ns, 20 fF
+     - 74.40, 74.27
+     - 104.36, 104.09
+   * - bislice_cml2cmos_1, INP to Y rising, 0.04 ns, 20 fF
+     - 108.37, 108.20
+     - 159.56, 159.34
+   * - bislice_cml2cmos_1, INP to Y falling, 0.04 ns, 20 fF
+     - 138.91, 138.62
+     - 184.15, 183.88
+   * - bislice_bitrow, A to Y rising, 0.04 ns and 5 fF at tt, 0.16 ns and 20 fF at ss
+     - 229.75, 229.46
+     - 379.37, 378.94
+
 Limits
 ------
 
@@ -166,4 +235,6 @@ buffers the rising input is slower than the falling one. OpenSTA on a chain
 of five extracted buffers is therefore early at the fourth stage by up to 4%
 at tt and 5% at ss, and its fall slews are a third short (review finding C3,
 open). The bias slice's own current is in no Liberty yet (finding C4). The ff
-corner is not characterised.
+corner is not characterised. The bit row's tables are linear between their
+two points on each axis, and a tool that reads them outside 0.04 to 0.16 ns
+or 5 to 20 fF extrapolates.

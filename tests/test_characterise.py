@@ -297,3 +297,220 @@ def test_one_point_on_the_extracted_buffer(tmp_path):
 
     # The tail current is VSW / R_L, about 270 uA at tt
     assert point.static[0] / 1.2 == pytest.approx(270e-6, rel=0.05)
+
+
+# Single CMOS inputs and the converters
+
+LOGIC_CASES = ROOT / "tests" / "cases" / "characterise_logic"
+CONVERTER = characterise.CELLS["bislice_cmos2cml_1"]
+RESTORER = characterise.CELLS["bislice_cml2cmos_1"]
+BITROW = characterise.CELLS["bislice_bitrow"]
+
+
+def converter_setup(spec=CONVERTER):
+    levels = {pin: list(characterise.RAILS) for pin in spec.singles}
+    levels.update({pin: LEVELS[pin] for pair in spec.pairs for pin in pair})
+    return characterise.Setup(spec, levels, "", (LOGIC_CASES / f"{spec.name}.spice",), 65.3184)
+
+
+def logic_waves(spec, delays_ns, rise_ns=0.04, fall_ns=0.025, slew=0.03, wrong=(), low=0.9, high=1.1, supply_amps=300e-6):
+    """A cell whose outputs follow their inputs by delays_ns, with the inputs on the deck's own ramps.
+
+    An output named in wrong moves the other way.
+    """
+    first, second, stop = (value * 1e-9 for value in spec.edges)
+    time = np.arange(0, stop, 0.2e-12)
+    duration = characterise.ramp_ns(slew) * 1e-9
+    levels = {pin: (0.0, 1.2) for pin in spec.singles} | {pin: (0.8, 1.2) for pair in spec.pairs for pin in pair}
+    columns = {"i(vvdd)": np.full_like(time, -supply_amps)}
+    moves = characterise.first_moves(spec)
+    for pin, rising_first in moves.items():
+        bottom, top = levels[pin]
+        start, end = (bottom, top) if rising_first else (top, bottom)
+        columns[f"v({pin.lower()})"] = ramp(time, first, duration, start, end) + ramp(time, second, duration, 0, start - end)
+        columns[f"i(v{pin.lower()})"] = np.zeros_like(time)
+    for pin, related in spec.follows.items():
+        rises_first = moves[related] ^ (pin in spec.against) ^ (pin in wrong)
+        bottom, top = (low, high) if pin.startswith("OUT") else (0.0, 1.2)
+        start, end = (bottom, top) if rises_first else (top, bottom)
+        up, down = (rise_ns, fall_ns) if rises_first else (fall_ns, rise_ns)
+        delay = delays_ns[pin] * 1e-9
+        columns[f"v({pin.lower()})"] = (ramp(time, first + delay, up / 0.6 * 1e-9, start, end)
+                                         + ramp(time, second + delay, down / 0.6 * 1e-9, 0, start - end))
+    return waveforms.Waves(Path("synthetic"), time, columns)
+
+
+def test_a_single_input_and_an_output_against_it():
+    waves = logic_waves(CONVERTER, {"OUTP": 0.06, "OUTN": 0.08})
+    point = characterise.measure(waves, converter_setup(), TT, 0.03, 10, "synthetic")
+    assert sorted(point.edges) == [("OUTN", 0), ("OUTN", 1), ("OUTP", 0), ("OUTP", 1)]
+    assert point.edges["OUTP", 1].delay == pytest.approx(60e-12, abs=0.05e-12)
+    assert point.edges["OUTN", 0].delay == pytest.approx(80e-12, abs=0.05e-12)
+    assert point.edges["OUTN", 0].slew == pytest.approx(25e-12, abs=0.05e-12)
+    assert point.edges["OUTN", 1].slew == pytest.approx(40e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("wrong, message", [(("OUTN",), "OUTN goes .* with A"), (("OUTP",), "OUTP goes .* against A")])
+def test_an_output_of_the_wrong_sense_fails_either_way(wrong, message):
+    waves = logic_waves(CONVERTER, {"OUTP": 0.06, "OUTN": 0.08}, wrong=wrong)
+    with pytest.raises(CharacterisationError, match=message):
+        characterise.measure(waves, converter_setup(), TT, 0.03, 10, "synthetic")
+
+
+def test_a_cmos_output_after_a_cml_pair():
+    waves = logic_waves(RESTORER, {"Y": 0.12})
+    point = characterise.measure(waves, converter_setup(RESTORER), TT, 0.03, 10, "synthetic")
+    assert sorted(point.edges) == [("Y", 0), ("Y", 1)]
+    assert point.edges["Y", 1].delay == pytest.approx(120e-12, abs=0.05e-12)
+    assert point.edges["Y", 0].slew == pytest.approx(25e-12, abs=0.05e-12)
+
+
+def test_a_cmos_input_threshold_lies_midway_between_the_rails():
+    """The same waves timed from A's crossing of 1 V, the middle of a CML input, read 16.7 ps less."""
+    waves = logic_waves(CONVERTER, {"OUTP": 0.061, "OUTN": 0.08})
+    point = characterise.measure(waves, converter_setup(), TT, 0.03, 10, "synthetic")
+    assert point.edges["OUTP", 1].delay == pytest.approx(61e-12, abs=0.05e-12)
+    setup = converter_setup()
+    setup.levels["A"] = ["vdd - vdd / 3", "vdd"]
+    point = characterise.measure(waves, setup, TT, 0.03, 10, "synthetic")
+    assert point.edges["OUTP", 1].delay == pytest.approx(61e-12 - 50e-12 / 3, abs=0.05e-12)
+
+
+def test_the_bit_row_settles_within_its_own_window_just_past_the_limit():
+    first_window = (BITROW.settle + 0.05) * 1e-9
+    limit = characterise.SETTLED_SHARE * 1.2 / (0.1 * first_window)
+    for factor, fails in ((0.9, False), (1.1, True)):
+        waves = logic_waves(BITROW, {"Y": 0.3})
+        waves.columns["v(y)"] = waves.columns["v(y)"] + factor * limit * waves.time
+        if fails:
+            with pytest.raises(CharacterisationError, match="output Y has not settled"):
+                characterise.measure(waves, converter_setup(BITROW), TT, 0.04, 5, "synthetic")
+        else:
+            characterise.measure(waves, converter_setup(BITROW), TT, 0.04, 5, "synthetic")
+
+
+def test_deck_drives_a_cmos_input_between_the_rails_and_a_pair_between_its_levels():
+    setup = characterise.Setup(CONVERTER, {"A": list(characterise.RAILS)}, "", (LOGIC_CASES / "bislice_cmos2cml_1.spice",), 1)
+    text = characterise.deck(setup, TT, 0.03, 10)
+    assert "va a 0 pwl(0n 0 1.975n 0 2.025n 1.2 3.975n 1.2 4.025n 0)" in text
+    assert "xdut a outp outn vbn vdd vss bislice_cmos2cml_1" in text
+    assert "cload_outp outp 0 10f" in text and "cload_outn outn 0 10f" in text
+    buffer = characterise.deck(setup_of(), TT, 0.03, 10)
+    assert "vinp inp 0 pwl(0n 0.8 1.975n 0.8 2.025n 1.2 3.975n 1.2 4.025n 0.8)" in buffer
+    assert "vinn inn 0 pwl(0n 1.2 1.975n 1.2 2.025n 0.8 3.975n 0.8 4.025n 1.2)" in buffer
+
+
+def test_deck_of_the_bit_row_ends_at_its_own_window():
+    setup = characterise.Setup(BITROW, {"A": list(characterise.RAILS)}, "", (LOGIC_CASES / "bislice_bitrow.spice",), 1)
+    assert BITROW.edges == (1.5, 3.0, 4.5)
+    text = characterise.deck(setup, TT, 0.06, 5)
+    assert "va a 0 pwl(0n 0 1.45n 0 1.55n 1.2 2.95n 1.2 3.05n 0)" in text
+    assert "tran 0.1p 4.5n 0 5p" in text
+    assert "xdut a y vbn vdd vss bislice_bitrow" in text
+
+
+def test_a_cmos_input_without_levels_takes_the_rails():
+    setup = characterise.read_setup(LOGIC_CASES / "rails.toml", "bislice_cmos2cml_1", LOGIC_CASES, LOGIC_CASES)
+    assert setup.levels == {"A": ("0", "vdd")}
+    assert [path.name for path in setup.netlists] == ["bislice_cmos2cml_1.spice", "bislice_bias.spice"]
+    assert setup.area == pytest.approx(8.64 * 7.56)
+
+
+def test_a_pair_with_a_missing_level_fails():
+    with pytest.raises(CharacterisationError, match="bislice_cml2cmos_1 has no levels for INN"):
+        characterise.read_setup(LOGIC_CASES / "rails.toml", "bislice_cml2cmos_1", LOGIC_CASES, LOGIC_CASES)
+
+
+def test_a_garbled_level_fails():
+    with pytest.raises(CharacterisationError, match="levels of bislice_cmos2cml_1 pin A are \\['vdd'\\], not a low and a high"):
+        characterise.read_setup(LOGIC_CASES / "one_level.toml", "bislice_cmos2cml_1", LOGIC_CASES, LOGIC_CASES)
+
+
+def test_leakage_conditions_of_pairs_and_single_inputs():
+    assert characterise.state_condition(SPEC, 1) == "INP&!INN"
+    assert characterise.state_condition(SPEC, 0) == "!INP&INN"
+    assert characterise.state_condition(CONVERTER, 1) == "A"
+    assert characterise.state_condition(CONVERTER, 0) == "!A"
+    assert characterise.state_condition(RESTORER, 0) == "!INP&INN"
+
+
+def flat_point(spec, slew, load):
+    point = characterise.Point(slew, load, static={0: 2e-4, 1: 3e-4})
+    for pin in spec.outputs:
+        for direction in (1, 0):
+            point.edges[pin, direction] = characterise.Edge((50 + 10 * direction + slew * 100 + load) * 1e-12,
+                                                            (30 + 5 * direction) * 1e-12, -1e-15)
+    point.charges = {(pin, direction): (10 + direction) * 1e-15 for pin in spec.inputs for direction in (1, 0)}
+    return point
+
+
+def test_liberty_of_the_converter_states_functions_senses_and_states():
+    slews, loads = (0.01, 0.04), (2.0, 20.0)
+    found = {(slew, load): flat_point(CONVERTER, slew, load) for slew in slews for load in loads}
+    cell = characterise.liberty_cell(converter_setup(), TT, slews, loads, found)
+    pins = {pin.name: pin for pin in cell.pins}
+    assert list(pins) == ["VBN", "A", "OUTP", "OUTN"]
+    assert (pins["OUTP"].function, pins["OUTP"].arcs[0].sense) == ("A", "positive_unate")
+    assert (pins["OUTN"].function, pins["OUTN"].arcs[0].sense) == ("!A", "negative_unate")
+    assert pins["OUTN"].arcs[0].related == "A"
+    assert (pins["A"].rise_capacitance, pins["A"].fall_capacitance) == (pytest.approx(11), pytest.approx(10))
+    assert cell.leakage == {"!A": pytest.approx(2e5), "A": pytest.approx(3e5)}
+    assert pins["OUTN"].arcs[0].cell_rise.values[1][1] == pytest.approx((60 + 4 + 20) * 1e-3)
+    assert pins["OUTN"].arcs[0].cell_fall.values[0][0] == pytest.approx((50 + 1 + 2) * 1e-3)
+
+
+def test_the_bit_row_runs_its_four_points_and_no_more(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: sharp_point_of(BITROW, slew, load))
+    slews, loads, found = characterise.characterise_corner(converter_setup(BITROW), TT, tmp_path, 1)
+    assert (slews, loads) == (characterise.BITROW_SLEWS_NS, characterise.BITROW_LOADS_FF)
+    assert sorted(found) == sorted(itertools.product(slews, loads)) and len(found) == 4
+
+
+def test_the_converters_refine_as_the_buffer_does(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: sharp_point_of(CONVERTER, slew, load))
+    slews, loads, found = characterise.characterise_corner(converter_setup(), TT, tmp_path, 1)
+    assert len(slews) > len(characterise.SLEWS_NS) and len(loads) > len(characterise.LOADS_FF)
+
+
+def sharp_point_of(spec, slew, load):
+    point = characterise.Point(slew, load, static={0: 1.0, 1: 1.0})
+    for pin in spec.outputs:
+        for direction in (1, 0):
+            point.edges[pin, direction] = characterise.Edge(1e-11 * (2 + np.sin(1000 * slew) + np.sin(100 * load)), 1e-11, 0.0)
+    point.charges = {(pin, direction): 1e-15 for pin in spec.inputs for direction in (1, 0)}
+    return point
+
+
+def test_a_bit_row_extracted_with_its_hierarchy_takes_its_slices(tmp_path):
+    for path in (LOGIC_CASES / "hierarchy").iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    (tmp_path / "bislice_cml2cmos_1.spice").write_text(".subckt bislice_cml2cmos_1 INP INN Y VBN VDD VSS\n.ends\n")
+    setup = characterise.read_setup(LOGIC_CASES / "bitrow.toml", "bislice_bitrow", tmp_path, tmp_path)
+    assert [path.name for path in setup.netlists] == ["bislice_bitrow.spice", "bislice_bias.spice", "bislice_cmos2cml_1.spice",
+                                                       "bislice_cmlbuf_1.spice", "bislice_cml2cmos_1.spice"]
+    assert setup.levels == {"A": ("0", "vdd")}
+
+
+def test_a_bit_row_without_a_slice_netlist_fails():
+    folder = LOGIC_CASES / "hierarchy"
+    with pytest.raises(CharacterisationError, match="bislice_bitrow: no extracted netlist .*bislice_cml2cmos_1.spice"):
+        characterise.read_setup(LOGIC_CASES / "bitrow.toml", "bislice_bitrow", folder, folder)
+
+
+def test_a_flat_netlist_needs_no_other():
+    assert characterise.undefined_cells(LOGIC_CASES / "bislice_cmos2cml_1.spice", ["bislice_cmlbuf_1"]) == []
+
+
+def test_liberty_goes_to_the_folder_given(monkeypatch, tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for path in (LOGIC_CASES / "hierarchy").iterdir():
+        (netlists / path.name).write_text(path.read_text())
+    (netlists / "bislice_cml2cmos_1.spice").write_text(".subckt bislice_cml2cmos_1 INP INN Y VBN VDD VSS\n.ends\n")
+    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: flat_point(BITROW, slew, load))
+    assert characterise.main(["bislice_bitrow", "--config", str(LOGIC_CASES / "bitrow.toml"), "--extracted", str(netlists),
+                              "--lef", str(netlists), "--runs", str(tmp_path / "runs"), "--lib-out", str(tmp_path / "lib")]) == 0
+    written = sorted(path.name for path in (tmp_path / "lib").iterdir())
+    assert written == ["bislice_ss_1p08V_125C.lib", "bislice_tt_1p20V_25C.lib"]
+    text = (tmp_path / "lib" / "bislice_tt_1p20V_25C.lib").read_text()
+    assert "cell (bislice_bitrow)" in text and 'index_1 ("0.04, 0.16");' in text and 'when : "!A";' in text

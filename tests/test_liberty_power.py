@@ -33,6 +33,45 @@ set_power_activity -input_port vbn -activity 0
 report_power -digits 6
 """
 
+# One bit row as a cell of its own, and as its five slices in a chain
+ROW = """module lane (a, vbn, y);
+  input a, vbn;
+  output y;
+  bislice_bitrow row (.A(a), .VBN(vbn), .Y(y));
+endmodule
+"""
+
+SLICES = """module lane (a, vbn, y);
+  input a, vbn;
+  output y;
+  wire p0, n0, p1, n1, p2, n2, p3, n3;
+  bislice_cmos2cml_1 convert_in (.A(a), .VBN(vbn), .OUTP(p0), .OUTN(n0));
+  bislice_cmlbuf_1 buffer_1 (.INP(p0), .INN(n0), .VBN(vbn), .OUTP(p1), .OUTN(n1));
+  bislice_cmlbuf_1 buffer_2 (.INP(p1), .INN(n1), .VBN(vbn), .OUTP(p2), .OUTN(n2));
+  bislice_cmlbuf_1 buffer_3 (.INP(p2), .INN(n2), .VBN(vbn), .OUTP(p3), .OUTN(n3));
+  bislice_cml2cmos_1 convert_out (.INP(p3), .INN(n3), .VBN(vbn), .Y(y));
+endmodule
+"""
+
+LANE_CELLS = ("bislice_bitrow", "bislice_cmos2cml_1", "bislice_cmlbuf_1", "bislice_cml2cmos_1")
+
+LANE_SCRIPT = """read_liberty {library}
+read_verilog chain.v
+link_design lane
+create_clock -name clock -period 1.0
+set_input_delay 0 -clock clock [get_ports a]
+set_input_transition 0.04 [get_ports a]
+set_load 5 [get_ports y]
+set_power_activity -input -activity 0.5
+set_power_activity -input_port vbn -activity 0
+report_power -digits 6
+"""
+
+# The bit row's power from its own Liberty and from its slices' must agree
+# within AGREEMENT in total, and their parts above leakage within the factor
+# to which the sign-off holds each pin's energy to its own simulation.
+ENERGY_FACTOR = 1.35
+
 # The buffer's internal energy cancels the switching power of its outputs,
 # so a chain toggling at 1 GHz draws its static power alone, within this.
 AGREEMENT = 0.01
@@ -54,14 +93,14 @@ def total_power(output):
     raise PowerError(f"no Total row of numbers in the report:\n{output[-2000:]}")
 
 
-def report(library, folder):
+def report(library, folder, design=CHAIN, script=SCRIPT):
     if shutil.which("sta") is None:
         raise PowerError("OpenSTA (sta) is not on PATH")
     if not Path(library).is_file():
         raise PowerError(f"no Liberty {library}; run make lib")
     folder = Path(folder)
-    (folder / "chain.v").write_text(CHAIN)
-    (folder / "power.tcl").write_text(SCRIPT.format(library=Path(library).resolve()))
+    (folder / "chain.v").write_text(design)
+    (folder / "power.tcl").write_text(script.format(library=Path(library).resolve()))
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "power.tcl"], cwd=folder,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
@@ -86,7 +125,48 @@ def test_power_of_a_chain_is_its_static_power(corner, tmp_path):
         f"{corner}: report_power gives {total * 1e6:.2f} uW, three buffers' static power {expected * 1e6:.2f} uW")
 
 
+def compare_lanes(row, slices):
+    """Problems of the bit row's report against its slices': each a tuple of internal, switching, leakage and total."""
+    problems = []
+    if abs(row[3] - slices[3]) > AGREEMENT * slices[3]:
+        problems.append(f"total {row[3] * 1e6:.2f} uW against {slices[3] * 1e6:.2f} uW from the slices")
+    above = [total - leakage for _, _, leakage, total in (row, slices)]
+    if min(above) <= 0 or max(above) > ENERGY_FACTOR * min(above):
+        problems.append(f"power above leakage {above[0] * 1e6:.2f} uW against {above[1] * 1e6:.2f} uW from the slices")
+    return problems
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_power_of_a_bit_row_is_that_of_its_slices(corner, tmp_path):
+    cells = liberty_reader.read(LIBRARIES[corner]).cells
+    missing = [name for name in LANE_CELLS if name not in cells]
+    assert not missing, f"{LIBRARIES[corner]} has no {', '.join(missing)}; run make lib"
+    (tmp_path / "row").mkdir()
+    (tmp_path / "slices").mkdir()
+    row = report(LIBRARIES[corner], tmp_path / "row", ROW, LANE_SCRIPT)
+    slices = report(LIBRARIES[corner], tmp_path / "slices", SLICES, LANE_SCRIPT)
+    assert compare_lanes(row, slices) == []
+
+
 # Own cases
+
+def test_lanes_apart_just_past_the_limits_fail():
+    total = 1516e-6
+    slices = (-20e-6, 36e-6, total - 16e-6, total)
+    for factor, fails in ((0.99, False), (1.01, True)):
+        for sign in (1, -1):
+            shifted = total * (1 + sign * factor * AGREEMENT)
+            problems = compare_lanes((14e-6, 2e-6, shifted - 16e-6, shifted), slices)
+            assert [problem.split()[0] for problem in problems] == (["total"] if fails else []), (factor, sign)
+    for factor, fails in ((0.99, False), (1.01, True)):
+        for above, other in ((16e-6 * ENERGY_FACTOR * factor, 16e-6), (16e-6, 16e-6 * ENERGY_FACTOR * factor)):
+            row, lane = (0, 0, 1500e-6, 1500e-6 + above), (0, 0, 1500e-6, 1500e-6 + other)
+            assert bool(compare_lanes(row, lane)) == fails, (factor, above, other)
+
+
+def test_lanes_without_power_above_leakage_fail():
+    assert compare_lanes((0, 0, 1e-3, 1e-3), (0, 0, 1e-3, 1.00001e-3))[0].startswith("power above leakage")
+
 
 def test_a_power_table_over_input_net_transition_fails(tmp_path):
     text = LIBRARIES["tt"].read_text()

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from bislice import liberty_reader, verilog
+from bislice import characterise, liberty, liberty_reader, schematic, verilog
+from bislice.circuits import CIRCUITS
 from bislice.liberty_reader import Function, LibertyError
 from bislice.verilog import GeneratorError
 
@@ -27,6 +28,7 @@ RATES = {"tt": 0.05, "ss": 0.125}
 SIMULATORS = ("icarus", "icarus-specify", "verilator")
 TOLERANCE_FS = 1000
 SETTLE_NS = 1.0
+SPECIFY_MARGIN_FS = 10000
 
 
 def fixture_text(name="fixture_tt.lib"):
@@ -677,11 +679,17 @@ def transport(devices, sources, corner, simulator, folder, extra=(), pulses=None
     Narrow pulses follow the rate clock, since a delay shorter than the half
     period passes every edge of an inertial model too. Icarus with -gspecify
     gets none: it times a path from the input's last edge, so a pulse shorter
-    than the delay comes out wrong whatever the model's body does.
+    than the delay comes out wrong whatever the model's body does. For the
+    same reason its clock is slowed until the half period exceeds the longest
+    delay by SPECIFY_MARGIN_FS, which the converters' and the bit row's need.
     """
     if pulses is None:
         pulses = simulator != "icarus-specify"
-    text = bench(devices, round(RATES[corner] * 1e6), pulse_width(devices) if pulses else None)
+    half_period = round(RATES[corner] * 1e6)
+    if simulator == "icarus-specify":
+        longest = max(max(arc.rise, arc.fall) for item in devices for arc in item.arcs.values())
+        half_period = max(half_period, longest + SPECIFY_MARGIN_FS)
+    text = bench(devices, half_period, pulse_width(devices) if pulses else None)
     (folder / "bench.v").parent.mkdir(parents=True, exist_ok=True)
     (folder / "bench.v").write_text(text)
     build, log = simulate(simulator, [folder / "bench.v", *sources], folder, extra)
@@ -807,8 +815,149 @@ def test_built_models_pass_every_edge(tmp_path, corner, simulator):
     tt, ss = built_library()
     names = [name for name in tt.cells if verilog.cell_arcs(tt, name)]
     assert names, f"{BUILT_TT} has no cell with an arc"
-    devices = [device(f"dut_{name}", name, tt, name, ss if corner == "ss" else None) for name in names]
-    sources = [BUILT_MODELS / f"{name}.v" for name in names]
-    missing = [path for path in sources if not path.is_file()]
+    sources = {name: BUILT_MODELS / f"{name}.v" for name in names}
+    missing = [path for path in sources.values() if not path.is_file()]
     assert not missing, f"no model at {', '.join(map(str, missing))}"
+
+    # One bench a cell, since no single pulse is narrower than the buffer's
+    # delay and wider than the bit row's rise and fall difference.
+    problems = []
+    for name in names:
+        devices = [device(f"dut_{name}", name, tt, name, ss if corner == "ss" else None)]
+        problems += transport(devices, [sources[name]], corner, simulator, tmp_path / name)
+    assert problems == []
+
+
+# the converters and the bit row
+
+LOGIC_CELLS = ["bislice_cmos2cml_1", "bislice_cml2cmos_1", "bislice_bitrow"]
+
+# Rise and fall delays of the synthetic tables at no slew and no load, in ps.
+# Each arc's differ, and so do OUTN's of OUTP's, so a swap shows.
+LOGIC_DELAYS_PS = {("bislice_cmos2cml_1", "OUTP"): (60, 72), ("bislice_cmos2cml_1", "OUTN"): (78, 66),
+                   ("bislice_cml2cmos_1", "Y"): (140, 118), ("bislice_bitrow", "Y"): (290, 250)}
+LOGIC_SS_SCALE = 1.45
+
+
+def logic_point(spec, slew, load, scale):
+    point = characterise.Point(slew, load, static={0: 3.0e-4, 1: 3.1e-4})
+    for pin in spec.outputs:
+        for direction, base in zip((1, 0), LOGIC_DELAYS_PS[spec.name, pin]):
+            delay = scale * (base + 300 * slew + 0.9 * load) * 1e-12
+            point.edges[pin, direction] = characterise.Edge(delay, (30 + 400 * slew + load) * 1e-12, -5e-15)
+    point.charges = {(pin, direction): 1e-14 for pin in spec.inputs for direction in (1, 0)}
+    return point
+
+
+@pytest.fixture(scope="module")
+def logic_views(tmp_path_factory):
+    """Liberty at tt and ss from the characteriser's own writer on synthetic points, and the models of it."""
+    folder = tmp_path_factory.mktemp("logic")
+    libraries = {}
+    for corner, vdd, temp, scale in (("tt", 1.2, 25, 1.0), ("ss", 1.08, 125, LOGIC_SS_SCALE)):
+        cells = []
+        for name in LOGIC_CELLS:
+            spec = characterise.CELLS[name]
+            setup = characterise.Setup(spec, {}, "", (), 75.6)
+            found = {(slew, load): logic_point(spec, slew, load, scale) for slew in spec.slews for load in spec.loads}
+            cells.append(characterise.liberty_cell(setup, None, spec.slews, spec.loads, found))
+        libraries[corner] = folder / f"logic_{corner}.lib"
+        libraries[corner].write_text(liberty.render(f"logic_{corner}", vdd, temp, cells, generator="tests/test_verilog.py",
+                                                    sources=["synthetic points"], corner=corner))
+    for name in LOGIC_CELLS:
+        schematic.write(CIRCUITS[name], folder / f"{name}.cdl")
+    verilog.generate(LOGIC_CELLS, libraries["tt"], folder / "models", str(folder / "{cell}.cdl"), [libraries["ss"]])
+    return {corner: liberty_reader.read(path) for corner, path in libraries.items()}, folder / "models"
+
+
+def test_converter_models_follow_their_functions(logic_views):
+    _, models = logic_views
+    converter = (models / "bislice_cmos2cml_1.v").read_text()
+    assert re.search(r"module bislice_cmos2cml_1 \(\n    input wire A,\n    output reg OUTP,\n    output reg OUTN,\n"
+                     r"    input wire VBN\n`ifdef USE_POWER_PINS", converter)
+    assert "always @(posedge A) OUTP <= #(RISE_A_OUTP) A;" in converter
+    assert "wire OUTN_logic = ~A;" in converter
+    assert "always @(posedge OUTN_logic) OUTN <= #(RISE_A_OUTN) OUTN_logic;" in converter
+    assert "(A => OUTN) = (RISE_A_OUTN, FALL_A_OUTN);" in converter
+    restorer = (models / "bislice_cml2cmos_1.v").read_text()
+    assert re.search(r"module bislice_cml2cmos_1 \(\n    input wire INP,\n    input wire INN,\n    output reg Y,\n"
+                     r"    input wire VBN\n", restorer)
+    assert "always @(negedge INP) Y <= #(FALL_INP_Y) INP;" in restorer
+    assert "(INP => Y) = (RISE_INP_Y, FALL_INP_Y);" in restorer
+    row = (models / "bislice_bitrow.v").read_text()
+    assert "(A => Y) = (RISE_A_Y, FALL_A_Y);" in row
+
+
+def test_converter_delays_equal_the_liberty_entries(logic_views):
+    libraries, models = logic_views
+    tt = libraries["tt"]
+    for name, output, row, column in (("bislice_cmos2cml_1", "OUTP", 2, 3), ("bislice_cmos2cml_1", "OUTN", 2, 3),
+                                      ("bislice_cml2cmos_1", "Y", 2, 3), ("bislice_bitrow", "Y", 0, 1)):
+        values = parameters((models / f"{name}.v").read_text())
+        related = tt.cells[name].pins[output].timing[0].related_pin
+        for edge, table in (("RISE", "cell_rise"), ("FALL", "cell_fall")):
+            assert values[f"{edge}_{related}_{output}"] == entry_fs(tt, name, output, table, row, column)
+    # 0.04 ns and 20 fF: OUTN's rise of 78 ps at no slew and load, plus 12 ps and 18 ps
+    assert parameters((models / "bislice_cmos2cml_1.v").read_text())["RISE_A_OUTN"] == 108000
+
+
+def logic_devices(libraries, corner):
+    tt = libraries["tt"]
+    other = libraries["ss"] if corner == "ss" else None
+    return [device(f"dut_{name}", name, tt, name, other) for name in LOGIC_CELLS]
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_converter_models_pass_every_edge(logic_views, tmp_path, corner, simulator):
+    libraries, models = logic_views
+    devices = logic_devices(libraries, corner)
+    sources = [models / f"{name}.v" for name in LOGIC_CELLS]
     assert transport(devices, sources, corner, simulator, tmp_path) == []
+
+
+def flipped(text):
+    """OUTN following A instead of its complement."""
+    return text.replace("wire OUTN_logic = ~A;", "wire OUTN_logic = A;")
+
+
+@pytest.mark.parametrize("simulator", ["icarus", "verilator"])
+def test_planted_converter_models_fail(logic_views, tmp_path, simulator):
+    libraries, models = logic_views
+    model = models / "bislice_cmos2cml_1.v"
+    copies = {"bislice_cmos2cml_1_swapped": swapped, "bislice_cmos2cml_1_flipped": flipped}
+    sources = []
+    for module, change in copies.items():
+        text = planted(model, module, change)
+        assert text != model.read_text().replace("module bislice_cmos2cml_1 (", f"module {module} (")
+        (tmp_path / f"{module}.v").write_text(text)
+        sources.append(tmp_path / f"{module}.v")
+    tt = libraries["tt"]
+    devices = [device("swapped", "bislice_cmos2cml_1_swapped", tt, "bislice_cmos2cml_1"),
+               device("flipped", "bislice_cmos2cml_1_flipped", tt, "bislice_cmos2cml_1")]
+    problems = transport(devices, sources, "tt", simulator, tmp_path / "run")
+    for output in ("OUTP", "OUTN"):
+        swaps = [problem for problem in problems if problem.startswith(f"swapped.{output} ")]
+        assert len(swaps) == 49 and all(" late by " in problem for problem in swaps), swaps[:3]
+    assert "flipped.OUTN starts at 0" in problems
+    assert not [problem for problem in problems if problem.startswith("flipped.OUTP")]
+
+
+def test_icarus_specify_applies_the_converter_path_delays(logic_views, tmp_path):
+    """With its clock slowed past the longest delay, -gspecify still sees a path 5 ps slower than the body."""
+    libraries, models = logic_views
+    values = parameters((models / "bislice_cml2cmos_1.v").read_text())
+
+    def slower(text):
+        return re.sub(r"\((\w+) => (\w+)\) = \((\w+), (\w+)\);",
+                      lambda match: f"({match[1]} => {match[2]}) = ({verilog.nanoseconds(values[match[3]] + 5000)}, "
+                                    f"{verilog.nanoseconds(values[match[4]] + 5000)});", text)
+    module = "bislice_cml2cmos_1_slow_paths"
+    (tmp_path / f"{module}.v").write_text(planted(models / "bislice_cml2cmos_1.v", module, slower))
+    devices = [device("slow", module, libraries["tt"], "bislice_cml2cmos_1")]
+    sources = [tmp_path / f"{module}.v"]
+    assert transport(devices, sources, "tt", "icarus", tmp_path / "plain") == []
+    problems = transport(devices, sources, "tt", "icarus-specify", tmp_path / "specify")
+    assert len(problems) == 40 and all(" late by " in problem for problem in problems)
+    rise = values["RISE_INP_Y"]
+    assert f"slow.Y rise 0 late by {rise + 5000} fs, Liberty {rise} fs" in problems

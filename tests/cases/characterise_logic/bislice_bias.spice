@@ -1,0 +1,2 @@
+.subckt bislice_bias VBN VBNL VDD VSS
+.ends

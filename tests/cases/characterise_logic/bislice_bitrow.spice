@@ -1,0 +1,2 @@
+.subckt bislice_bitrow A Y VBN VDD VSS
+.ends
