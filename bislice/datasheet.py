@@ -1,4 +1,4 @@
-"""Datasheets of the CML buffer and the bias slice, from the sign-off run, the Liberty files and our own runs."""
+"""Datasheets of the CML buffer, the bias slice and the converters, from the sign-off run, the Liberty files and our own runs."""
 
 import argparse
 import csv
@@ -17,11 +17,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, circuits, liberty_reader, ngspice, verilog, waveforms
+from . import characterise, circuits, crosscheck, liberty_reader, ngspice, verilog, waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER = "bislice_cmlbuf_1"
 BIAS = "bislice_bias"
+CMOS2CML = "bislice_cmos2cml_1"
+CML2CMOS = "bislice_cml2cmos_1"
+CONVERTERS = (CMOS2CML, CML2CMOS)
 
 # Rate ladder: the plan's rungs, continued for the buffer alone
 RUNGS_GBPS = (2, 2.5, 3, 4, 5, 6, 8, 10, 12.5, 16, 20, 25)
@@ -72,6 +75,7 @@ class Row:
     unit: str
     about: str
     corners: tuple
+    figure: str = ""
 
 
 @dataclass(frozen=True)
@@ -90,7 +94,7 @@ def read_rows(limits_path, corners):
         if "min" not in entry and "max" not in entry:
             raise DatasheetError(f"{limits_path}: row {entry.get('name')} has no limit")
         rows.append(Row(entry["name"], entry.get("cell", ""), entry.get("min"), entry.get("max"), entry.get("unit", ""),
-                        entry.get("about", ""), tuple(entry.get("corners", names))))
+                        entry.get("about", ""), tuple(entry.get("corners", names)), entry.get("figure", "")))
     return rows
 
 
@@ -671,6 +675,22 @@ PORT_USES = {
         "VSS": "Metal1 rails at 0 and 15.12 um, joined inside by Metal4, with via stacks to Metal5 pads",
     },
 }
+PORT_USES[CMOS2CML] = {
+    "A": "CMOS input",
+    "OUTP": "true CML output, above OUTN while A is high",
+    "OUTN": "complement CML output",
+    "VBN": "tail gate bias from the bias slice",
+    "VDD": "supply",
+    "VSS": "ground",
+}
+PORT_USES[CML2CMOS] = {
+    "INP": "true CML input",
+    "INN": "complement CML input",
+    "Y": "CMOS output, high while INP is above INN",
+    "VBN": "tail gate bias from the bias slice",
+    "VDD": "supply",
+    "VSS": "ground",
+}
 DIRECTIONS = {"input": "in", "output": "out", "power": "supply", "ground": "supply"}
 BIAS_PINS = ("VBN", "VBNL")
 
@@ -989,6 +1009,273 @@ class BiasSheet:
         return "\n".join(lines).rstrip("\n") + "\n"
 
 
+# Converter sheets
+
+@dataclass(frozen=True)
+class ConverterText:
+    title: str
+    circuit: object
+    design: str
+    bench: str
+
+
+CONVERTER_TEXT = {
+    CMOS2CML: ConverterText(
+        "CMOS to CML converter", circuits.CMOS2CML_1,
+        "{cell} turns the CMOS input A of a lane into the CML pair OUTP and OUTN, {width:g} x {height:g} um. Two "
+        "inverters give A and its complement with matched delay, the true path through a second inverter of equal "
+        "load, so that both edges pass two gate delays. They drive a differential pair like the buffer's, whose "
+        "tail current the bias slice sets through VBN, so each output swings by VSW = VDD / 3 below VDD, and OUTP "
+        "lies above OUTN while A is high.",
+        "The cmos2cml bench drives A from 0 to VDD with 50 ps edges and loads each output with one "
+        "bislice_cmlbuf_1 and 5 fF. A second converter, held with A high and loaded in the same way, gives the "
+        "static high state."),
+    CML2CMOS: ConverterText(
+        "CML to CMOS converter", circuits.CML2CMOS_1,
+        "{cell} turns the CML pair INP and INN into the CMOS output Y, {width:g} x {height:g} um. A differential "
+        "pair with a PMOS current-mirror load, whose tail current the bias slice sets through VBN, gives one "
+        "single-ended signal, and two inverters in series restore it to the rails, so that Y is high while INP "
+        "lies above INN.",
+        "The cml2cmos bench drives INP and INN through one bislice_cmlbuf_1 from ideal CML sources, with bits "
+        "of 400 ps and a long low bit, and loads Y with 10 fF. The levels are sampled at the end of each bit."),
+}
+
+# The sign-off run and our run on Magic's netlist are the same deck on the
+# same netlists, so they must agree to the digits that both print.
+SIGNOFF_AGREEMENT = 1e-4
+
+
+def agrees(first, second):
+    return abs(first - second) <= SIGNOFF_AGREEMENT * max(abs(first), abs(second)) + 1e-6
+
+
+@dataclass(frozen=True)
+class CrossFigures:
+    """The cross-check's table of one converter and the kit buffer's, by figure, corner and netlist."""
+    rows: list
+    values: dict
+    kit: dict
+    kit_load: str
+    liberty: dict
+    liberty_ours: dict
+    tables: tuple
+
+    def worst(self, row, corner, extraction):
+        printed = self.values.get((row.printed, corner, extraction))
+        if not printed:
+            raise DatasheetError(f"{self.tables[0]}: no {row.printed} at {corner} on the {extraction} netlist")
+        return min(printed, key=lambda value: margin(row, value))
+
+    def delay(self, corner, extraction):
+        printed = self.values.get(("delay_ps", corner, extraction))
+        if not printed or len(printed) != 1:
+            raise DatasheetError(f"{self.tables[0]}: not one delay_ps at {corner} on the {extraction} netlist")
+        return printed[0]
+
+    def kit_delay(self, corner):
+        printed = self.kit.get(("delay_ps", corner, self.kit_load))
+        if not printed or len(printed) != 1:
+            raise DatasheetError(f"{self.tables[1]}: not one delay_ps of {crosscheck.KIT_BUFFER} at {corner} "
+                                 f"into the load {self.kit_load}")
+        return printed[0]
+
+
+def grouped(entries, cell, path):
+    values = {}
+    for entry in entries:
+        if entry.cell != cell:
+            raise DatasheetError(f"{path}: a line of {entry.cell}, not of {cell}")
+        values.setdefault((entry.figure, entry.corner, entry.extraction), []).append(entry.value)
+    return values
+
+
+def read_crosscheck(cell, folder, limits, corners):
+    """The cross-check of a converter and the kit buffer's table; a table that misses a check fails."""
+    folder = Path(folder)
+    names = [corner.name for corner in corners]
+    bench = crosscheck.BENCHES[cell]
+    try:
+        rows = crosscheck.read_rows(limits, bench.name, bench.judged, names)
+        path, kit_path = folder / f"{cell}.csv", folder / f"{crosscheck.KIT_BUFFER}.csv"
+        values = grouped(crosscheck.read_table(path), cell, path)
+        kit = grouped(crosscheck.read_table(kit_path), crosscheck.KIT_BUFFER, kit_path)
+    except crosscheck.CrosscheckError as error:
+        raise DatasheetError(str(error)) from None
+
+    # The cross-check's own judgement, again on what the table holds
+    runs = []
+    for corner in names:
+        for extraction in crosscheck.EXTRACTIONS:
+            figures = {figure: printed for (figure, where, netlist), printed in values.items()
+                       if where == corner and netlist == extraction}
+            if figures:
+                runs.append(crosscheck.Run(cell, corner, extraction, path, figures))
+    missing = [f"{row.printed} at {corner} on the {extraction} netlist" for row in rows for corner in names
+               for extraction in crosscheck.EXTRACTIONS if (row.printed, corner, extraction) not in values]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}; run python -m bislice.crosscheck {cell}")
+    missed = crosscheck.failures(runs, rows, names)
+    if missed:
+        raise DatasheetError(f"{path}: the cross-check missed: {'; '.join(missed)}")
+
+    # The kit buffer's point against its Liberty
+    liberty, ours = {}, {}
+    load = next(load for load in crosscheck.LOADS.values() if load.name == crosscheck.LIBERTY_LOAD)
+    for corner in corners:
+        measured = {}
+        for figure in crosscheck.LIBERTY_TABLES:
+            printed = kit.get((figure, corner.name, load.name))
+            if not printed or len(printed) != 1:
+                raise DatasheetError(f"{kit_path}: not one {figure} at {corner.name} into {load.about}")
+            measured[figure] = printed[0]
+        try:
+            liberty[corner.name] = crosscheck.liberty_point(crosscheck.kit_library(corner), corner,
+                                                            load.capacitance_ff)
+        except crosscheck.CrosscheckError as error:
+            raise DatasheetError(str(error)) from None
+        missed = crosscheck.liberty_misses(measured, liberty[corner.name])
+        if missed:
+            raise DatasheetError(f"{kit_path}: at {corner.name} the kit buffer misses its Liberty: {'; '.join(missed)}")
+        ours[corner.name] = measured
+    return CrossFigures(rows, values, kit, crosscheck.LOADS[cell].name, liberty, ours, (path, kit_path))
+
+
+def check_against_signoff(found, cross, corners):
+    """Our run on Magic's netlist must give what the sign-off run gave, or the table is of another layout."""
+    for item in found:
+        printed = item.row.figure.split(".", 1)[-1]
+        if printed == "delay_ps":
+            ours = cross.delay(item.corner, crosscheck.MAGIC)
+        elif (printed, item.corner, crosscheck.MAGIC) in cross.values:
+            ours = min(cross.values[printed, item.corner, crosscheck.MAGIC], key=lambda value: margin(item.row, value))
+        else:
+            continue
+        if not agrees(ours, item.value):
+            raise DatasheetError(f"row {item.row.name} at {item.corner}: {item.value:g} in the sign-off run, "
+                                 f"{ours:g} in {relative(cross.tables[0])} on the same netlists; run make crosscheck")
+
+
+@dataclass
+class ConverterSheet:
+    cell: str
+    corners: list
+    found: list
+    cross: CrossFigures
+    report: dict
+    size: tuple
+    values_path: Path
+    rows: list
+
+    def about(self, name):
+        return next(row.about for row in self.rows if row.name == name)
+
+    def cross_table(self):
+        names = [corner.name for corner in self.corners]
+        lines = []
+        for row in self.cross.rows:
+            for extraction in crosscheck.EXTRACTIONS:
+                cells = [quantity(self.cross.worst(row, corner, extraction), row.unit) if corner in row.corners
+                         else "not run" for corner in names]
+                lines.append([f"``{row.name}``", extraction, *cells, row.limit])
+        delay_rows = [item.row for item in self.found if item.row.figure.endswith(".delay_ps")]
+        limits = {corner: limit_text(row) for row in delay_rows for corner in row.corners}
+        for extraction in crosscheck.EXTRACTIONS:
+            lines.append(["delay, the slower edge", extraction,
+                          *(f"{number(self.cross.delay(corner, extraction))} ps" for corner in names),
+                          ", ".join(f"{limits[corner]} at {corner}" for corner in names if corner in limits)])
+        return list_table("Sense, levels and delay on both extractions (cross-check)",
+                          ["Figure", "Netlist", *names, "Limit"], lines, widths=[24, 20, 14, 14, 28])
+
+    def kit_table(self):
+        names = [corner.name for corner in self.corners]
+        lines = [[self.cell, extraction, *(f"{number(self.cross.delay(corner, extraction))} ps" for corner in names)]
+                 for extraction in crosscheck.EXTRACTIONS]
+        lines.append([crosscheck.KIT_BUFFER, crosscheck.MAGIC,
+                      *(f"{number(self.cross.kit_delay(corner))} ps" for corner in names)])
+        lines.append([f"{self.cell} over {crosscheck.KIT_BUFFER}", crosscheck.MAGIC,
+                      *(number(self.cross.delay(corner, crosscheck.MAGIC) / self.cross.kit_delay(corner))
+                        for corner in names)])
+        return list_table(f"Delay of the slower edge beside {crosscheck.KIT_BUFFER}, into "
+                          f"{crosscheck.LOADS[self.cell].about}", ["Cell", "Netlist", *names], lines,
+                          widths=[36, 24, 20, 20])
+
+    def text(self):
+        words = CONVERTER_TEXT[self.cell]
+        names = [corner.name for corner in self.corners]
+        lines = heading(f"Datasheet of the {words.title} {self.cell}", "=")
+        lines += heading("Design", "-")
+        lines += paragraph(words.design.format(cell=self.cell, width=self.size[0], height=self.size[1]) +
+                           " The figures below were measured on the netlists that ``signoff extract`` wrote "
+                           "from the layout, with the extracted bias slice on VBN, and again with the converter's "
+                           "netlist from klayout-pex. Each one names its run, and the section Runs says what "
+                           "each run was.")
+        lines += port_table(self.cell, words.circuit)
+        lines += corner_section(self.corners)
+
+        lines += heading("Measured rows", "-")
+        lines += paragraph(words.bench + " Every figure of this table comes from the sign-off run.")
+        rows = []
+        for name, items in by_corner(self.found, self.corners).items():
+            row = next(iter(items.values())).row
+            rows.append([f"``{name}``", row.about, *(row_cell(items.get(corner)) for corner in names),
+                         limit_text(row)])
+        lines += list_table(f"Specification rows of {self.cell} (sign-off run)", ["Row", "Figure", *names, "Limit"],
+                            rows, widths=[20, 40, 13, 13, 14])
+        lines += missed_section(self.found)
+
+        lines += heading("Second extraction", "-")
+        lines += paragraph(
+            "klayout-pex extracts the converter a second time with its 2.5D engine. We run the same bench "
+            "deck with the header that signoff gives it, once with every cell from ``signoff extract`` and once "
+            "with the converter from klayout-pex and the bias slice and buffers from ``signoff extract``. Where "
+            "the bench prints a figure once for each output, the value nearer the limit is given. The "
+            "cross-check fails when a level misses its row on either netlist, when the sense is not 1, or when "
+            f"the two netlists differ by more than {crosscheck.LEVEL_AGREEMENT:g} points on a level. Our run on "
+            "the netlists of ``signoff extract`` gave the sign-off run's figures.")
+        lines += self.cross_table()
+
+        lines += heading(f"Delay beside {crosscheck.KIT_BUFFER}", "-")
+        load = crosscheck.LOADS[self.cell]
+        timing = ("from A at VDD / 2 to the differential crossing" if self.cell == CMOS2CML
+                  else "from the crossing of INP and INN to Y at VDD / 2")
+        lines += paragraph(
+            f"The kit's {crosscheck.KIT_BUFFER}, extracted by ``signoff extract`` from the kit's layout, drives "
+            f"the converter's load, {load.about}, from a CMOS ramp with {crosscheck.EDGE_PS} ps edges. It is timed "
+            f"from its input at VDD / 2 to its output at VDD / 2, as the converter's delay row is timed {timing}, "
+            "and the slower edge is given.")
+        lines += self.kit_table()
+        liberty = "; ".join(
+            f"at {corner} {number(self.cross.liberty_ours[corner]['delay_rise_ps'])} and "
+            f"{number(self.cross.liberty_ours[corner]['delay_fall_ps'])} ps against "
+            f"{number(self.cross.liberty[corner]['delay_rise_ps'])} and "
+            f"{number(self.cross.liberty[corner]['delay_fall_ps'])} ps" for corner in names)
+        lines += paragraph(
+            f"As a second source for the kit buffer's figure, its run into 10 fF is compared with the kit's own "
+            f"Liberty at the same corner, interpolated to the same slew and load. The rising and falling delays "
+            f"were {liberty}. Delays and transitions must agree within "
+            f"{100 * crosscheck.LIBERTY_AGREEMENT:g}%, or the datasheet is not written.")
+
+        lines += heading("Runs", "-")
+        lines += list_table("Runs behind the figures", ["Run", "What was run"], [
+            ["sign-off", signoff_run(self.report) + " A bench that prints a row twice at a corner, once for each "
+                         f"output, has the value nearer the limit given here. The values are in "
+                         f"``{relative(self.values_path)}``."],
+            ["cross-check", f"``python -m bislice.crosscheck {self.cell}``, the bench deck with signoff's header "
+                            f"on both sets of netlists at {' and '.join(names)}, ngspice on one thread a run. "
+                            f"The figures are in ``{relative(self.cross.tables[0])}``."],
+            ["kit buffer", f"``python -m bislice.crosscheck {crosscheck.KIT_BUFFER}``, ngspice on "
+                           f"``build/extracted/{crosscheck.KIT_BUFFER}.spice``, and the kit's Liberty files of "
+                           f"{crosscheck.KIT_BUFFER}. The figures are in ``{relative(self.cross.tables[1])}``."],
+        ], widths=[20, 80])
+
+        lines += heading("What was not run", "-")
+        driven = (" The kit buffer is driven by a CMOS ramp, while the converter is driven by a CML buffer, so "
+                  "the two delays start from different edges." if self.cell == CML2CMOS else "")
+        lines += paragraph("The ff corner was not run, and no mismatch was simulated. This sheet gives no Liberty "
+                           "figures of the converter." + driven)
+        return "\n".join(lines).rstrip("\n") + "\n"
+
+
 # Inputs of the bias sheet
 
 def bias_times(config_path):
@@ -1038,7 +1325,7 @@ def stage(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bislice.datasheet")
-    parser.add_argument("cells", nargs="+", choices=(BUFFER, BIAS))
+    parser.add_argument("cells", nargs="+", choices=(BUFFER, BIAS, *CONVERTERS))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheet")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "bislice.limits.toml")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "bislice.toml")
@@ -1052,6 +1339,8 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
     parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "datasheet_runs")
+    parser.add_argument("--crosscheck", type=Path, default=ROOT / "build" / "crosscheck",
+                        help="tables of python -m bislice.crosscheck")
     args = parser.parse_args(argv)
 
     staged = []
@@ -1073,6 +1362,14 @@ def main(argv=None):
             _, step_at, end = times
             bias_waves = read_bias_waves(args.bias_waves, corners, end)
             bias_size = characterise.lef_size(args.lef, BIAS)
+        converters = {}
+        for cell in CONVERTERS:
+            if cell in args.cells:
+                converter_found = measured_rows(rows, values, cell, args.values)
+                cross = read_crosscheck(cell, args.crosscheck, args.limits, corners)
+                check_against_signoff(converter_found, cross, corners)
+                converters[cell] = ConverterSheet(cell, corners, converter_found, cross, report,
+                                                  characterise.lef_size(args.lef, cell), args.values, rows)
 
         # Simulations and plots, staged beside their final names
         args.out.mkdir(parents=True, exist_ok=True)
@@ -1102,6 +1399,9 @@ def main(argv=None):
             plot_bias({name: waves for name, (_, waves) in bias_waves.items()}, step_at,
                       stage(args.out / sheet.STARTUP))
             stage(args.out / f"{BIAS}.rst").write_text(sheet.text())
+        for cell, sheet in converters.items():
+            staged.append(args.out / f"{cell}.rst")
+            stage(args.out / f"{cell}.rst").write_text(sheet.text())
     except (DatasheetError, characterise.CharacterisationError, waveforms.WaveformError) as error:
         for path in staged:
             stage(path).unlink(missing_ok=True)

@@ -25,9 +25,20 @@ SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 PARAMETER = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)=(\S+)")
 
+# The kit's MOS models add an estimate of the wiring around each device
+# unless pre_layout=0. The extracted capacitors stand in for that wiring, so
+# every MOS is written with pre_layout=0, as Magic's netlists are; without it
+# the buffer ran 14% slower than on Magic's netlist.
+MOS_SUFFIX = "pre_layout=0"
+
 # A metal island that touches no device has no DC path, so it gets one
 # through 1e15 ohm to ground, as the sign-off extraction does.
 FLOATING_RESISTANCE = "1e15"
+
+
+# Cells that klayout-pex extracts a second time: the buffer, whose Liberty its
+# netlist checks, and the converters, whose benches run on both netlists
+CELLS = ("bislice_cmlbuf_1", "bislice_cmos2cml_1", "bislice_cml2cmos_1")
 
 
 class ExtractionError(RuntimeError):
@@ -259,7 +270,8 @@ def convert(text, cell, schematic, names=None, where=None):
     for index, (nodes, model, figures) in enumerate(devices, 1):
         sizes = " ".join(f"{name}={figures[name]:.6g}" for name in
                          (MOS_PARAMETERS if model in MOS_MODELS else RESISTOR_PARAMETERS))
-        lines.append(f"X{index} {' '.join(nodes)} {model} {sizes}")
+        suffix = f" {MOS_SUFFIX}" if model in MOS_MODELS else ""
+        lines.append(f"X{index} {' '.join(nodes)} {model} {sizes}{suffix}")
     for index, (first, second, value) in enumerate(capacitors, 1):
         lines.append(f"Cpex{index} {first} {second} {value:.6g}")
     nets = {net for first, second, _ in capacitors for net in (first, second)}
@@ -359,10 +371,10 @@ def extract_cell(cell, build=ROOT / "build"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bislice.kpex")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*", help=f"default: {' '.join(CELLS)}")
     parser.add_argument("--build", type=Path, default=ROOT / "build")
     args = parser.parse_args(argv)
-    for cell in args.cells:
+    for cell in args.cells or CELLS:
         start = time.monotonic()
         try:
             netlist = extract_cell(cell, args.build)

@@ -298,6 +298,71 @@ Converters
      - tt, ss
      - This is the plan's limit for the sizing of the mirror pair.
 
+Converters beside the kit buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each converter's delay is given beside that of the kit's sg13g2_buf_1
+driving the same load as the converter's delay row, from CMOS edges of
+50 ps. The kit buffer is timed from its input at VDD / 2 to its output at
+VDD / 2, and the slower edge is given, as in the converter rows. Both sides
+run on netlists that ``signoff extract`` wrote, the kit buffer's from the
+kit's own layout. Each converter also runs on the netlist that klayout-pex
+extracts from the same layout, with the bias slice and buffers from
+``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 12 12
+
+   * - Cell
+     - Load
+     - Netlist
+     - tt
+     - ss
+   * - bislice_cmos2cml_1
+     - one buffer and 5 fF
+     - signoff extract
+     - 66.25 ps
+     - 88.49 ps
+   * - bislice_cmos2cml_1
+     - one buffer and 5 fF
+     - klayout-pex
+     - 64.99 ps
+     - 86.93 ps
+   * - sg13g2_buf_1
+     - one buffer and 5 fF
+     - signoff extract
+     - 84.26 ps
+     - 128.8 ps
+   * - bislice_cml2cmos_1
+     - 10 fF
+     - signoff extract
+     - 124.8 ps
+     - 175.9 ps
+   * - bislice_cml2cmos_1
+     - 10 fF
+     - klayout-pex
+     - 121.1 ps
+     - 170.3 ps
+   * - sg13g2_buf_1
+     - 10 fF
+     - signoff extract
+     - 77.70 ps
+     - 118.2 ps
+
+The figures come from ``python -m bislice.crosscheck`` on the first drawn
+layouts of the converters, and not yet from a whole sign-off run, so the
+converter rows above have no measured figures of their own here yet.
+``signoff sim`` of both benches on the netlists of ``signoff extract`` gave
+the same figures to the printed digits. On both netlists, at both corners,
+the sense was 1, the CMOS to CML converter swung 99.3% to 100.8% of VSW and
+the high and low levels of Y lay within 0.01% of the rails.
+
+As a second source for the kit buffer, its run into 10 fF came within 5% of
+the kit's own Liberty at the same corner, slew and load. The rising and
+falling delays were 77.7 and 77.7 ps against the Liberty's 81.0 and 79.8 ps
+at tt, and 117.8 and 118.2 ps against 121.5 and 120.1 ps at ss.
+
 Clock buffer, latch and divider
 -------------------------------
 

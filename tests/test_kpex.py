@@ -1,3 +1,4 @@
+import re
 import subprocess
 from pathlib import Path
 
@@ -57,7 +58,7 @@ def test_conversion_keeps_devices_capacitors_and_schematic_port_order(schematic)
     lines = convert(good(), schematic).splitlines()
     assert lines[1] == ".subckt kpex_case INP OUT VBN VDD VSS"
     assert lines[2] == ("X1 OUT INP TAIL VSS sg13_lv_nmos "
-                        "w=2e-06 l=1.3e-07 ad=3.8e-13 as=6.8e-13 pd=2.38e-06 ps=4.68e-06")
+                        "w=2e-06 l=1.3e-07 ad=3.8e-13 as=6.8e-13 pd=2.38e-06 ps=4.68e-06 pre_layout=0")
     assert lines[5] == "X4 VDD OUT VDD rppd w=5e-07 l=2.65e-06"
     capacitors = [line.split() for line in lines if line.startswith("Cpex")]
     assert [fields[1:3] for fields in capacitors] == [
@@ -205,3 +206,45 @@ def test_extracted_buffer_simulates(tmp_path):
     # INP above INN steers the tail current into OUTN's load
     assert abs(levels["outp"] - 1.2) <= 0.05, levels
     assert abs(levels["outn"] - (1.2 - 0.4)) <= 0.05, levels
+
+
+# Converters
+
+@pytest.mark.parametrize("cell", ["bislice_cmos2cml_1", "bislice_cml2cmos_1"])
+def test_the_converter_schematics_read_one_device_a_finger(cell):
+    cdl = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    schematic = kpex.read_schematic(cdl, cell)
+    assert schematic.ports == ["A", "OUTP", "OUTN", "VBN", "VDD", "VSS"] if cell == "bislice_cmos2cml_1" \
+        else ["INP", "INN", "Y", "VBN", "VDD", "VSS"]
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        fingers = sum(int(re.search(r"ng=(\d+)", line).group(1)) for line in cdl.splitlines()
+                      if line.startswith("M") and f" {model} " in line)
+        assert fingers > 0
+        assert sum(count for device, count in schematic.devices.items() if device.model == model) == fingers
+
+
+def test_a_pmos_line_converts(schematic):
+    cdl = ".SUBCKT kpex_case A Y VDD VSS\nMp Y A VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1\n.ENDS\n"
+    netlist = (".SUBCKT kpex_case A Y VDD VSS\n"
+               "X1 Y A VDD VDD sg13_lv_pmos w=2e-06 l=1.3e-07 ad=4e-13 as=4e-13 pd=2.8e-06 ps=2.8e-06\n"
+               "Cext_1 Y VSS 0.3f\n.ENDS kpex_case\n")
+    text = kpex.convert(netlist, "kpex_case", kpex.read_schematic(cdl, "kpex_case"))
+    assert "X1 Y A VDD VDD sg13_lv_pmos w=2e-06 l=1.3e-07 ad=4e-13 as=4e-13 pd=2.8e-06 ps=2.8e-06 pre_layout=0" in text
+
+
+def test_every_mos_and_no_resistor_is_written_without_the_models_wiring_estimate(schematic):
+    # The model's default pre_layout=1 would count the wiring twice beside the extracted capacitors
+    devices = [line for line in convert(good(), schematic).splitlines() if line.startswith("X")]
+    assert devices and all(line.endswith(" pre_layout=0") == (" rppd " not in line) for line in devices)
+
+
+def test_without_cells_the_buffer_and_both_converters_are_extracted(monkeypatch, tmp_path):
+    done = []
+    monkeypatch.setattr(kpex, "extract_cell", lambda cell, build: done.append(cell) or tmp_path / f"{cell}.spice")
+    assert kpex.main([]) == 0
+    assert done == [CELL, "bislice_cmos2cml_1", "bislice_cml2cmos_1"]
+
+
+def test_a_converter_without_layout_fails(tmp_path, capsys):
+    assert kpex.main(["bislice_cmos2cml_1", "--build", str(tmp_path)]) == 1
+    assert "bislice_cmos2cml_1: no layout" in capsys.readouterr().err

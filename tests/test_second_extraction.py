@@ -14,10 +14,10 @@ LIBRARY = ROOT / "build" / "lib" / "bislice_tt_1p20V_25C.lib"
 SLEW_NS = 0.04
 LOAD_FF = 10.0
 
-# klayout-pex finds about a quarter less wiring on the outputs than Magic,
-# and its netlist runs 5 to 7% slower at this point. A factor of 2, or a
-# rise taken for a fall (16% apart in delay, 70% in transition), falls
-# outside the band.
+# klayout-pex finds about a quarter less wiring on the outputs than Magic, and
+# its netlist, with the models' own wiring estimate off as in Magic's, runs
+# 0.4 to 2.3% faster at this point. A factor of 2, or a rise taken for a fall
+# (16% apart in delay, 70% in transition), falls outside the band.
 TOLERANCE = 0.10
 
 ARCS = {("OUTP", 1): ("cell_rise", "rise_transition"), ("OUTP", 0): ("cell_fall", "fall_transition")}
@@ -71,7 +71,7 @@ STATED = {"cell_rise": 18.9e-12, "cell_fall": 22.0e-12, "rise_transition": 48.0e
 
 
 def test_agreement_within_the_band_passes():
-    second = {kind: value * 1.065 for kind, value in STATED.items()}
+    second = {kind: value * 0.98 for kind, value in STATED.items()}
     assert disagreements(STATED, second) == []
 
 
