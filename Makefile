@@ -4,9 +4,17 @@ TOOLS := .tools
 UV := $(TOOLS)/bin/uv
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := bislice_cmlbuf_1 bislice_bias
+CELLS := bislice_cmlbuf_1 bislice_bias bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_tap bislice_fill bislice_bitrow
 # Cells with logic, which the characteriser times and the model generator covers
-TIMED := bislice_cmlbuf_1
+TIMED := bislice_cmlbuf_1 bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_bitrow
+# Cells without signal pins, whose Liberty and models hold the area and supplies alone
+PHYSICAL := bislice_tap bislice_fill
+CONVERTERS := bislice_cmos2cml_1 bislice_cml2cmos_1
+# Cells that klayout-pex extracts a second time
+SECOND := bislice_cmlbuf_1 $(CONVERTERS)
+DATASHEETS := bislice_cmlbuf_1 bislice_bias $(CONVERTERS)
+# The kit cell that the converters' delays are set beside
+KIT_BUFFER := sg13g2_buf_1
 LIBS := build/lib/bislice_tt_1p20V_25C.lib build/lib/bislice_ss_1p08V_125C.lib
 
 export UV_PYTHON_DOWNLOADS := never
@@ -14,7 +22,7 @@ export UV_CACHE_DIR ?= $(CURDIR)/.cache/uv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup cells views layout-views model-views extract kpex lib verilog datasheets test unit signoff clean
+.PHONY: all setup cells views layout-views model-views extract kpex crosscheck lib verilog datasheets test unit signoff clean
 
 all: cells layout-views
 
@@ -54,32 +62,36 @@ layout-views: cells
 model-views: verilog datasheets
 	@mkdir -p lib doc/datasheet
 	cp $(LIBS) lib/
-	@for cell in $(TIMED); do cp build/verilog/$$cell.v cells/$$cell/; done
+	@for cell in $(TIMED) $(PHYSICAL); do cp build/verilog/$$cell.v cells/$$cell/; done
 	cp build/datasheet/*.rst build/datasheet/*.png doc/datasheet/
 
 # The characterisation, the hand calculations and the sign-off all simulate
-# the netlists that signoff extract writes.
+# the netlists that signoff extract writes, the kit buffer's included.
 extract: cells
-	signoff extract signoff/bislice.toml $(CELLS)
+	signoff extract signoff/bislice.toml $(CELLS) $(KIT_BUFFER)
 
 # Liberty at tt and ss from our own ngspice runs on the extracted netlists.
 # Everything is written or nothing: a failed point leaves the old files.
 lib: extract
-	$(PYTHON) -m bislice.characterise $(TIMED)
+	$(PYTHON) -m bislice.characterise $(TIMED) --physical $(PHYSICAL)
 
 verilog: lib
-	$(PYTHON) -m bislice.verilog --lib $(word 1,$(LIBS)) --other-corner $(word 2,$(LIBS)) --out build/verilog $(TIMED)
+	$(PYTHON) -m bislice.verilog --lib $(word 1,$(LIBS)) --other-corner $(word 2,$(LIBS)) --out build/verilog $(TIMED) $(PHYSICAL)
 
 # The datasheets take the specification's figures from the last whole
 # sign-off run, so make signoff comes first.
-datasheets: lib
-	$(PYTHON) -m bislice.datasheet --out build/datasheet $(CELLS)
+datasheets: lib crosscheck
+	$(PYTHON) -m bislice.datasheet --out build/datasheet $(DATASHEETS)
 
 # A second extraction, by klayout-pex's 2.5D engine, for the cross-check of the characterisation
 kpex: cells
-	$(PYTHON) -m bislice.kpex $(TIMED)
+	$(PYTHON) -m bislice.kpex $(SECOND)
 
-unit: extract kpex verilog
+# The converters' benches on both extractions, and the kit buffer on the same loads
+crosscheck: extract kpex
+	$(PYTHON) -m bislice.crosscheck $(CONVERTERS) $(KIT_BUFFER)
+
+unit: extract kpex verilog crosscheck
 	$(PYTHON) -m pytest -q tests
 
 signoff: cells verilog

@@ -2,7 +2,8 @@
 // bislice_cmlbuf_1: behavioural model from the Liberty bislice_tt_1p20V_25C.
 // Each delay is that library's cell_rise or cell_fall at the input_net_transition index
 // nearest 0.04 ns and the total_output_net_capacitance index nearest 16 fF
-// (5 fF and one buffer's input, 11 fF at tt), the larger index on a tie, to the femtosecond.
+// (a CML output's load in a lane, 5 fF and one buffer's input), the larger index on a tie,
+// to the femtosecond.
 // Outputs follow their functions by transport delays, and the specify block repeats the
 // same parameters: a simulator that honours it takes the longer of the two, not the sum.
 // Icarus with -gspecify keeps these delays only while an input's edges are further apart
