@@ -12,7 +12,7 @@ PHYSICAL := bislice_tap bislice_fill
 CONVERTERS := bislice_cmos2cml_1 bislice_cml2cmos_1
 # Cells that klayout-pex extracts a second time
 SECOND := bislice_cmlbuf_1 $(CONVERTERS)
-DATASHEETS := bislice_cmlbuf_1 bislice_bias $(CONVERTERS)
+DATASHEETS := bislice_cmlbuf_1 bislice_bias $(CONVERTERS) $(PHYSICAL)
 # The kit cell that the converters' delays are set beside
 KIT_BUFFER := sg13g2_buf_1
 LIBS := build/lib/bislice_tt_1p20V_25C.lib build/lib/bislice_ss_1p08V_125C.lib

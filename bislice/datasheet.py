@@ -25,6 +25,9 @@ BIAS = "bislice_bias"
 CMOS2CML = "bislice_cmos2cml_1"
 CML2CMOS = "bislice_cml2cmos_1"
 CONVERTERS = (CMOS2CML, CML2CMOS)
+TAP = "bislice_tap"
+FILL = "bislice_fill"
+PHYSICAL = (TAP, FILL)
 
 # Rate ladder: the plan's rungs, continued for the buffer alone
 RUNGS_GBPS = (2, 2.5, 3, 4, 5, 6, 8, 10, 12.5, 16, 20, 25)
@@ -676,20 +679,28 @@ PORT_USES = {
     },
 }
 PORT_USES[CMOS2CML] = {
-    "A": "CMOS input",
-    "OUTP": "true CML output, above OUTN while A is high",
-    "OUTN": "complement CML output",
-    "VBN": "tail gate bias from the bias slice",
-    "VDD": "supply",
-    "VSS": "ground",
+    "A": "CMOS input, Metal2 stub on the left edge on the A track",
+    "OUTP": "true CML output, above OUTN while A is high, Metal2 stub on the right edge on the buffer's INP track",
+    "OUTN": "complement CML output, Metal2 stub on the right edge on the buffer's INN track",
+    "VBN": "tail gate bias from the bias slice, Metal3 track across the slice",
+    "VDD": "Metal1 rail centred on the top edge, with via stacks to Metal5 pads",
+    "VSS": "Metal1 rail centred on the bottom edge, with via stacks to Metal5 pads",
 }
 PORT_USES[CML2CMOS] = {
-    "INP": "true CML input",
-    "INN": "complement CML input",
-    "Y": "CMOS output, high while INP is above INN",
-    "VBN": "tail gate bias from the bias slice",
-    "VDD": "supply",
-    "VSS": "ground",
+    "INP": "true CML input, Metal2 stub on the left edge on the buffer's OUTP track",
+    "INN": "complement CML input, Metal2 stub on the left edge on the buffer's OUTN track",
+    "Y": "CMOS output, high while INP is above INN, Metal2 stub on the right edge on the Y track",
+    "VBN": "tail gate bias from the bias slice, Metal3 track across the slice",
+    "VDD": "Metal1 rail centred on the top edge, with via stacks to Metal5 pads",
+    "VSS": "Metal1 rail centred on the bottom edge, with via stacks to Metal5 pads",
+}
+PORT_USES[TAP] = {
+    "VDD": "Metal1 rails at 7.56 and 22.68 um, joined inside by Metal4, with via stacks to Metal5 pads",
+    "VSS": "Metal1 rails at 0 and 15.12 um, joined inside by Metal4, with via stacks to Metal5 pads",
+}
+PORT_USES[FILL] = {
+    "VDD": "Metal1 rail centred on the top edge, with via stacks to Metal5 pads",
+    "VSS": "Metal1 rail centred on the bottom edge, with via stacks to Metal5 pads",
 }
 DIRECTIONS = {"input": "in", "output": "out", "power": "supply", "ground": "supply"}
 BIAS_PINS = ("VBN", "VBNL")
@@ -1009,6 +1020,100 @@ class BiasSheet:
         return "\n".join(lines).rstrip("\n") + "\n"
 
 
+# Tap and fill sheets
+
+PHYSICAL_TEXT = {
+    TAP: ("tap and end slice", circuits.TAP,
+          "{cell} is the tap and end slice of a lane, {width:g} x {height:g} um, three rows high. It sits in the "
+          "lane's head beside the bias slice. Each row has its substrate tap under the VSS rail and its well tap "
+          "under the VDD rail, the NWell band and both bias tracks, so the lane's rails, wells and Metal3 tracks "
+          "run through it, and Metal4 straps join the rails of its rows as in the bias slice. It holds no device."),
+    FILL: ("filler", circuits.FILL,
+           "{cell} is the filler of a row, {width:g} x {height:g} um, two width grids. It holds only what every "
+           "slice draws, the rails with their via stacks, the taps under them, the NWell band and both bias "
+           "tracks, so a gap in a row keeps its wells, rails and tracks continuous. One width grid would leave "
+           "the pSD of its tap strip under the kit's minimum area when the filler stands alone."),
+}
+
+
+@dataclass
+class PhysicalSheet:
+    cell: str
+    corners: list
+    found: list
+    report: dict
+    size: tuple
+    values_path: Path
+    liberty: dict
+
+    def text(self):
+        title, circuit, design = PHYSICAL_TEXT[self.cell]
+        names = [corner.name for corner in self.corners]
+        lines = heading(f"Datasheet of the {title} {self.cell}", "=")
+        lines += heading("Design", "-")
+        lines += paragraph(design.format(cell=self.cell, width=self.size[0], height=self.size[1]))
+        lines += port_table(self.cell, circuit)
+        lines += corner_section(self.corners)
+
+        lines += heading("Measured rows", "-")
+        lines += paragraph(
+            "The tapfill bench holds the extracted tap slice and the extracted filler, each on a supply source of "
+            "its own, and prints the current that each draws from VDD at the operating point. A slice with no "
+            "device must draw none, so a row fails on a short or a stray device that the extraction keeps. "
+            "The figures come from the sign-off run.")
+        rows = []
+        for name, items in by_corner(self.found, self.corners).items():
+            row = next(iter(items.values())).row
+            rows.append([f"``{name}``", row.about, *(row_cell(items.get(corner)) for corner in names),
+                         limit_text(row)])
+        lines += list_table(f"Specification rows of {self.cell} (sign-off run)",
+                            ["Row", "Figure", *names, "Limit"], rows, widths=[20, 40, 13, 13, 14])
+        lines += missed_section(self.found)
+
+        lines += heading("Views", "-")
+        lines += paragraph(
+            "The Liberty files give the slice its area, " + " and ".join(
+                f"{number(area)} um\\ :sup:`2` at {corner}" for corner, area in self.liberty.items())
+            + ", and its supply pins, with no signal pin and no leakage. The Verilog model has the supply pins "
+            "alone, under USE_POWER_PINS.")
+
+        lines += heading("Runs", "-")
+        lines += list_table("Runs behind the figures", ["Run", "What was run"], [
+            ["sign-off", signoff_run(self.report) + f" The values are in ``{relative(self.values_path)}``."],
+        ], widths=[20, 80])
+
+        lines += heading("What was not run", "-")
+        lines += paragraph("The ff corner was not run. The well and substrate tie resistances were not extracted, "
+                           "since the sign-off extraction gives capacitance only.")
+        return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# Liberty areas are written to six digits
+AREA_TOLERANCE = 1e-3
+
+
+def check_area(cell, areas, size):
+    for corner, area in areas.items():
+        if abs(area - size[0] * size[1]) > AREA_TOLERANCE:
+            raise DatasheetError(f"{cell}: the Liberty at {corner} gives an area of {area:g} um2, "
+                                 f"the LEF {size[0]:g} x {size[1]:g} um")
+
+
+def liberty_area(path, cell):
+    """The area of a cell in one Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; run make lib")
+    text = path.read_text()
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise DatasheetError(f"{path}: no cell {cell}")
+    words = text[start:start + 200].split()
+    if "area" not in words:
+        raise DatasheetError(f"{path}: cell {cell} has no area")
+    return liberty_number(words[words.index("area") + 2].rstrip(";"), path, f"area of {cell}")
+
+
 # Converter sheets
 
 @dataclass(frozen=True)
@@ -1325,7 +1430,7 @@ def stage(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bislice.datasheet")
-    parser.add_argument("cells", nargs="+", choices=(BUFFER, BIAS, *CONVERTERS))
+    parser.add_argument("cells", nargs="+", choices=(BUFFER, BIAS, *CONVERTERS, *PHYSICAL))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheet")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "bislice.limits.toml")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "bislice.toml")
@@ -1370,6 +1475,17 @@ def main(argv=None):
                 check_against_signoff(converter_found, cross, corners)
                 converters[cell] = ConverterSheet(cell, corners, converter_found, cross, report,
                                                   characterise.lef_size(args.lef, cell), args.values, rows)
+        physical = {}
+        if any(cell in args.cells for cell in PHYSICAL):
+            # The tap and fill rows are the library's own, in the configuration
+            library_rows = read_rows(args.config, corners)
+        for cell in PHYSICAL:
+            if cell in args.cells:
+                areas = {corner.name: liberty_area(corner.lib, cell) for corner in corners}
+                size = characterise.lef_size(args.lef, cell)
+                check_area(cell, areas, size)
+                physical[cell] = PhysicalSheet(cell, corners, measured_rows(library_rows, values, cell, args.values),
+                                               report, size, args.values, areas)
 
         # Simulations and plots, staged beside their final names
         args.out.mkdir(parents=True, exist_ok=True)
@@ -1399,7 +1515,7 @@ def main(argv=None):
             plot_bias({name: waves for name, (_, waves) in bias_waves.items()}, step_at,
                       stage(args.out / sheet.STARTUP))
             stage(args.out / f"{BIAS}.rst").write_text(sheet.text())
-        for cell, sheet in converters.items():
+        for cell, sheet in {**converters, **physical}.items():
             staged.append(args.out / f"{cell}.rst")
             stage(args.out / f"{cell}.rst").write_text(sheet.text())
     except (DatasheetError, characterise.CharacterisationError, waveforms.WaveformError) as error:

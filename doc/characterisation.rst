@@ -176,9 +176,11 @@ steps.
 
 A second extraction by klayout-pex's 2.5D engine (``python -m bislice.kpex``)
 gives a netlist with 12 to 30% less wiring capacitance than Magic's on the
-buffer's signal nets. The characteriser's measurement at 0.04 ns and 10 fF, tt,
-run on it, lies within 10% of the Liberty entry
-(``tests/test_second_extraction.py``):
+buffer's signal nets. Its MOS lines carry ``pre_layout=0``, as Magic's do, so
+that the kit's models add no wiring estimate of their own to the extracted
+capacitors. The characteriser's measurement at 0.04 ns and 10 fF, tt, run on
+it, lies within 10% of the Liberty entry
+(``tests/test_second_extraction.py``, run of the converter issue's work):
 
 .. list-table::
    :header-rows: 1
@@ -188,13 +190,13 @@ run on it, lies within 10% of the Liberty entry
      - klayout-pex netlist
    * - delay, rising
      - 18.90 ps
-     - 20.14 ps
+     - 18.50 ps
    * - delay, falling
      - 22.03 ps
-     - 23.20 ps
+     - 21.53 ps
    * - transition, rising
      - 47.97 ps
-     - 48.54 ps
+     - 47.15 ps
    * - transition, falling
      - 28.38 ps
      - 28.28 ps

@@ -31,6 +31,23 @@ the static high state of the extracted slice at ss, a tail finger has a drain
 voltage of 0.35 V against a saturation voltage of 0.24 V (0.45 V against
 0.21 V at tt) and carries 36 uA, which makes 218 uA for the six fingers.
 
+Light loads
+-----------
+
+The pair gates swing from rail to rail, and each gate edge couples into its
+drain through the pair device's gate-drain capacitance. Into one buffer and
+5 fF, the bench's load, this is small beside the output's own swing. At the
+lightest load of the characterisation grid, 2 fF with 0.01 ns edges on A at
+tt, the outputs first move the wrong way and then overshoot: OUTN rose to
+1.33 V, 130 mV above VDD, and undershot its low level by about 100 mV, and
+OUTP did the same on the other edge. The characteriser's transitions are
+timed between 20% and 80% of the step and cross each level once, so the
+Liberty tables hold, but at 10% and 90% the upper level is crossed twice and
+the characteriser refuses the point. A lane loads every converter with a
+buffer, so the effect stays out of the lane's path. A converter that must
+drive lighter loads would need slower gate edges or a neutralising capacitor
+across the pair, which we have not tried.
+
 Layout
 ------
 

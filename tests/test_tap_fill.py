@@ -1,0 +1,76 @@
+import klayout.db as db
+import pytest
+
+from bislice import layers
+from bislice.cells import bitrow, fill, tap
+from bislice.lef import pin_shapes
+
+from test_bias_slice import region, rows_blocking_the_feed, um
+
+
+@pytest.fixture(scope="module")
+def tap_slice(template):
+    canvas = tap.build(template)
+    canvas.merge()
+    return canvas
+
+
+@pytest.fixture(scope="module")
+def fill_slice(template):
+    canvas = fill.build(template)
+    canvas.merge()
+    return canvas
+
+
+def size(canvas):
+    box = region(canvas, "prBoundary").bbox()
+    return um(box.width()), um(box.height())
+
+
+def test_tap_is_lane_high_and_fill_one_row(tap_slice, fill_slice, template):
+    assert size(tap_slice)[1] == pytest.approx(template["lane_pitch"])
+    assert size(fill_slice)[1] == pytest.approx(template.height)
+    for canvas in (tap_slice, fill_slice):
+        assert round(size(canvas)[0] / template.grid, 6) % 1 == 0
+
+
+def test_only_the_supplies_are_pins(tap_slice, fill_slice):
+    for canvas in (tap_slice, fill_slice):
+        assert sorted(pin_shapes(canvas)) == ["VDD", "VSS"]
+
+
+def test_no_device_is_drawn(tap_slice, fill_slice):
+    for canvas in (tap_slice, fill_slice):
+        assert region(canvas, "GatPoly").is_empty()
+
+
+def test_tap_keeps_the_head_feed_track_free(tap_slice, template):
+    width = size(tap_slice)[0]
+    assert rows_blocking_the_feed(region(tap_slice, template["head_feed.layer"]), width, template) == []
+
+
+def test_tap_rails_of_one_net_are_joined_inside(tap_slice, template):
+    pieces = [piece.bbox() for piece in region(tap_slice, "Metal4").merged().each()]
+    for rows in ((0, 2), (1, 3)):
+        low, high = (row * template.height for row in rows)
+        assert any(um(box.bottom) <= low and um(box.top) >= high for box in pieces), rows
+
+
+def test_bit_row_is_its_slices_end_to_end(template):
+    canvas = bitrow.build(template)
+    widths = {name: bitrow.slice_width(bitrow.generator(name)(template)) for name in set(bitrow.SLICES)}
+    assert size(canvas)[0] == pytest.approx(sum(widths[name] for name in bitrow.SLICES))
+    pins = pin_shapes(canvas)
+    assert sorted(pins) == ["A", "VBN", "VDD", "VSS", "Y"]
+    metal = template["signal_tracks.layer"]
+    a = pins["A"][metal].bbox()
+    y = pins["Y"][metal].bbox()
+    assert um(a.left) == 0 and um(a.center().y) == pytest.approx(template.signal_y("A"))
+    assert um(y.right) == pytest.approx(size(canvas)[0]) and um(y.center().y) == pytest.approx(template.signal_y("Y"))
+
+
+def test_bit_row_keeps_no_inner_signal_label(template):
+    canvas = bitrow.build(template)
+    metal = template["signal_tracks.layer"]
+    labels = {text.text.string for text in canvas.cell.shapes(canvas.index(layers.TEXT[metal])).each()}
+    assert labels == {"A", "Y"}

@@ -27,10 +27,11 @@ source is newer than its last build. The other build steps write under
 | target | what it writes |
 |---|---|
 | `make extract` | `build/extracted/CELL.spice`, by `signoff extract`, the netlists that the characterisation, the hand calculations and the sign-off simulate |
-| `make kpex` | `build/kpex/CELL.spice`, a second extraction by klayout-pex for the cross-check of the characterisation |
+| `make kpex` | `build/kpex/CELL.spice`, a second extraction of the buffer and the converters by klayout-pex |
 | `make lib` | `build/lib/bislice_tt_1p20V_25C.lib` and `bislice_ss_1p08V_125C.lib`, from our own ngspice runs (`doc/characterisation.rst`) |
 | `make verilog` | `build/verilog/CELL.v`, models whose delays come from the Liberty |
-| `make datasheets` | `build/datasheet/CELL.rst` and its plots, from the Liberty, our own rate and transfer runs and the last whole sign-off run |
+| `make crosscheck` | `build/crosscheck/CELL.csv`, the converters' benches run on both extractions, and the kit's sg13g2_buf_1 on the same loads |
+| `make datasheets` | `build/datasheet/CELL.rst` and its plots, from the Liberty, our own rate, transfer and cross-check runs and the last whole sign-off run |
 
 `make layout-views` copies CDL and LEF into `cells/CELL/`, and `make views`
 also copies the Liberty into `lib/`, the models into `cells/CELL/` and the
@@ -42,32 +43,58 @@ compared, since they are built after the sign-off run.
 
 ## Cells
 
-| cell | function | state |
+| cell | function | size |
 |---|---|---|
-| bislice_cmlbuf_1 | CML buffer, 8.16 x 7.56 um | DRC, LVS, extraction, LEF, originality, logic, Liberty, arcs and rebuilt pass; four of its five bench rows pass, and the gain at ss misses (`doc/spec.rst`); datasheet in `doc/datasheet/` |
-| bislice_bias | replica bias of a lane, lane-height, 36.0 x 22.68 um | DRC, LVS, extraction, LEF, originality and rebuilt pass; its bench rows pass and stand in for logic and arcs; datasheet in `doc/datasheet/` |
+| bislice_cmlbuf_1 | CML buffer | 8.16 x 7.56 um |
+| bislice_cmos2cml_1 | CMOS to CML converter | 13.44 x 7.56 um |
+| bislice_cml2cmos_1 | CML to CMOS converter with a restoring inverter pair | 12.0 x 7.56 um |
+| bislice_bias | replica bias of a lane, lane-height | 36.0 x 22.68 um |
+| bislice_tap | tap and end slice of a lane, lane-height | 1.44 x 22.68 um |
+| bislice_fill | filler with rails, taps and wells | 0.96 x 7.56 um |
+| bislice_bitrow | one bit row abutted: converter, three buffers, converter | 49.92 x 7.56 um |
 
-Every other cell of the plan is listed in `signoff/pending` until it is built.
+DRC, LVS, extraction, LEF, originality and rebuilt pass for all seven, and
+logic, Liberty and arcs for the four with logic. Every bench row passes but
+the buffer's gain at ss (`doc/spec.rst`). The bias slice, tap and filler have
+no logic, and their bench rows stand in for logic and arcs. Each slice has a
+datasheet in `doc/datasheet/`. The bit row is no slice of the plan's library.
+It is a cell of its own so that signoff checks the slices' junctions by DRC
+and LVS before the lanes exist. Every other cell of the plan is listed in
+`signoff/pending` until it is built.
 
-Ports of the buffer:
+Signal ports of the one-row slices:
 
-| port | direction | track |
-|---|---|---|
-| INP, INN | in | Metal2 stubs on the left edge |
-| OUTP, OUTN | out | Metal2 stubs on the right edge, on the same tracks as INP and INN |
-| VBN | bias in | Metal3 track across the slice |
-| VDD, VSS | supply | Metal1 rails centred on the top and bottom edges, with via stacks to Metal5 pads for the tiler's straps |
+| cell | port | direction | track |
+|---|---|---|---|
+| bislice_cmlbuf_1 | INP, INN | in | Metal2 stubs on the left edge |
+| bislice_cmlbuf_1 | OUTP, OUTN | out | Metal2 stubs on the right edge, on the same tracks as INP and INN |
+| bislice_cmos2cml_1 | A | in | Metal2 stub on the left edge, on the A track |
+| bislice_cmos2cml_1 | OUTP, OUTN | out | as the buffer's |
+| bislice_cml2cmos_1 | INP, INN | in | as the buffer's |
+| bislice_cml2cmos_1 | Y | out | Metal2 stub on the right edge, on the Y track |
 
-Ports of the bias slice, whose three rows alternate R0, MX and R0 as a lane's rows do:
+Every CML slice takes VBN on its Metal3 track across the slice. Every slice
+has Metal1 VDD and VSS rails centred on its top and bottom edges, with via
+stacks to Metal5 pads for the tiler's straps. The A and Y tracks lie at the
+height of the template's `head_feed` track, so the tiler's Metal3 feed from a
+D pin lands on A with one via.
 
-| port | direction | track |
-|---|---|---|
-| VBN, VBNL | bias out | the Metal3 VBN and VBNL tracks of all three rows |
-| VDD, VSS | supply | Metal1 rails on the four row edges, joined inside by Metal4 straps, with via stacks to Metal5 pads |
+The slices abut in the orders of a lane's row. A converter must not stand to
+the right of a buffer, since its A stub then comes within 0.145 um of the
+buffer's tail strap on Metal2. A lane never places one there, and
+`doc/cmos2cml.rst` gives the details.
 
-The bias slice keeps Metal3 off the template's `head_feed` track in every
-row, so the tiler can run each D pin's feed across the lane head there. Its
-design and sizing are in `doc/bias.rst`.
+Ports of the lane-height slices, whose three rows alternate R0, MX and R0 as a
+lane's rows do:
+
+| cell | port | direction | track |
+|---|---|---|---|
+| bislice_bias | VBN, VBNL | bias out | the Metal3 VBN and VBNL tracks of all three rows |
+| bislice_bias, bislice_tap | VDD, VSS | supply | Metal1 rails on the four row edges, joined inside by Metal4 straps, with via stacks to Metal5 pads |
+
+The bias and tap slices keep Metal3 off the template's `head_feed` track in every
+row, so the tiler can run each D pin's feed across the lane head there. The
+bias slice's design and sizing are in `doc/bias.rst`.
 
 ## Tools
 
@@ -76,7 +103,7 @@ design and sizing are in `doc/bias.rst`.
 | signoff | the project's sign-off (DRC, LVS, extraction, LEF, originality, logic, Liberty, arcs, specification, faults) |
 | Python 3.12, uv | the venv with gdsfactory, ihp-gdsfactory 2.0.1 and the packages it imports, klayout and pytest; every package that the plan names is served, so none is replaced |
 | ngspice 45 with the kit's models | characterisation, hand-calculation tests, benches and datasheet runs |
-| klayout-pex 0.6.12 (in the venv) and KLayout | the second extraction of the buffer |
+| klayout-pex 0.6.12 (in the venv) and KLayout | the second extraction of the buffer and the converters |
 | Icarus Verilog 13, Verilator 5 | the transport test of the Verilog models |
 | OpenSTA (sta) | the power test of the Liberty; signoff also reads the Liberty with it and with Yosys |
 | Magic, Netgen, KLayout | run by signoff |
@@ -97,6 +124,6 @@ a row.
 | lib/ | committed Liberty at tt and ss |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | benches/ | sign-off benches, plain ngspice decks run by `signoff run` at each corner |
-| doc/ | specification, design review, sizing notes, the design notes of the bias slice and of the characterisation, and the datasheets in doc/datasheet |
+| doc/ | specification, design review, sizing notes, the design notes of the bias slice, the converters and the characterisation, and the datasheets in doc/datasheet |
 | sim/ | schematic-level sizing runs of the buffer and the bias slice, and the second review's cases |
 | tests/ | unit tests; inputs written here are in tests/cases, files from elsewhere in tests/fixtures |
