@@ -109,10 +109,11 @@ class CellSpec:
         return f"!{related}" if output in self.against else related
 
 
-# The bit row's grid is what a lane's ends see, by the kit's Liberty. On A,
-# 0.04 ns is the rise transition of sg13g2_dfrbp_1 into about 5 fF at tt and
-# 0.16 ns its transition into 23 fF at ss. On Y, 5 fF is a flip-flop's D
-# input (1.5 fF) and a short route, 20 fF a long route. Each run simulates
+# The bit row's grid is what a lane's ends see. On A, the slews bracket a kit
+# sg13g2_dfrbp_1 driving A's 18 fF, whose Q took 69 to 101 ps at tt and 107
+# to 149 ps at ss from 20% to 80% in the converter review's lane run, and
+# 0.04 ns stands for a stronger driver. On Y, 5 fF is a flip-flop's D input
+# (1.5 fF) and a short route, 20 fF a long route. Each run simulates
 # five slices, so the row has these 2 x 2 points and no refinement, and
 # 1.5 ns of settling after each edge, about three times the specification's
 # lane delay limit at ss.

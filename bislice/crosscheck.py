@@ -31,6 +31,12 @@ SEED = 1
 # less than this, while a lost load or tail device moves it by tens of points.
 LEVEL_AGREEMENT = 2.0
 
+# The same two extractions put the delays 1.8 to 3.2% apart, klayout-pex the
+# faster with its smaller wiring capacitance. A tenth shuts out a lost load,
+# a factor of 2 and a stale netlist of another sizing.
+DELAY = "delay_ps"
+DELAY_AGREEMENT = 0.10
+
 PARALLEL_RUNS = 2
 CSV_HEADER = ["cell", "figure", "corner", "extraction", "value", "unit", "netlist"]
 
@@ -339,7 +345,23 @@ def failures(runs, rows, corners, tolerance=LEVEL_AGREEMENT):
                 elif not sense_row(row) and abs(one - other) > tolerance:
                     found.append(f"{row.name} at {corner}: {one:g} on the {MAGIC} netlist and {other:g} on the "
                                  f"{KPEX} netlist differ by more than {tolerance:g} {row.unit}")
+        found += delay_disagreement(by_key[corner, MAGIC], by_key[corner, KPEX], corner)
     return found
+
+
+def delay_disagreement(first, second, corner):
+    """The slower edge's delay on both netlists, apart by more than DELAY_AGREEMENT."""
+    values = []
+    for run in (first, second):
+        printed = run.figures.get(DELAY)
+        if not printed:
+            return [f"{DELAY} at {corner}: none on the {run.extraction} netlist"]
+        values.append(max(printed))
+    one, other = values
+    if abs(one - other) > DELAY_AGREEMENT * max(one, other):
+        return [f"{DELAY} at {corner}: {one:g} ps on the {MAGIC} netlist and {other:g} ps on the {KPEX} netlist "
+                f"differ by more than {DELAY_AGREEMENT:.0%}"]
+    return []
 
 
 # Kit buffer beside the converters
@@ -555,8 +577,9 @@ class Entry:
     netlist: Path
 
 
-def read_table(path):
-    """The lines of a table this module wrote; a table older than a netlist it names fails."""
+def read_table(path, layouts=ROOT / "build" / "gds"):
+    """The lines of a table this module wrote. A table older than a netlist it
+    names fails, and so does a netlist older than its cell's layout."""
     path = Path(path)
     if not path.is_file():
         raise CrosscheckError(f"{path}: no such file; run python -m bislice.crosscheck")
@@ -580,6 +603,9 @@ def read_table(path):
             raise CrosscheckError(f"{path}: line {number}: the netlist {netlist} is gone")
         if netlist.stat().st_mtime > path.stat().st_mtime:
             raise CrosscheckError(f"{path}: {netlist} is newer than the table; run python -m bislice.crosscheck")
+        layout = Path(layouts) / f"{netlist.stem}.gds"
+        if layout.is_file() and layout.stat().st_mtime > netlist.stat().st_mtime:
+            raise CrosscheckError(f"{path}: {netlist} is older than the layout {layout}; run make crosscheck")
         entries.append(Entry(cell, figure, corner, extraction, value, unit, netlist))
     if not entries:
         raise CrosscheckError(f"{path}: no figures")

@@ -183,6 +183,8 @@ def parse(text, path=Path("<text>")):
         raise TemplateError("nwell_edges.bottom: outside the slice")
     if not _on_grid(flat["rail_vias.pitch"], flat["width_grid"]):
         raise TemplateError("rail_vias.pitch: not a whole number of width grids")
+    if abs(flat["signal_tracks.A"] - flat["head_feed.y"]) > 1e-6:
+        raise TemplateError("signal_tracks.A: differs from head_feed.y, where the tiler's feed from a D pin lands")
     for key in [k for k in SCHEMA if k.startswith(("signal_tracks.", "bias_tracks.", "head_feed."))]:
         if SCHEMA[key] == "length" and not key.endswith(("stub_length", "width")):
             if not 0 < flat[key] < flat["slice_height"]:

@@ -180,7 +180,9 @@ buffer's signal nets. Its MOS lines carry ``pre_layout=0``, as Magic's do, so
 that the kit's models add no wiring estimate of their own to the extracted
 capacitors. The characteriser's measurement at 0.04 ns and 10 fF, tt, run on
 it, lies within 10% of the Liberty entry
-(``tests/test_second_extraction.py``, run of the converter issue's work):
+(``tests/test_second_extraction.py``). The figures below are those of its
+run after the ``pre_layout=0`` change, on the buffer's layout of commit
+3609e43:
 
 .. list-table::
    :header-rows: 1

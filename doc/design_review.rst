@@ -495,3 +495,120 @@ points, bilinear interpolation of the tables agreed with fresh runs within
      - The models take the entry at 0.04 ns and 15 fF, 24.0 ps rising and
        26.0 ps falling on OUTP at tt. The remaining gap to the chain is C3.
      - fixed
+
+Review of the converters, tap, fill and bit row
+-----------------------------------------------
+
+The converters, the tap and fill slices and the bit row brought the template
+its A and Y tracks, the assemblies' instance lines in the circuit
+descriptions, and our second extraction's cross-check. A reviewer with no part
+in the work read the plan, issue 5 and the change from the characterisation's
+last commit, and ran its own ngspice decks on the extracted netlists, the kit's
+DRC deck on scratch rows and connectivity probes, and ``signoff extract`` in
+scratch copies of the tree. Its eleven findings are below. It also found the
+planted converter fault to be the plan's (the copy's layout matched its
+schematic with INP on the mirror side, and logic failed for the converter and
+the bit row at tt and ss), the bit row's LVS to catch a VBN track cut at one
+junction, and the bit row's Liberty to agree with its lane deck within 1.0 to
+1.8% at a flip-flop's slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - D1
+     - The tap slice's Metal4 strap that joins its VSS rails ran to
+       x = 1.80 um, past its 1.44 um boundary, onto the first rail via stack
+       of the slice on its right, which is a VDD stack at y = 7.56 um. With a
+       tap in front of the bit row, ``signoff extract`` reported VDD and VSS
+       shorted. The kit's DRC passed on the same row.
+     - high
+     - The tap is four width grids, 1.92 um. A test requires every shape on
+       active, poly, cuts and metals of every slice to stay within its side
+       edges, and fails on the 1.44 um tap and on a planted strap.
+     - fixed, ``tests/test_tap_fill.py``
+   * - D2
+     - The true path of bislice_cmos2cml_1 lags the complement by 20 to 22 ps
+       at tt and 32 to 35 ps at ss, so its outputs do not cross together and
+       the output common mode jumps by about 150 mV at each edge (1.145 V
+       against 1.00 V at tt).
+     - medium
+     - None yet. A complement path of one inverter and an always-on pass
+       gate would match the two inverters of the true path, and the bench
+       would print the skew of AT and AN.
+     - open, ``plan:check:cmos2cml_path_skew``
+   * - D3
+     - The cmos2cml rows hold for the bench's 50 ps edges. Driven by a kit
+       sg13g2_dfrbp_1, whose Q edge into A's 18 fF took 69 to 149 ps, the
+       converter took 86.2 ps at tt and 134.0 ps at ss against 90 and 135, and
+       its rising and falling delays parted by 12.9% and 16.7% against 10%.
+     - medium
+     - None yet. The data lane's bench (issue 9) drives A from a kit
+       flip-flop and judges the lane's delay, and the converter's drive or
+       A's load must be chosen against it.
+     - open, ``plan:check:cmos2cml_flipflop_drive``
+   * - D4
+     - The cross-check of the two extractions compared sense and levels only.
+       Delays of 66.25 ps and 132.5 ps passed.
+     - medium
+     - The slower edge's delay on the two netlists must agree within 10%.
+       The measured gaps are 1.8 to 3.2%. The kit buffer's run into one
+       buffer and 5 fF is still checked against nothing, since the kit's
+       Liberty has no such load.
+     - fixed in part, ``tests/test_crosscheck.py``
+   * - D5
+     - bislice_cml2cmos_1's rising and falling delays part by 7.4% at tt and
+       6.6% at ss, because the sizing splits the shift between the corners,
+       and by 20.1% at ff (1.32 V, -40 C). In a lane after three buffers the
+       figure was 8.0 to 8.8% at tt.
+     - medium
+     - None yet. Driving both edges of the mirror node actively would give
+       margin at every corner. The ff corner is characterised at step 8 of
+       the plan's order of work.
+     - open, ``plan:check:cml2cmos_ff_balance``
+   * - D6
+     - The tapfill bench and the tap's own tests judge nothing that LVS does
+       not. Each lone slice's netlist holds only capacitors, so its current is
+       0 nA at both corners, with the D1 overhang as well.
+     - medium
+     - None yet. The tap must be judged abutted in a lane, with VDD and VSS
+       kept apart, which the lane (issue 9) brings.
+     - open, ``plan:check:tap_abutted``
+   * - D7
+     - The pending list cited a review finding that did not exist, and the
+       converter, tap and fill datasheets were not in ``doc/datasheet``.
+     - low
+     - The rows are written here and the datasheets are committed.
+     - fixed
+   * - D8
+     - A cmos2cml to the right of a buffer fails the kit's M2.b at
+       (8.16, 0.68), where its A stub meets the buffer's tail strap. Only the
+       converter's design note says so.
+     - low
+     - None yet. The tiler must refuse that order, or the buffer's tail
+       strap must end further from its edge.
+     - open, ``plan:check:converter_order``
+   * - D9
+     - The template gave 0.84 um for A, Y and the head feed, and nothing tied
+       A to the head feed.
+     - low
+     - The template loader refuses an A track off ``head_feed.y``.
+     - fixed, ``tests/test_template.py``
+   * - D10
+     - The cross-check's table reader did not compare the netlists with their
+       layouts, so a table newer than a netlist that was older than its layout
+       was read without error.
+     - low
+     - The reader fails on a netlist older than its cell's layout.
+     - fixed, ``tests/test_crosscheck.py``
+   * - D11
+     - The reason given for the bit row's grid named a flip-flop into 5 fF,
+       while A alone is 18 fF.
+     - low
+     - The reason now gives the flip-flop's measured edges into A.
+     - fixed

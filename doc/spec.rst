@@ -13,11 +13,11 @@ from the findings of the design review of the architecture. Where the plan
 states a figure we use it as it stands. Where it gives only a target, we chose
 a limit that a user of the library can rely on, and the last column says why.
 
-The rows of the bias slice and the buffer are measured, and their figures
-are in the section Measured rows below. All pass but the buffer's gain at ss,
-which stands in ``signoff/pending`` with its reason. Every other row stands
-there until its bench exists, and its figures will be added as the benches
-are run.
+The rows of the bias slice, the buffer and the two converters are measured,
+and their figures are in the section Measured rows below. All pass but the
+buffer's gain at ss, which stands in ``signoff/pending`` with its reason.
+Every other row stands there until its bench exists, and its figures will be
+added as the benches are run.
 
 Corners
 -------
@@ -350,11 +350,12 @@ extracts from the same layout, with the bias slice and buffers from
      - 77.70 ps
      - 118.2 ps
 
-The figures come from ``python -m bislice.crosscheck`` on the first drawn
-layouts of the converters, and not yet from a whole sign-off run, so the
-converter rows above have no measured figures of their own here yet.
-``signoff sim`` of both benches on the netlists of ``signoff extract`` gave
-the same figures to the printed digits. On both netlists, at both corners,
+The figures come from ``python -m bislice.crosscheck`` on the drawn layouts
+of the converters at commit 3609e43. The converter rows themselves are in the
+section Measured rows below, from a whole sign-off run of the same layouts,
+whose figures on the netlists of ``signoff extract`` equal these to the
+printed digits. The klayout-pex netlist is 1.8 to 3.2% faster, and the
+cross-check requires the two within 10%. On both netlists, at both corners,
 the sense was 1, the CMOS to CML converter swung 99.3% to 100.8% of VSW and
 the high and low levels of Y lay within 0.01% of the rails.
 
@@ -722,3 +723,70 @@ The gain at ss misses by 3.5%. The schematic sizing run had already put it
 at 1.495, and the extracted layout lowers it further. Resizing cannot meet
 both the gain and the delay rows with margin at the plan's current (review
 finding C1 in the design review), so the row stays pending.
+
+The converter rows come from the spec check of a later whole run of
+``signoff run signoff/bislice.toml``, in the work tree at commit 3609e43, on
+the netlists that ``signoff extract`` wrote for the 13.44 um CMOS to CML
+converter and the 12.0 um CML to CMOS converter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - Limit
+   * - cmos2cml_sense
+     - 1
+     - 1
+     - at least 1
+   * - cmos2cml_swing
+     - 100.66 %
+     - 99.28 %
+     - 95 to 105 %
+   * - cmos2cml_delay
+     - 66.25 ps
+     -
+     - at most 90 ps, tt
+   * - cmos2cml_delay_ss
+     -
+     - 88.49 ps
+     - at most 135 ps, ss
+   * - cmos2cml_delay_mismatch
+     - 3.62 %
+     - 3.15 %
+     - at most 10 %
+   * - cml2cmos_sense
+     - 1
+     - 1
+     - at least 1
+   * - cml2cmos_high
+     - 100.00 %
+     - 99.999 %
+     - 90 to 110 %
+   * - cml2cmos_low
+     - 0.00001 %
+     - 0.00004 %
+     - -10 to 10 %
+   * - cml2cmos_delay
+     - 124.79 ps
+     -
+     - at most 150 ps, tt
+   * - cml2cmos_delay_ss
+     -
+     - 175.87 ps
+     - at most 215 ps, ss
+   * - cml2cmos_delay_mismatch
+     - 7.40 %
+     - 6.60 %
+     - at most 10 %
+
+The same run gave 0 nA for the library's own rows ``tap_supply_current`` and
+``fill_supply_current`` at both corners. The tap was then 1.44 um wide, before
+the converter review's finding D1 widened it to 1.92 um, and the figure holds
+at either width, since the lone slice's netlist holds capacitors only (finding
+D6).
+
+The cml2cmos mismatch has the least margin. Its sizing splits the shift of
+the mirror node's edges between tt and ss, and the review measured 20.1% at
+ff, which the specification does not judge (finding D5).

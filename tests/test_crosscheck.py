@@ -159,6 +159,21 @@ def test_netlists_just_within_the_agreement_pass_in_both_orders(magic, second):
     assert found == []
 
 
+@pytest.mark.parametrize("magic, second, passes", [(80.0, 88.8, True), (88.8, 80.0, True), (80.0, 88.9, False),
+                                                  (88.9, 80.0, False), (66.25, 132.5, False)])
+def test_delays_of_the_two_netlists_agree_within_a_tenth(magic, second, passes):
+    found = crosscheck.failures(cmos2cml_runs({"delay_ps": [magic]}, {"delay_ps": [second]}),
+                                rows("bislice_cmos2cml_1"), ["tt", "ss"])
+    assert (found == []) == passes, found
+
+
+def test_a_run_without_its_delay_fails():
+    runs = cmos2cml_runs()
+    del runs[1].figures["delay_ps"]
+    assert crosscheck.failures(runs, rows("bislice_cmos2cml_1"), ["tt", "ss"]) == [
+        "delay_ps at tt: none on the klayout-pex netlist"]
+
+
 def test_a_different_count_of_values_fails():
     found = crosscheck.failures(cmos2cml_runs(second={"swing_pct_of_vsw": [100.0]}), rows("bislice_cmos2cml_1"),
                                 ["tt", "ss"])
@@ -284,6 +299,21 @@ def test_a_table_older_than_its_netlist_fails(tmp_path):
     os.utime(netlist, (stamp + 10, stamp + 10))
     with pytest.raises(crosscheck.CrosscheckError, match="newer than the table"):
         crosscheck.read_table(table)
+
+
+def test_a_table_of_a_netlist_older_than_its_layout_fails(tmp_path):
+    netlist = tmp_path / "case_cell.spice"
+    shutil.copy(CASES / "case_cell.spice", netlist)
+    layouts = tmp_path / "gds"
+    layouts.mkdir()
+    table = tmp_path / "table.csv"
+    crosscheck.write_table(table, [crosscheck.Run("case_cell", "tt", MAGIC, netlist, {"sense": [1.0]})], {})
+    assert crosscheck.read_table(table, layouts)
+    stamp = netlist.stat().st_mtime
+    (layouts / "case_cell.gds").write_bytes(b"")
+    os.utime(layouts / "case_cell.gds", (stamp + 10, stamp + 10))
+    with pytest.raises(crosscheck.CrosscheckError, match="older than the layout"):
+        crosscheck.read_table(table, layouts)
 
 
 # Kit buffer and its Liberty

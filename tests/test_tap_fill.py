@@ -74,3 +74,33 @@ def test_bit_row_keeps_no_inner_signal_label(template):
     metal = template["signal_tracks.layer"]
     labels = {text.text.string for text in canvas.cell.shapes(canvas.index(layers.TEXT[metal])).each()}
     assert labels == {"A", "Y"}
+
+
+# Implants and wells may reach past the side edges, as the kit rows' do, and
+# the rails and their taps and stacks are centred on the top and bottom
+# edges. Metal, cuts and active may not pass a side edge, or they touch the
+# neighbour's.
+INSIDE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
+                 "Via4", "Metal5")
+
+
+def outside_boundary(canvas):
+    box = region(canvas, "prBoundary").bbox()
+    boundary = db.Region(db.Box(box.left, box.bottom - box.height(), box.right, box.top + box.height()))
+    return {layer: um((region(canvas, layer) - boundary).bbox().right) for layer in INSIDE_LAYERS
+            if not (region(canvas, layer) - boundary).is_empty()}
+
+
+@pytest.mark.parametrize("cell", sorted(set(bitrow.SLICES) | {"bislice_bias", "bislice_tap", "bislice_fill"}))
+def test_no_metal_leaves_the_slice(cell, template):
+    canvas = bitrow.generator(cell)(template)
+    canvas.merge()
+    assert outside_boundary(canvas) == {}
+
+
+def test_a_strap_past_the_edge_is_found(tap_slice, template):
+    canvas = tap.build(template)
+    width = size(tap_slice)[0]
+    canvas.box("Metal4", width - 0.1, 1.0, width + 0.2, 2.0)
+    canvas.merge()
+    assert outside_boundary(canvas) == {"Metal4": pytest.approx(width + 0.2)}

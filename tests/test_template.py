@@ -91,3 +91,13 @@ def test_snap_width(template):
     grid = template.grid
     assert template.snap_width(20 * grid) == pytest.approx(20 * grid)
     assert template.snap_width(20 * grid + 0.001) == pytest.approx(21 * grid)
+
+
+def test_a_track_off_the_head_feed_is_refused():
+    refused(edited("A", "1.26"), "signal_tracks.A")
+
+
+def test_a_track_on_a_moved_head_feed_is_taken(template):
+    text = edited("A", "1.26").replace("[head_feed]\nlayer = \"Metal3\"\nwidth = 0.3\ny = 0.84",
+                                       "[head_feed]\nlayer = \"Metal3\"\nwidth = 0.3\ny = 1.26")
+    assert template_module.parse(text)["head_feed.y"] == 1.26

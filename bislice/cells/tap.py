@@ -1,9 +1,11 @@
 from ..circuits import TAP
 from ..frame import Frame
 
-# Three width grids, the narrowest that holds two rail via stacks, one for
-# each of the Metal4 straps that join the rails of the three rows
-WIDTH = 1.44
+# Four width grids. The Metal4 straps that join the rails of the three rows
+# run half a stack pitch right of the first two rail via stacks, so the
+# second strap ends at 1.825 um. At three grids it ran past the right edge
+# onto the neighbour's VDD stack and shorted the supplies.
+WIDTH = 1.92
 
 
 def build(template):

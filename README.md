@@ -49,7 +49,7 @@ compared, since they are built after the sign-off run.
 | bislice_cmos2cml_1 | CMOS to CML converter | 13.44 x 7.56 um |
 | bislice_cml2cmos_1 | CML to CMOS converter with a restoring inverter pair | 12.0 x 7.56 um |
 | bislice_bias | replica bias of a lane, lane-height | 36.0 x 22.68 um |
-| bislice_tap | tap and end slice of a lane, lane-height | 1.44 x 22.68 um |
+| bislice_tap | tap and end slice of a lane, lane-height | 1.92 x 22.68 um |
 | bislice_fill | filler with rails, taps and wells | 0.96 x 7.56 um |
 | bislice_bitrow | one bit row abutted: converter, three buffers, converter | 49.92 x 7.56 um |
 
