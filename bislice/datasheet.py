@@ -1127,9 +1127,10 @@ class ConverterText:
 CONVERTER_TEXT = {
     CMOS2CML: ConverterText(
         "CMOS to CML converter", circuits.CMOS2CML_1,
-        "{cell} turns the CMOS input A of a lane into the CML pair OUTP and OUTN, {width:g} x {height:g} um. Two "
-        "inverters give A and its complement with matched delay, the true path through a second inverter of equal "
-        "load, so that both edges pass two gate delays. They drive a differential pair like the buffer's, whose "
+        "{cell} turns the CMOS input A of a lane into the CML pair OUTP and OUTN, {width:g} x {height:g} um. Three "
+        "inverters make the pair's gate signals, the complement AN in one stage and the true AT in two, so AT "
+        "lags AN by about one gate delay (finding D2 of the converter review). They drive a differential pair like "
+        "the buffer's, whose "
         "tail current the bias slice sets through VBN, so each output swings by VSW = VDD / 3 below VDD, and OUTP "
         "lies above OUTN while A is high.",
         "The cmos2cml bench drives A from 0 to VDD with 50 ps edges and loads each output with one "
@@ -1334,8 +1335,9 @@ class ConverterSheet:
             "deck with the header that signoff gives it, once with every cell from ``signoff extract`` and once "
             "with the converter from klayout-pex and the bias slice and buffers from ``signoff extract``. Where "
             "the bench prints a figure once for each output, the value nearer the limit is given. The "
-            "cross-check fails when a level misses its row on either netlist, when the sense is not 1, or when "
-            f"the two netlists differ by more than {crosscheck.LEVEL_AGREEMENT:g} points on a level. Our run on "
+            "cross-check fails when a level misses its row on either netlist, when the sense is not 1, when "
+            f"the two netlists differ by more than {crosscheck.LEVEL_AGREEMENT:g} points on a level, or when their "
+            f"delays differ by more than {crosscheck.DELAY_AGREEMENT:.0%}. Our run on "
             "the netlists of ``signoff extract`` gave the sign-off run's figures.")
         lines += self.cross_table()
 
@@ -1482,10 +1484,10 @@ def main(argv=None):
         for cell in PHYSICAL:
             if cell in args.cells:
                 areas = {corner.name: liberty_area(corner.lib, cell) for corner in corners}
-                size = characterise.lef_size(args.lef, cell)
-                check_area(cell, areas, size)
+                physical_size = characterise.lef_size(args.lef, cell)
+                check_area(cell, areas, physical_size)
                 physical[cell] = PhysicalSheet(cell, corners, measured_rows(library_rows, values, cell, args.values),
-                                               report, size, args.values, areas)
+                                               report, physical_size, args.values, areas)
 
         # Simulations and plots, staged beside their final names
         args.out.mkdir(parents=True, exist_ok=True)
