@@ -277,11 +277,10 @@ def model_lines(corner):
 
 
 def subcircuit_ports(path, cell):
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word.lower() for word in words[2:]]
-    raise DatasheetError(f"{path}: no .subckt {cell}")
+    try:
+        return crosscheck.subcircuit_ports(path, cell)
+    except crosscheck.CrosscheckError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def instance(name, cell, ports, nodes):
@@ -793,6 +792,16 @@ def corner_section(corners):
     return lines
 
 
+def rows_table(title, found, corners):
+    """One line for each specification row: its name, figure, value at each corner and limit."""
+    names = [corner.name for corner in corners]
+    rows = []
+    for name, items in by_corner(found, corners).items():
+        row = next(iter(items.values())).row
+        rows.append([f"``{name}``", row.about, *(row_cell(items.get(corner)) for corner in names), limit_text(row)])
+    return list_table(title, ["Row", "Figure", *names, "Limit"], rows, widths=[20, 40, 13, 13, 14])
+
+
 def missed_section(found):
     lines = heading("Cases that missed", "-")
     missed = [item for item in found if item.missed]
@@ -988,13 +997,7 @@ class BiasSheet:
             "The bias bench holds the extracted bias slice with the VBN load of one data lane, fifteen extracted "
             "buffers, and one more buffer whose supply current is the tail current. Every figure comes from the "
             "sign-off run.")
-        rows = []
-        for name, items in by_corner(self.found, self.corners).items():
-            row = next(iter(items.values())).row
-            rows.append([f"``{name}``", row.about, *(row_cell(items.get(corner)) for corner in names),
-                         limit_text(row)])
-        lines += list_table("Specification rows of the bias slice (sign-off run)",
-                            ["Row", "Figure", *names, "Limit"], rows, widths=[20, 40, 13, 13, 14])
+        lines += rows_table("Specification rows of the bias slice (sign-off run)", self.found, self.corners)
         lines += missed_section(self.found)
 
         lines += heading("Start-up and supply step", "-")
@@ -1048,7 +1051,6 @@ class PhysicalSheet:
 
     def text(self):
         title, circuit, design = PHYSICAL_TEXT[self.cell]
-        names = [corner.name for corner in self.corners]
         lines = heading(f"Datasheet of the {title} {self.cell}", "=")
         lines += heading("Design", "-")
         lines += paragraph(design.format(cell=self.cell, width=self.size[0], height=self.size[1]))
@@ -1061,13 +1063,7 @@ class PhysicalSheet:
             "its own, and prints the current that each draws from VDD at the operating point. A slice with no "
             "device must draw none, so a row fails on a short or a stray device that the extraction keeps. "
             "The figures come from the sign-off run.")
-        rows = []
-        for name, items in by_corner(self.found, self.corners).items():
-            row = next(iter(items.values())).row
-            rows.append([f"``{name}``", row.about, *(row_cell(items.get(corner)) for corner in names),
-                         limit_text(row)])
-        lines += list_table(f"Specification rows of {self.cell} (sign-off run)",
-                            ["Row", "Figure", *names, "Limit"], rows, widths=[20, 40, 13, 13, 14])
+        lines += rows_table(f"Specification rows of {self.cell} (sign-off run)", self.found, self.corners)
         lines += missed_section(self.found)
 
         lines += heading("Views", "-")
@@ -1320,13 +1316,7 @@ class ConverterSheet:
 
         lines += heading("Measured rows", "-")
         lines += paragraph(words.bench + " Every figure of this table comes from the sign-off run.")
-        rows = []
-        for name, items in by_corner(self.found, self.corners).items():
-            row = next(iter(items.values())).row
-            rows.append([f"``{name}``", row.about, *(row_cell(items.get(corner)) for corner in names),
-                         limit_text(row)])
-        lines += list_table(f"Specification rows of {self.cell} (sign-off run)", ["Row", "Figure", *names, "Limit"],
-                            rows, widths=[20, 40, 13, 13, 14])
+        lines += rows_table(f"Specification rows of {self.cell} (sign-off run)", self.found, self.corners)
         lines += missed_section(self.found)
 
         lines += heading("Second extraction", "-")
@@ -1457,18 +1447,17 @@ def main(argv=None):
         rows = read_rows(args.limits, corners)
         values = read_values(args.values)
         report = read_report(args.report)
+        sizes = {cell: characterise.lef_size(args.lef, cell) for cell in args.cells}
         if BUFFER in args.cells:
             found = measured_rows(rows, values, BUFFER, args.values)
             tail = measured_rows(rows, values, BIAS, args.values, names=("bias_tail_current",))
             liberty = {corner.name: liberty_figures(corner.lib, corner) for corner in corners}
             netlists = Netlists.find(args.extracted)
-            size = characterise.lef_size(args.lef, BUFFER)
         if BIAS in args.cells:
             bias_found = measured_rows(rows, values, BIAS, args.values)
             times = bias_times(args.config)
             _, step_at, end = times
             bias_waves = read_bias_waves(args.bias_waves, corners, end)
-            bias_size = characterise.lef_size(args.lef, BIAS)
         converters = {}
         for cell in CONVERTERS:
             if cell in args.cells:
@@ -1476,7 +1465,7 @@ def main(argv=None):
                 cross = read_crosscheck(cell, args.crosscheck, args.limits, corners)
                 check_against_signoff(converter_found, cross, corners)
                 converters[cell] = ConverterSheet(cell, corners, converter_found, cross, report,
-                                                  characterise.lef_size(args.lef, cell), args.values, rows)
+                                                  sizes[cell], args.values, rows)
         physical = {}
         if any(cell in args.cells for cell in PHYSICAL):
             # The tap and fill rows are the library's own, in the configuration
@@ -1484,10 +1473,9 @@ def main(argv=None):
         for cell in PHYSICAL:
             if cell in args.cells:
                 areas = {corner.name: liberty_area(corner.lib, cell) for corner in corners}
-                physical_size = characterise.lef_size(args.lef, cell)
-                check_area(cell, areas, physical_size)
+                check_area(cell, areas, sizes[cell])
                 physical[cell] = PhysicalSheet(cell, corners, measured_rows(library_rows, values, cell, args.values),
-                                               report, physical_size, args.values, areas)
+                                               report, sizes[cell], args.values, areas)
 
         # Simulations and plots, staged beside their final names
         args.out.mkdir(parents=True, exist_ok=True)
@@ -1504,14 +1492,14 @@ def main(argv=None):
                 hand[corner.name] = hand_rate(row_value(found, "cmlbuf_delay", corner.name) * 1e-12)
                 check_rate(maximum_rate(rungs, corner.name)[0], hand[corner.name], corner.name)
             version = ngspice_version(next(iter(rungs.values())).folder)
-            sheet = BufferSheet(corners, found, tail, liberty, rungs, sweeps, report, size, args.values, netlists,
+            sheet = BufferSheet(corners, found, tail, liberty, rungs, sweeps, report, sizes[BUFFER], args.values, netlists,
                                 version, hand)
             staged += [args.out / sheet.TRANSFER, args.out / sheet.RATE, args.out / f"{BUFFER}.rst"]
             plot_transfer(sweeps, corners, stage(args.out / sheet.TRANSFER))
             plot_rate(rungs, corners, stage(args.out / sheet.RATE))
             stage(args.out / f"{BUFFER}.rst").write_text(sheet.text())
         if BIAS in args.cells:
-            sheet = BiasSheet(corners, bias_found, report, bias_size, args.values,
+            sheet = BiasSheet(corners, bias_found, report, sizes[BIAS], args.values,
                               {name: path for name, (path, _) in bias_waves.items()}, times)
             staged += [args.out / sheet.STARTUP, args.out / f"{BIAS}.rst"]
             plot_bias({name: waves for name, (_, waves) in bias_waves.items()}, step_at,
