@@ -645,6 +645,37 @@ the divider.
      - The chain carried 3 GHz at ss, and the clock lane is again rated one
        rung lower.
 
+Block around the macro
+----------------------
+
+The block in which OpenROAD places the macro between two register stages of
+kit flip-flops has a specification of its own, ``signoff/bislice_block.limits.toml``,
+which the block's configuration will include once the block flow step of the
+plan's order of work is built. Until then no configuration includes it, and
+``signoff/pending`` holds the block with its flow and checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Limit
+     - Value
+   * - Kit
+     - ihp-sg13g2
+   * - Planned cells
+     - 80, and the synthesised netlist may have at most 120
+   * - Clock period
+     - at most 2.0 ns on every clock
+   * - Clock uncertainty
+     - at least 0.05 ns for hold and 0.1 ns for setup
+   * - Longest set_max_delay
+     - 2.0 ns
+   * - Input delay of every port
+     - a minimum of at most 0.1 ns and a maximum of at least 0.8 ns
+   * - Output delay of every port
+     - a minimum of at most 0.0 ns and a maximum of at least 0.8 ns
+   * - Driver and load of every port
+     - sg13g2_buf_4 and 10 fF
+
 Measured rows
 -------------
 
