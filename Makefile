@@ -17,12 +17,24 @@ DATASHEETS := bislice_cmlbuf_1 bislice_bias $(CONVERTERS) $(PHYSICAL)
 KIT_BUFFER := sg13g2_buf_1
 LIBS := build/lib/bislice_tt_1p20V_25C.lib build/lib/bislice_ss_1p08V_125C.lib
 
+# Each step prints its wall and CPU time for the CI budget (doc/ci_budget.rst).
+SHELL := /bin/bash
+timed = TIMEFORMAT='step $(1): %R s wall, %U s user, %S s system'; time
+
+# pytest runs a worker on every core that the run may use; nproc heeds taskset.
+JOBS ?= $(shell nproc)
+
+# Python writes the bytecode of what it imports into the venv, so that only
+# the first process pays for compiling gdsfactory, sax and the kit's package
+# (10 s of CPU in each process that draws a cell).
+unexport PYTHONDONTWRITEBYTECODE
+
 export UV_PYTHON_DOWNLOADS := never
 export UV_CACHE_DIR ?= $(CURDIR)/.cache/uv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup cells views layout-views model-views extract kpex crosscheck lib verilog datasheets test unit signoff clean
+.PHONY: all setup cells views layout-views model-views extract kpex crosscheck lib verilog splice datasheets test unit signoff clean
 
 all: cells layout-views
 
@@ -46,7 +58,7 @@ SOURCES := $(wildcard bislice/*.py bislice/cells/*.py) template/sg13g2.toml Make
 cells: $(BUILT)
 
 $(BUILT): $(SOURCES) $(VENV)/.installed
-	$(PYTHON) -m bislice.build --out build $(CELLS)
+	$(call timed,cells) $(PYTHON) -m bislice.build --out build $(CELLS)
 	touch $@
 
 # Committed views are copied from build/ here and nowhere else, so the
@@ -68,34 +80,49 @@ model-views: verilog datasheets
 # The characterisation, the hand calculations and the sign-off all simulate
 # the netlists that signoff extract writes, the kit buffer's included.
 extract: cells
-	signoff extract signoff/bislice.toml $(CELLS) $(KIT_BUFFER)
+	$(call timed,extract) signoff extract signoff/bislice.toml $(CELLS) $(KIT_BUFFER)
 
 # Liberty at tt and ss from our own ngspice runs on the extracted netlists.
 # Everything is written or nothing: a failed point leaves the old files.
 lib: extract
-	$(PYTHON) -m bislice.characterise $(TIMED) --physical $(PHYSICAL)
+	$(call timed,lib) $(PYTHON) -m bislice.characterise $(TIMED) --physical $(PHYSICAL)
+
+MODELS = $(PYTHON) -m bislice.verilog --lib $(word 1,$(LIBS)) --other-corner $(word 2,$(LIBS)) --out build/verilog $(TIMED) $(PHYSICAL)
 
 verilog: lib
-	$(PYTHON) -m bislice.verilog --lib $(word 1,$(LIBS)) --other-corner $(word 2,$(LIBS)) --out build/verilog $(TIMED) $(PHYSICAL)
+	$(call timed,verilog) $(MODELS)
+
+# A planted characteriser bug is judged on one cell. The build characterises
+# that cell alone, splices it into the clean Liberty that the sign-off run's
+# copy holds, and writes the models again, so the library keeps every cell.
+# It names no prerequisite, since the patched characteriser would otherwise
+# rebuild and extract every cell.
+SPLICED ?= bislice_cmlbuf_1
+
+splice:
+	rm -rf build/splice
+	$(PYTHON) -m bislice.characterise $(SPLICED) --lib-out build/splice/lib --runs build/splice/runs
+	$(PYTHON) -m bislice.splice $(SPLICED) --new build/splice/lib --clean build/lib
+	$(MODELS)
 
 # The datasheets take the specification's figures from the last whole
 # sign-off run, so make signoff comes first.
 datasheets: lib crosscheck
-	$(PYTHON) -m bislice.datasheet --out build/datasheet $(DATASHEETS)
+	$(call timed,datasheets) $(PYTHON) -m bislice.datasheet --out build/datasheet $(DATASHEETS)
 
 # A second extraction, by klayout-pex's 2.5D engine, for the cross-check of the characterisation
 kpex: cells
-	$(PYTHON) -m bislice.kpex $(SECOND)
+	$(call timed,kpex) $(PYTHON) -m bislice.kpex $(SECOND)
 
 # The converters' benches on both extractions, and the kit buffer on the same loads
 crosscheck: extract kpex
-	$(PYTHON) -m bislice.crosscheck $(CONVERTERS) $(KIT_BUFFER)
+	$(call timed,crosscheck) $(PYTHON) -m bislice.crosscheck $(CONVERTERS) $(KIT_BUFFER)
 
 unit: extract kpex verilog crosscheck
-	$(PYTHON) -m pytest -q tests
+	$(call timed,unit) $(PYTHON) -m pytest -q -n $(JOBS) tests
 
 signoff: cells verilog
-	signoff run signoff/bislice.toml
+	$(call timed,signoff) signoff run signoff/bislice.toml
 
 test: unit signoff datasheets
 

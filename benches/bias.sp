@@ -7,7 +7,7 @@ bislice_bias: replica regulation, tail current, start-up and a 5% supply step
 .param vdd=1.2
 
 * Supply: 1 us ramp, hold, 5% step in 100 ps
-Vsupply vdd 0 PWL(0 0 1u {vdd} 1.6u {vdd} 1.6001u {1.05*vdd})
+Vsupply vdd 0 PWL(0 0 1u {vdd} 1.3u {vdd} 1.3001u {1.05*vdd})
 Vground vss 0 0
 
 * Switched inputs of every buffer: INP at VDD, INN at VDD - VDD / 3
@@ -49,14 +49,19 @@ Vload load_low load_bottom 0
 Eload load_bottom 0 vdd 0 0.666666666667
 
 .control
-tran 50p 2u 0 50p
+* The 300 ns hold and the 200 ns after the step reach more than a third past
+* the start-up and settling limits, since the post takes each final value from
+* the last quarter of its window. A largest step of 200 ps gave the figures of
+* a 50 ps step within 2% in a third of the time, as the loop settles over
+* nanoseconds.
+tran 200p 1.5u 0 200p
 
 * Regulation, over the last 100 ns before the step
-meas tran supply avg v(vdd) from=1.5u to=1.6u
-meas tran buffer_current avg i(vmeasured) from=1.5u to=1.6u
-meas tran load_current avg i(vload) from=1.5u to=1.6u
-meas tran replica avg v(xbias.rep) from=1.5u to=1.6u
-meas tran latch_replica avg v(xbias.repl) from=1.5u to=1.6u
+meas tran supply avg v(vdd) from=1.2u to=1.3u
+meas tran buffer_current avg i(vmeasured) from=1.2u to=1.3u
+meas tran load_current avg i(vload) from=1.2u to=1.3u
+meas tran replica avg v(xbias.rep) from=1.2u to=1.3u
+meas tran latch_replica avg v(xbias.repl) from=1.2u to=1.3u
 
 let swing = supply / 3
 let tail_current_pct = 100 * buffer_current / load_current

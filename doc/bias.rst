@@ -164,7 +164,13 @@ The bias bench, ``benches/bias.sp``, holds the extracted bias slice, the VBN
 load of one data lane (fifteen extracted buffers, switched as the replica
 is), one more buffer whose supply current is the tail current, and an rppd
 of the load's size with VSW across it. The supply ramps up in 1 us, holds
-until 1.6 us, steps up by 5% in 100 ps and holds until 2 us.
+until 1.3 us, steps up by 5% in 100 ps and holds until 1.5 us. The post takes
+each final value from the last quarter of its window, so the 300 ns hold
+judges a start-up of up to 225 ns and the 200 ns after the step a settling of
+up to 150 ns, both past their limits. The bench ran 2 us with a largest step
+of 50 ps until the CI budget repair. Both versions gave the same regulation
+and start-up figures at tt and ss, the same settling at ss to 0.01%, and
+0.907 against 0.922 ns at tt, in 55 s of CPU against 173 s at each corner.
 ``bislice/waveforms.py`` takes the start-up and step figures from the run's
 waveforms. The figures below come from the spec check of one whole run of
 ``signoff run signoff/bislice.toml``, as ``bash .ci/run`` calls it on a fresh

@@ -291,9 +291,30 @@ def test_post_reads_the_times_the_bench_runs():
 
 
 def test_a_bench_whose_step_moved_is_told_apart():
-    deck = (ROOT / "benches" / "bias.sp").read_text().replace("1.6u {vdd} 1.6001u", "1.7u {vdd} 1.7001u")
+    deck = (ROOT / "benches" / "bias.sp").read_text().replace("1.3u {vdd} 1.3001u", "1.4u {vdd} 1.4001u")
     config = (ROOT / "signoff" / "bislice.toml").read_text()
     assert post_times(config) != pytest.approx(bench_times(deck))
+
+
+def measure_windows(deck):
+    return [(waveforms.seconds(start), waveforms.seconds(end))
+            for start, end in re.findall(r"^meas\s+tran\s+.*\bfrom=(\S+)\s+to=(\S+)", deck, re.M | re.I)]
+
+
+def test_regulation_is_measured_just_before_the_step():
+    deck = (ROOT / "benches" / "bias.sp").read_text()
+    ramp_end, step_at, _ = bench_times(deck)
+    windows = measure_windows(deck)
+    assert len(windows) == 5
+    for start, end in windows:
+        assert end == pytest.approx(step_at)
+        assert ramp_end < start < end
+
+
+def test_a_regulation_window_past_the_step_is_told_apart():
+    deck = (ROOT / "benches" / "bias.sp").read_text().replace("to=1.3u", "to=1.35u", 1)
+    _, step_at, _ = bench_times(deck)
+    assert max(end for _, end in measure_windows(deck)) > step_at
 
 
 def test_a_bench_without_its_supply_fails():
