@@ -612,3 +612,45 @@ junction, and the bit row's Liberty to agree with its lane deck within 1.0 to
      - low
      - The reason now gives the flip-flop's measured edges into A.
      - fixed
+
+Review of the block-first order
+-------------------------------
+
+The third review of the plan, in the shared design review, found that the CI
+budget no longer fitted two cores once the lane, the block, the sequential
+cells and the macro arrive (W1), and that a fault which characterises one cell
+would write a library of one cell (W2). The CI budget repair answers both.
+Findings W3 to W5 belong to the block flow and the clock lane, and their rows
+come with those steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - W1
+     - A whole CI run pinned to two cores took 22 min 19 s and 39 CPU
+       minutes with the seven cells of the first three steps, and the four
+       steps still to come add about 60 CPU minutes.
+     - high
+     - pytest runs on every core. The faults name the item that catches them
+       and rebuild only the cell that their patch touches, the planted
+       characteriser fault characterises one cell, the bias bench runs
+       1.5 us with a largest step of 200 ps, and the venv keeps the bytecode
+       of what it imports. Each step prints its wall and CPU time.
+     - fixed, ``doc/ci_budget.rst`` gives the measured runs
+   * - W2
+     - With only bislice_cmlbuf_1 characterised, the model step stops on the
+       missing converters and the fault's build fails, which signoff counts
+       as no catch.
+     - high
+     - ``make splice`` characterises the one cell, splices it into a copy of
+       the clean Liberty of each corner with ``bislice/splice.py`` and writes
+       the models again. slew_thresholds_narrower builds that way and names
+       ``arcs:bislice_cmlbuf_1/tt/slew/INP-OUTP/rise``. The listed miss
+       slew_thresholds_differ is unchanged.
+     - fixed, ``tests/test_splice.py`` and the faults check

@@ -18,7 +18,7 @@ abstract is written from the layout.
 On a fresh machine of this project's kind, two commands do all the set-up:
 
     make          # venv, then every cell's GDS, CDL and LEF under build/, copied to cells/
-    make test     # characterisation and unit tests, signoff run signoff/bislice.toml, datasheets
+    make test     # characterisation, unit tests on every core, signoff run signoff/bislice.toml, datasheets
 
 `make cells` builds under `build/` only, and again only when a generator
 source is newer than its last build. The other build steps write under
@@ -32,6 +32,7 @@ source is newer than its last build. The other build steps write under
 | `make verilog` | `build/verilog/CELL.v`, models whose delays come from the Liberty |
 | `make crosscheck` | `build/crosscheck/CELL.csv`, the converters' benches run on both extractions, and the kit's sg13g2_buf_1 on the same loads |
 | `make datasheets` | `build/datasheet/CELL.rst` and its plots, from the Liberty, our own rate, transfer and cross-check runs and the last whole sign-off run |
+| `make splice SPLICED=CELL` | `build/splice/`, the cell characterised alone, spliced into `build/lib/` in place of its clean group, and the models written again. It is the build of a planted characteriser fault, which signoff runs in a copy of the project |
 
 `make layout-views` copies CDL and LEF into `cells/CELL/`, and `make views`
 also copies the Liberty into `lib/`, the models into `cells/CELL/` and the
@@ -40,6 +41,11 @@ first, so run `make test` before `make views`, and commit the views with the
 change that made them. The sign-off's rebuilt check compares the committed
 CDL, LEF, Liberty and models with the ones just built. The datasheets are not
 compared, since they are built after the sign-off run.
+
+Each step of `make` prints its wall time and its CPU time as `step NAME:`
+lines, and `doc/ci_budget.rst` keeps the measured figures. pytest runs one
+worker on each core that the run may use, as `nproc` counts them, and
+`make unit JOBS=N` sets another number.
 
 ## Cells
 
