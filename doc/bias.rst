@@ -172,10 +172,10 @@ of 50 ps until the CI budget repair. Both versions gave the same regulation
 and start-up figures at tt and ss, the same settling at ss to 0.01%, and
 0.907 against 0.922 ns at tt, in 55 s of CPU against 173 s at each corner.
 ``bislice/waveforms.py`` takes the start-up and step figures from the run's
-waveforms. The figures below come from the spec check of one whole run of
-``signoff run signoff/bislice.toml``, as ``bash .ci/run`` calls it on a fresh
-clone, with ngspice 45 and the kit's models on the netlists that ``signoff
-extract`` writes. The same run's faults check found the planted exchange of
+waveforms. The figures below come from the spec check of the whole run of
+``signoff run signoff/bislice.toml`` that ``bash .ci/run`` made on a fresh
+clone of commit d47f30d, with ngspice 45 and the kit's models on the netlists
+that ``signoff extract`` writes. The same run's faults check found the planted exchange of
 the OTA inputs (``tests/faults/ota_inputs_swapped.patch``), which brought the
 VBN replica drop to 0.63% of VSW.
 
@@ -190,7 +190,7 @@ VBN replica drop to 0.63% of VSW.
    VBN start-up, clock periods            0          0          at most 200
    VBNL start-up, clock periods           0          0          at most 200
    VBN overshoot after a 5% step          0 %        0 %        at most 10 %
-   VBN settling after the step            0.92 ns    26.1 ns    at most 100 ns
+   VBN settling after the step            0.91 ns    26.1 ns    at most 100 ns
    =====================================  =========  =========  ============
 
 Both outputs are within 1% of their final values when the ramp ends, so the

@@ -1,51 +1,214 @@
 CI budget
 =========
 
-The plan allows CI 60 minutes on eight cores and on two, and holds the
-two-core total at or below 50 minutes. ``.ci/run`` prints the wall time of
-each of its steps. The table gives the steps that exist so far, from two
-runs of ``bash .ci/run`` on fresh clones of commit c02fab1, which brought the
-converters, the tap and fill slices and the bit row, with an empty HOME and
-CI=true on the eight-core development machine. The second run was pinned to
-two cores with ``taskset -c 0,1``. Both ended in SIGNOFF OPEN with every open
-item in ``signoff/pending``.
+The plan allows CI 60 minutes on the machine that runs it, which has eight
+cores now and may have two, and aims at 50 minutes on two. The budget is held
+in CPU minutes, user plus system time of the whole ``bash .ci/run``, since
+that figure moves least between machines. Two cores give about one wall
+minute for every two CPU minutes.
+
+``.ci/run`` prints the wall time of its three steps, and each step of
+``make`` prints its own wall and CPU time as a ``step NAME:`` line. The
+figures below come from four runs of ``bash .ci/run`` on fresh clones, with
+an empty HOME and CI=true, on the eight-core development machine, timed by
+bash's ``time``. Two runs were of commit acf01b7, where the CI budget repair
+started, and two of commit d47f30d, which carries it. One run of each was
+pinned to two cores with ``taskset -c 0,1``.
+
+Whole runs
+----------
 
 .. list-table::
    :header-rows: 1
 
+   * - Commit
+     - Wall, 8 cores
+     - CPU, 8 cores
+     - Wall, 2 cores
+     - CPU, 2 cores
+   * - acf01b7
+     - 15 min 41 s
+     - 42.1 min
+     - 24 min 57 s
+     - 43.3 min
+   * - d47f30d
+     - 8 min 16 s
+     - 29.7 min
+     - 13 min 48 s
+     - 24.9 min
+
+The runs of acf01b7 ended in SIGNOFF FAIL, because the lock had meanwhile
+gained the block's specification, which that commit lacks. The lock check
+takes no time, and every other check ran as it would have. The runs of
+d47f30d ended in SIGNOFF OPEN with every open item in ``signoff/pending``,
+and the faults check caught the same four faults as before, with the same
+listed miss.
+
+Steps
+-----
+
+The steps of acf01b7 are read from the times of the files they wrote, since
+that commit printed only the three steps of ``.ci/run``. Its CPU time was not
+measured step by step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 10 10 10 10 10
+
    * - Step
      - What it runs
-     - 8 cores
-     - 2 cores
+     - acf01b7, 8 cores
+     - acf01b7, 2 cores
+     - d47f30d, 8 cores
+     - d47f30d, 2 cores
+     - d47f30d CPU, 8 cores
    * - setup
      - uv, the venv and its packages
      - 12 s
-     - 17 s
+     - 12 s
+     - 11 s
+     - 12 s
+     - not timed
    * - cells
      - generators of the seven cells
+     - 18 s
+     - 20 s
+     - 23 s
+     - 19 s
+     - 25 s
+   * - extract
+     - ``signoff extract`` of the seven cells and the kit buffer
+     - 1 s
+     - 2 s
+     - 1 s
+     - 2 s
+     - 5 s
+   * - kpex
+     - klayout-pex on the buffer and the converters
      - 22 s
-     - 29 s
-   * - test
-     - ``signoff extract``, klayout-pex, the characterisation at tt and ss,
-       the models, the cross-check of the converters, pytest,
-       ``signoff run signoff/bislice.toml`` with its five faults, and the
-       datasheets
-     - 988 s
-     - 1544 s
-   * - whole run
-     -
-     - 17 min 3 s
-     - 26 min 30 s
+     - 24 s
+     - 24 s
+     - 23 s
+     - 26 s
+   * - lib
+     - the characterisation at tt and ss
+     - 53 s
+     - 190 s
+     - 66 s
+     - 191 s
+     - 449 s
+   * - crosscheck
+     - the converters' benches on both extractions, the kit buffer
+     - 19 s
+     - 21 s
+     - 21 s
+     - 20 s
+     - 41 s
+   * - unit
+     - pytest
+     - 185 s
+     - 191 s
+     - 55 s
+     - 120 s
+     - 277 s
+   * - signoff
+     - ``signoff run signoff/bislice.toml`` with its five faults
+     - about 605 s
+     - about 960 s
+     - 267 s
+     - 375 s
+     - 794 s
+   * - datasheets
+     - the buffer's rate ladder and transfer sweeps, and the sheets
+     - 26 s
+     - 77 s
+     - 26 s
+     - 66 s
+     - 149 s
 
-The faults check is now the largest item, 446 s on eight cores and 765 s on
-two. Three of its five faults rebuild a copy of the project: the exchanged
-OTA inputs run the 2 us bias bench again, and the planted threshold case at
-15% and 85% characterises the four cells with logic again. The one at 10% and
-90% stops partway through the characterisation and is a listed miss
-(``signoff/pending``). The characterisation itself took
-63 s and 202 s, the spec and logic checks about 177 s and 230 s, pytest
-219 s and 201 s, since it runs one test at a time, and the buffer
-datasheet's rate ladder and transfer sweeps 16 s and 62 s.
+Savings
+-------
 
-The assemblies and the block flow are not built yet, so their rows of the
-plan's estimate stand.
+Each saving was measured on its own, before and after, as the table gives.
+None of them drops a check, a corner, a fault or a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Change
+     - Before
+     - After
+     - Measured on
+   * - The bias bench runs 1.5 us with a largest step of 200 ps, where it
+       ran 2 us with 50 ps. It runs four times in each CI run, at two
+       corners in the spec check and again in the fault
+       ota_inputs_swapped.
+     - 173 s of CPU at tt, 167 s at ss
+     - 56 s at tt, 55 s at ss
+     - the decks that signoff wrote for the spec check of acf01b7, run by
+       ngspice alone on one core
+   * - swapped_converter_inputs names its item,
+       ``logic:bislice_cml2cmos_1/tt/liberty/Y``, so its run simulates the
+       one converter, and its build draws only that cell.
+     - 375 s, of which the logic run took 356 s on one core
+     - 33 s, of which the logic run took 3 s
+     - the faults check of the eight-core runs
+   * - slew_thresholds_narrower characterises the buffer alone and splices
+       it into the clean Liberty (``make splice``), where it rebuilt,
+       extracted and characterised every cell.
+     - a build of 337 s of CPU, and 145 s in all
+     - a build of 123 s of CPU, and 43 s in all
+     - the build alone in a patched copy of d47f30d on four cores, and the
+       faults check of the eight-core runs
+   * - ota_inputs_swapped draws only the bias slice, and its run has the
+       shorter bias bench.
+     - 370 s
+     - 140 s
+     - the faults check of the eight-core runs
+   * - Python keeps the bytecode of what it imports in the venv, since this
+       environment sets PYTHONDONTWRITEBYTECODE and every process compiled
+       gdsfactory, sax and the kit's package again.
+     - 16.7 s of wall for the first cell a process draws
+     - 6.5 s
+     - one cell drawn in the venv of the development tree
+   * - pytest runs one worker on each core with pytest-xdist. Each worker
+       imports the generators and builds its module fixtures once, so the CPU
+       time grows a little with the number of cores.
+     - 210 s of wall and 210 s of CPU on one core
+     - 55 s and 277 s on eight cores, 120 s and 216 s on two
+     - pytest alone in the development tree, and the CI runs
+
+The faults check ran 429 s on eight cores before and 203 s after. In a fault's
+copy of the project the venv's bytecode no longer matches its sources, so
+each fault that draws a cell still takes about 20 s of CPU for it, against
+8 s in the project's own tree.
+
+Candidates left as they are
+---------------------------
+
+The cross-check runs the converters' benches on the netlists of ``signoff
+extract`` as well as on klayout-pex's, and the first half repeats decks of
+the spec check. Those four runs take about 28 s of CPU. We keep them, since
+the cross-check compares both extractions under one harness and runs before
+the sign-off run.
+
+The buffer's datasheet runs all twelve rungs of its rate ladder at both
+corners and judges the highest rung below the first miss. Stopping at the
+first miss would skip 7 of the 24 runs, some 40 s of CPU. The data lane step
+moves the ladder into a module of its own that climbs from the bottom and
+stops at the first miss for the datasheet and the lane_rate bench alike, so
+the change is made there.
+
+pytest and the sign-off run both need only the built views, and side by side
+they would take about pytest's 55 s off the eight-core wall. They would share
+the same two cores on the smaller machine and save no CPU, so they still run
+one after the other.
+
+Budget ahead
+------------
+
+The plan gives the data lane 14 CPU minutes, the block flow 12, the
+sequential cells 14 and the clock lane with the macro 20. On top of the 24.9
+to 29.7 CPU minutes measured here that makes 85 to 90 CPU minutes, or about
+43 to 45 minutes of wall on two cores, inside the plan's 50.

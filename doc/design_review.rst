@@ -642,7 +642,8 @@ come with those steps.
        characteriser fault characterises one cell, the bias bench runs
        1.5 us with a largest step of 200 ps, and the venv keeps the bytecode
        of what it imports. Each step prints its wall and CPU time.
-     - fixed, ``doc/ci_budget.rst`` gives the measured runs
+     - fixed, a whole run pinned to two cores fell from 43.3 to 24.9 CPU
+       minutes (``doc/ci_budget.rst``)
    * - W2
      - With only bislice_cmlbuf_1 characterised, the model step stops on the
        missing converters and the fault's build fails, which signoff counts

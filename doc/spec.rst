@@ -684,10 +684,11 @@ signoff/bislice.toml``, as ``bash .ci/run`` calls it on a fresh clone of
 commit 06e860c, with ngspice 45 and the kit's models, on the netlists that
 ``signoff extract`` wrote for the 36.0 um bias slice and the buffer. Where a
 bench prints a row once for each output, the value nearer the limit is
-given. The bias bench
-holds the extracted bias slice with fifteen extracted buffers on VBN, the load
-of one data lane, and one more buffer whose supply current is the tail
-current.
+given. The bias bench holds the extracted bias slice with fifteen extracted
+buffers on VBN, the load of one data lane, and one more buffer whose supply
+current is the tail current. The CI budget repair shortened that bench to
+1.5 us with a largest step of 200 ps, and its rows come from the whole run of
+commit d47f30d instead. Only the settling at tt moved, from 0.92 to 0.91 ns.
 
 .. list-table::
    :header-rows: 1
@@ -741,7 +742,7 @@ current.
      - 0 %
      - at most 10 %
    * - bias_step_settling
-     - 0.92 ns
+     - 0.91 ns
      - 26.1 ns
      - at most 100 ns
 

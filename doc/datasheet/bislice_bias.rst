@@ -110,7 +110,7 @@ the tail current. Every figure comes from the sign-off run.
      - at most 10 %
    * - ``bias_step_settling``
      - Time after the same step until VBN stays within 1% of its final change
-     - 0.922 ns
+     - 0.9072 ns
      - 26.08 ns
      - at most 100 ns
 
@@ -122,7 +122,7 @@ No row missed its limit at any corner that was run.
 Start-up and supply step
 ------------------------
 
-The supply of the bench ramps up in 1 us, holds until 1.6 us and then steps up
+The supply of the bench ramps up in 1 us, holds until 1.3 us and then steps up
 by 5% in 100 ps. The plot shows VBN and VBNL during the ramp and hold, and
 their change after the step, from the waveforms of the bias bench that the
 sign-off run wrote at tt and ss.
