@@ -179,7 +179,8 @@ None of them drops a check, a corner, a fault or a test.
      - 55 s and 277 s on eight cores, 120 s and 216 s on two
      - pytest alone in the development tree, and the CI runs
 
-The faults check ran 429 s on eight cores before and 203 s after. In a fault's
+The faults check ran 429 s on eight cores and 743 s on two before, and 203 s
+and 272 s after. In a fault's
 copy of the project the venv's bytecode no longer matches its sources, so
 each fault that draws a cell still takes about 20 s of CPU for it, against
 8 s in the project's own tree.
@@ -189,16 +190,16 @@ Candidates left as they are
 
 The cross-check runs the converters' benches on the netlists of ``signoff
 extract`` as well as on klayout-pex's, and the first half repeats decks of
-the spec check. Those four runs take about 28 s of CPU. We keep them, since
-the cross-check compares both extractions under one harness and runs before
-the sign-off run.
+the spec check, whose own runs of those decks took 28 s between them in the
+eight-core run of acf01b7. We keep them, since the cross-check compares both
+extractions under one harness and runs before the sign-off run.
 
 The buffer's datasheet runs all twelve rungs of its rate ladder at both
 corners and judges the highest rung below the first miss. Stopping at the
-first miss would skip 7 of the 24 runs, some 40 s of CPU. The data lane step
-moves the ladder into a module of its own that climbs from the bottom and
-stops at the first miss for the datasheet and the lane_rate bench alike, so
-the change is made there.
+first miss would skip 7 of the 24 runs, about 40 of the sheets' 149 s of CPU.
+The data lane step moves the ladder into a module of its own that climbs from
+the bottom and stops at the first miss for the datasheet and the lane_rate
+bench alike, so the change is made there.
 
 pytest and the sign-off run both need only the built views, and side by side
 they would take about pytest's 55 s off the eight-core wall. They would share
