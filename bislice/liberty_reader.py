@@ -26,6 +26,7 @@ class Group:
     lines: dict = field(default_factory=dict)
     complex: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    end: int = 0
 
     def children(self, kind):
         return [group for group in self.groups if group.kind == kind]
@@ -199,6 +200,7 @@ class Parser:
                     self.fail(f"end of file inside group {group.title} opened at line {line}; "
                               f"the file is truncated")
                 self.store(group, self.statement())
+            group.end = self.line
             self.advance()
             if self.at(";"):
                 self.advance()

@@ -32,48 +32,6 @@ class Layout:
     used: dict
 
 
-def line_start(text, position):
-    return text.rfind("\n", 0, position) + 1
-
-
-def line_end(text, position):
-    end = text.find("\n", position)
-    return len(text) if end < 0 else end + 1
-
-
-def groups_at_top(text, path):
-    """(kind, name, start, end) of every group directly inside the library group."""
-    found, depth, position, pending, current = [], 0, 0, [], None
-    while position < len(text):
-        match = liberty_reader.TOKEN.match(text, position)
-        if not match:
-            raise SpliceError(f"{path}: cannot read the text at offset {position}")
-        kind, value = match.lastgroup, match.group(match.lastgroup)
-        if kind in ("word", "punct", "string"):
-            pending.append((kind, value, match.start()))
-            if value == "{" and kind == "punct":
-                if depth == 1 and len(pending) >= 5 and pending[-5][0] == "word" and pending[-4][1] == "(" \
-                        and pending[-2][1] == ")":
-                    opened = (pending[-5][1], pending[-3][1].strip('"'), line_start(text, pending[-5][2]))
-                else:
-                    opened = None
-                depth += 1
-                if depth == 2:
-                    current = opened
-                pending = []
-            elif value == "}" and kind == "punct":
-                depth -= 1
-                if depth == 1 and current is not None:
-                    group_kind, name, start = current
-                    found.append((group_kind, name, start, line_end(text, match.start())))
-                    current = None
-                pending = []
-            elif value == ";":
-                pending = []
-        position = match.end()
-    return found
-
-
 def tables_of(group):
     """Template names of every table below a parsed group."""
     names = set()
@@ -83,6 +41,19 @@ def tables_of(group):
         else:
             names |= tables_of(child)
     return names
+
+
+def span(lines, offsets, group, path):
+    """Offsets of the whole lines from the group's opening to its closing brace.
+
+    The group must open its first line and its brace must close its last, as
+    our characteriser writes them, so no other statement moves with it.
+    """
+    opening, closing = lines[group.line - 1].strip(), lines[group.end - 1].strip()
+    if not opening.startswith(group.kind) or closing not in ("}", "};"):
+        raise SpliceError(f"{path}:{group.line}: {group.title} does not stand on lines of its own")
+    # The last offset stands one past a file that ends without a newline
+    return offsets[group.line - 1], min(offsets[group.end], offsets[-1] - 1)
 
 
 def layout(path):
@@ -95,14 +66,15 @@ def layout(path):
     except liberty_reader.LibertyError as error:
         raise SpliceError(f"cannot read the library: {error}") from None
     text = path.read_text()
-    cells, templates = {}, {}
-    for kind, name, start, end in groups_at_top(text, path):
-        if kind == "cell":
-            cells[name] = (start, end)
-        elif kind in TEMPLATE_KINDS:
-            templates[name] = (start, end)
-    if sorted(cells) != sorted(library.cells):
-        raise SpliceError(f"{path}: the cell groups found in the text differ from the cells the reader found")
+
+    # Lines as the reader counts them, by newline alone
+    lines = text.split("\n")
+    offsets = [0]
+    for line in lines:
+        offsets.append(offsets[-1] + len(line) + 1)
+    cells = {group.names[0]: span(lines, offsets, group, path) for group in top.children("cell")}
+    templates = {group.names[0]: span(lines, offsets, group, path)
+                 for group in top.groups if group.kind in TEMPLATE_KINDS}
     used = {group.names[0]: tables_of(group) for group in top.children("cell")}
     return Layout(path, text, library.name, cells, templates, used)
 

@@ -106,6 +106,19 @@ def test_a_garbled_clean_library_fails_and_writes_nothing(folders, damage, messa
     assert written(out) == []
 
 
+@pytest.mark.parametrize("folder", ["clean", "new"])
+def test_a_cell_that_shares_a_line_with_another_statement_fails(folders, folder):
+    clean, new, out = folders
+    path = (clean if folder == "clean" else new) / "case_tt.lib"
+    text = path.read_text()
+    closing = text.rindex("  }\n}")
+    path.write_text(text[:closing] + "  } area_note : 1;\n}" + text[closing + len("  }\n}"):])
+    liberty_reader.read(path)
+    with pytest.raises(splice.SpliceError, match="does not stand on lines of its own"):
+        splice.splice(CELL, corners(clean, new, out))
+    assert written(out) == []
+
+
 def test_a_garbled_new_library_fails_and_writes_nothing(folders):
     clean, new, out = folders
     path = new / "case_tt.lib"

@@ -317,6 +317,36 @@ def test_a_regulation_window_past_the_step_is_told_apart():
     assert max(end for _, end in measure_windows(deck)) > step_at
 
 
+def limit(name):
+    limits = tomllib.loads((ROOT / "signoff" / "bislice.limits.toml").read_text())
+    (row,) = [row for row in limits["spec"] if row["name"] == name]
+    return row["max"]
+
+
+def windows_judge_their_limits(deck):
+    """The post takes each final value from the last quarter of its window, so a window must reach a third past its limit."""
+    ramp_end, step_at, end = bench_times(deck)
+    clock_period = 1e-9
+    startup = limit("bias_vbn_startup") * clock_period
+    settling = limit("bias_step_settling") * 1e-9
+    share = 1 - waveforms.FINAL_SHARE
+    return step_at - ramp_end > startup / share and end - step_at > settling / share
+
+
+def test_the_bench_runs_long_enough_to_judge_its_limits():
+    assert windows_judge_their_limits((ROOT / "benches" / "bias.sp").read_text())
+
+
+def test_a_bench_cut_short_after_the_step_is_told_apart():
+    deck = (ROOT / "benches" / "bias.sp").read_text().replace("tran 200p 1.5u", "tran 200p 1.4u")
+    assert not windows_judge_their_limits(deck)
+
+
+def test_a_bench_with_a_short_hold_is_told_apart():
+    deck = (ROOT / "benches" / "bias.sp").read_text().replace("1.3u {vdd} 1.3001u", "1.2u {vdd} 1.2001u")
+    assert not windows_judge_their_limits(deck)
+
+
 def test_a_bench_without_its_supply_fails():
     with pytest.raises(ValueError, match="no PWL supply"):
         bench_times("bias bench\n.end\n")
