@@ -15,6 +15,7 @@ GENERATORS = {
     "bislice_tap": "tap",
     "bislice_fill": "fill",
     "bislice_bitrow": "bitrow",
+    "bislice_lane3": "lane3",
 }
 
 
@@ -25,11 +26,13 @@ def generator(name):
 
 
 def build_cell(name, out, template):
+    """Draws the cell and writes its views, or raises before writing any of them."""
     from . import lef
     canvas = generator(name)(template)
+    abstract = lef.text(canvas, CIRCUITS[name], template)
     canvas.write(out / "gds" / f"{name}.gds")
     schematic.write(CIRCUITS[name], out / "cdl" / f"{name}.cdl")
-    lef.write(canvas, CIRCUITS[name], template, out / "lef" / f"{name}.lef")
+    lef.write_text(CIRCUITS[name], abstract, out / "lef" / f"{name}.lef")
 
 
 def main(argv=None):
@@ -38,10 +41,15 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--template", type=Path, default=template_module.DEFAULT_PATH)
     args = parser.parse_args(argv)
-    template = template_module.load(args.template)
-    for name in args.cells:
-        build_cell(name, args.out, template)
-        print(f"built {name}")
+    from .tiler import TilerError
+    try:
+        template = template_module.load(args.template)
+        for name in args.cells:
+            build_cell(name, args.out, template)
+            print(f"built {name}")
+    except (template_module.TemplateError, TilerError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

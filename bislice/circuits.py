@@ -228,5 +228,39 @@ BITROW = Circuit(
     ),
 )
 
+
+def _bit(index):
+    """One bit row of a data lane: nets BIT<index>_P0 to _P3 and _N0 to _N3 join its slices."""
+    true = [f"BIT{index}_P{stage}" for stage in range(4)]
+    complement = [f"BIT{index}_N{stage}" for stage in range(4)]
+    prefix = f"bit{index}"
+    return (
+        Instance(f"{prefix}_convert_in", "bislice_cmos2cml_1",
+                 (f"D[{index}]", true[0], complement[0], "VBN", "VDD", "VSS")),
+        *(Instance(f"{prefix}_buffer_{stage}", "bislice_cmlbuf_1",
+                   (true[stage - 1], complement[stage - 1], true[stage], complement[stage], "VBN", "VDD", "VSS"))
+          for stage in (1, 2, 3)),
+        Instance(f"{prefix}_convert_out", "bislice_cml2cmos_1",
+                 (true[3], complement[3], f"Q[{index}]", "VBN", "VDD", "VSS")),
+    )
+
+
+# One data lane of the architecture plan (sections Slices and Template):
+# the lane-height bias and tap slices, then three bit rows. VBNL of the bias
+# slice reaches only the rows' idle VBNL tracks, as a data lane has no latch.
+LANE_BITS = 3
+LANE3 = Circuit(
+    name="bislice_lane3",
+    ports=(*(f"D[{index}]" for index in range(LANE_BITS)), *(f"Q[{index}]" for index in range(LANE_BITS)), "VDD", "VSS"),
+    directions={**{f"D[{index}]": "input" for index in range(LANE_BITS)},
+                **{f"Q[{index}]": "output" for index in range(LANE_BITS)},
+                "VDD": "power", "VSS": "ground"},
+    devices=(
+        Instance("bias", "bislice_bias", ("VBN", "VBNL", "VDD", "VSS")),
+        Instance("tap", "bislice_tap", ("VDD", "VSS")),
+        *(device for index in range(LANE_BITS) for device in _bit(index)),
+    ),
+)
+
 CIRCUITS = {circuit.name: circuit for circuit in
-            (CMLBUF_1, BIAS, CMOS2CML_1, CML2CMOS_1, TAP, FILL, BITROW)}
+            (CMLBUF_1, BIAS, CMOS2CML_1, CML2CMOS_1, TAP, FILL, BITROW, LANE3)}

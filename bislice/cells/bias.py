@@ -5,8 +5,14 @@ from ..frame import Frame
 # Heights are given in each row's own frame, from its VSS rail, so that the
 # VBN loop in row 0 and the VBNL loop in the mirrored row 1 share one plan.
 
-WIDTH = 36.0
+WIDTH = 36.96
 DEVICES_X = 5.3
+
+# Everything inside the frame is drawn one rail via stack pitch right of the
+# plan below. The Metal2 column at the slice's left edge then stays free for
+# the lane's D pin stubs, which sit at the head feed heights that the VBN
+# riser would otherwise pass 0.14 um away from.
+INTERIOR_X = 0.96
 
 # Metal2 risers between the rail via stacks, one for each net that crosses rows
 RISER_X = {"VBN": 0.72, "VBNL": 1.68, "VREF": 2.64, "NB": 3.60, "VCKH": 4.56}
@@ -77,30 +83,33 @@ class Rows:
     def y(self, local):
         return self.frame.y(self.row, local)
 
+    def x(self, local):
+        return round(local + INTERIOR_X, 6)
+
     def box(self, layer, x0, y0, x1, y1):
-        self.canvas.box(layer, x0, self.y(y0), x1, self.y(y1))
+        self.canvas.box(layer, self.x(x0), self.y(y0), self.x(x1), self.y(y1))
 
     def centred(self, layer, x, y, width, height):
-        self.canvas.centred(layer, x, self.y(y), width, height)
+        self.canvas.centred(layer, self.x(x), self.y(y), width, height)
 
     def via(self, lower, x, y, lower_pad=None, upper_pad=None):
-        self.canvas.via(lower, x, self.y(y), lower_pad, upper_pad)
+        self.canvas.via(lower, self.x(x), self.y(y), lower_pad, upper_pad)
 
     def stack(self, lower, upper, x, y, first_pad=None):
-        self.canvas.stack(lower, upper, x, self.y(y), first_pad)
+        self.canvas.stack(lower, upper, self.x(x), self.y(y), first_pad)
 
     def contact(self, x, y):
-        self.canvas.contact(x, self.y(y))
+        self.canvas.contact(self.x(x), self.y(y))
 
     def place(self, device, x, y, rotation=0):
         component = devices.component(device)
         if self.mirrored:
-            self.canvas.place(component, x, self.y(y), rotation=(-rotation) % 360, mirror=True)
+            self.canvas.place(component, self.x(x), self.y(y), rotation=(-rotation) % 360, mirror=True)
         else:
-            self.canvas.place(component, x, self.y(y), rotation=rotation)
+            self.canvas.place(component, self.x(x), self.y(y), rotation=rotation)
 
     def wire(self, metal, x0, y0, x1, y1):
-        self.canvas.wire(metal, x0, self.y(y0), x1, self.y(y1))
+        self.canvas.wire(metal, self.x(x0), self.y(y0), self.x(x1), self.y(y1))
 
     def column(self, x, y0, y1):
         self.box("Metal1", x - COLUMN / 2, y0, x + COLUMN / 2, y1)
@@ -390,12 +399,12 @@ def risers(frame, template):
         "VCKH": [(1, VCKH_BRANCH_Y), (2, NB_BRANCH_Y)],
     }
     for net, points in spans.items():
-        x = RISER_X[net]
+        x = rows[0].x(RISER_X[net])
         ys = [rows[row].y(local) for row, local in points]
         frame.canvas.box("Metal2", x - rules.VIA / 2 - 0.005, min(ys), x + rules.VIA / 2 + 0.005, max(ys))
         if net in ("VBN", "VBNL"):
             for row, local in points:
-                rows[row].via("Metal2", x, local)
+                rows[row].via("Metal2", RISER_X[net], local)
 
 
 def build(template):
