@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := bislice_cmlbuf_1 bislice_bias bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_tap bislice_fill bislice_bitrow bislice_lane3
 # Cells with logic, which the characteriser times and the model generator covers
-TIMED := bislice_cmlbuf_1 bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_bitrow
+TIMED := bislice_cmlbuf_1 bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_bitrow bislice_lane3
 # Cells without signal pins, whose Liberty and models hold the area and supplies alone
 PHYSICAL := bislice_tap bislice_fill
 CONVERTERS := bislice_cmos2cml_1 bislice_cml2cmos_1

@@ -5,6 +5,8 @@ import ast
 import itertools
 import operator
 import os
+import re
+import resource
 import sys
 import time
 import tomllib
@@ -15,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty, ngspice, waveforms
+from .circuits import LANE_BITS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,7 +34,6 @@ SLEW_UPPER = liberty.THRESHOLDS["slew_upper"] / 100
 
 # Transient: the true inputs rise at the first edge and fall at the second
 SETTLE_NS = 2.0
-FIRST_EDGE_NS, SECOND_EDGE_NS, STOP_NS = SETTLE_NS, 2 * SETTLE_NS, 3 * SETTLE_NS
 MAX_STEP_PS = 5.0
 OPTIONS = ".option klu method=gear reltol=1e-4 chgtol=1e-16"
 
@@ -47,6 +49,9 @@ CROSSING_SPREAD_NS = 0.001
 # An output counts as settled when its last tenth of a window moves by less
 # than this share of its swing.
 SETTLED_SHARE = 1e-3
+
+# An output whose input stands still at an edge may move by this share of VDD
+HELD_SHARE = 0.1
 
 # Levels of a CMOS input, which the configuration does not give
 RAILS = ("0", "vdd")
@@ -70,11 +75,22 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Event:
+    """Inputs that move at one time of a run: the groups by index, with their true pins rising or falling."""
+
+    time: float
+    moved: tuple
+    rising: int
+
+
+@dataclass(frozen=True)
 class CellSpec:
     """A cell with logic: CML pairs that switch together, single CMOS inputs, and outputs that follow one input each.
 
     An output named in against moves against its input. The true pin of each
-    pair and every single input rise at the first edge of a run.
+    pair and every single input rise at their first edge and fall at their
+    second. All inputs move together, or with staggered one group at a time
+    while the others are held.
     """
 
     name: str
@@ -87,6 +103,7 @@ class CellSpec:
     loads: tuple = LOADS_FF
     refinements: int = REFINEMENTS
     settle: float = SETTLE_NS
+    staggered: bool = False
 
     @property
     def inputs(self):
@@ -97,9 +114,28 @@ class CellSpec:
         return tuple(self.follows)
 
     @property
-    def edges(self):
-        """Times of the first edge, the second edge and the end of a run, in ns."""
-        return self.settle, 2 * self.settle, 3 * self.settle
+    def groups(self):
+        """Inputs that move together: each pair, and each single input alone."""
+        return tuple(tuple(pair) for pair in self.pairs) + tuple((pin,) for pin in self.singles)
+
+    @property
+    def events(self):
+        """The run's input edges, each followed by settle ns: all groups rise and fall, or each in turn."""
+        count = len(self.groups)
+        if self.staggered:
+            order = [((index,), rising) for rising in (1, 0) for index in range(count)]
+        else:
+            order = [(tuple(range(count)), rising) for rising in (1, 0)]
+        return tuple(Event((step + 1) * self.settle, moved, rising) for step, (moved, rising) in enumerate(order))
+
+    @property
+    def stop(self):
+        return (len(self.events) + 1) * self.settle
+
+    def times(self, index):
+        """When the group's true pins rise and when they fall, in ns."""
+        found = {event.rising: event.time for event in self.events if index in event.moved}
+        return found[1], found[0]
 
     def sense(self, output):
         return "negative_unate" if output in self.against else "positive_unate"
@@ -109,17 +145,25 @@ class CellSpec:
         return f"!{related}" if output in self.against else related
 
 
-# The bit row's grid is what a lane's ends see. On A, the slews bracket a kit
-# sg13g2_dfrbp_1 driving A's 18 fF, whose Q took 69 to 101 ps at tt and 107
-# to 149 ps at ss from 20% to 80% in the converter review's lane run, and
-# 0.04 ns stands for a stronger driver. On Y, 5 fF is a flip-flop's D input
-# (1.5 fF) and a short route, 20 fF a long route. Each run simulates
-# five slices, so the row has these 2 x 2 points and no refinement, and
-# 1.5 ns of settling after each edge, about three times the specification's
-# lane delay limit at ss.
-BITROW_SLEWS_NS = (0.04, 0.16)
-BITROW_LOADS_FF = (5.0, 20.0)
-BITROW_SETTLE_NS = 1.5
+# The data lane's grid is what its ends see. On D, the slews bracket a kit
+# sg13g2_dfrbp_1 driving a converter input's 18 fF, whose Q took 69 to
+# 101 ps at tt and 107 to 149 ps at ss from 20% to 80% in the converter
+# review's lane run, and 0.04 ns stands for a stronger driver. On Q, 5 fF is
+# a flip-flop's D input (1.5 fF) and a short route, 20 fF a long route. Each
+# run simulates fifteen slices and the bias slice, so the lane has these
+# 2 x 2 points and no refinement, and 1.5 ns of settling after each edge,
+# about three times the specification's lane delay limit at ss. The bit row
+# takes the same grid while it stays in the library.
+LANE_SLEWS_NS = (0.04, 0.16)
+LANE_LOADS_FF = (5.0, 20.0)
+LANE_SETTLE_NS = 1.5
+
+# The lane's bits switch one at a time, each edge with the other two inputs
+# held, because the sign-off's arcs check times each arc with its side inputs
+# held and takes the slowest of those states, which a run with all bits
+# switching together never shows.
+LANE_INPUTS = tuple(f"D[{bit}]" for bit in range(LANE_BITS))
+LANE_OUTPUTS = tuple(f"Q[{bit}]" for bit in range(LANE_BITS))
 
 CELLS = {
     "bislice_cmlbuf_1": CellSpec("bislice_cmlbuf_1", pairs=(("INP", "INN"),), follows={"OUTP": "INP", "OUTN": "INN"},
@@ -129,8 +173,10 @@ CELLS = {
     "bislice_cml2cmos_1": CellSpec("bislice_cml2cmos_1", pairs=(("INP", "INN"),), follows={"Y": "INP"},
                                    bias_pins=("VBN",)),
     "bislice_bitrow": CellSpec("bislice_bitrow", singles=("A",), follows={"Y": "A"}, bias_pins=("VBN",),
-                               slews=BITROW_SLEWS_NS, loads=BITROW_LOADS_FF, refinements=0,
-                               settle=BITROW_SETTLE_NS),
+                               slews=LANE_SLEWS_NS, loads=LANE_LOADS_FF, refinements=0, settle=LANE_SETTLE_NS),
+    "bislice_lane3": CellSpec("bislice_lane3", singles=LANE_INPUTS, follows=dict(zip(LANE_OUTPUTS, LANE_INPUTS)),
+                              slews=LANE_SLEWS_NS, loads=LANE_LOADS_FF, refinements=0, settle=LANE_SETTLE_NS,
+                              staggered=True),
 }
 
 
@@ -218,6 +264,9 @@ def read_setup(config_path, name, extracted, lef_folder):
         if not isinstance(pair, (list, tuple)) or len(pair) != 2:
             raise CharacterisationError(f"{config_path}: levels of {name} pin {pin} are {pair!r}, not a low and a high")
     fixture = entry.get("fixture", "")
+    if fixture.strip() and not spec.bias_pins:
+        raise CharacterisationError(f"{config_path}: {name} holds its own bias slice, so its Liberty carries that "
+                                    f"slice's current, and it takes no fixture")
     library = config.get("library", {}).get("cells", [])
     around = [cell for cell in library if cell != name and cell in fixture.split()]
     netlists, wanted = [], [name, *around]
@@ -234,23 +283,48 @@ def read_setup(config_path, name, extracted, lef_folder):
     return Setup(spec, levels, fixture, tuple(netlists), lef_area(lef_folder, name))
 
 
-def undefined_cells(path, library):
-    """Library cells that the netlist instantiates but does not define, in order."""
+def joined_lines(path):
+    """The netlist's lines with continuations joined."""
     lines = []
-    for line in path.read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    defined, used = set(), []
-    for line in lines:
-        words = line.split()
+    return lines
+
+
+def defined_cells(path, seen=None):
+    """Subcircuits that the netlist defines, itself or in the files it includes."""
+    seen = set() if seen is None else seen
+    path = Path(path).resolve()
+    if path in seen:
+        return set()
+    seen.add(path)
+    defined = set()
+    for line in joined_lines(path):
+        words = line.split(maxsplit=1)
         if len(words) > 1 and words[0].lower() == ".subckt":
-            defined.add(words[1])
-        elif words and words[0][0] in "xX":
+            defined.add(words[1].split()[0])
+        elif len(words) > 1 and words[0].lower() in (".include", ".inc"):
+            included = Path(words[1].strip().strip("'\""))
+            included = included if included.is_absolute() else path.parent / included
+            if not included.is_file():
+                raise CharacterisationError(f"{path}: includes {included}, which does not exist")
+            defined |= defined_cells(included, seen)
+    return defined
+
+
+def undefined_cells(path, library):
+    """Library cells that the netlist instantiates but neither defines nor includes, in order."""
+    used = []
+    for line in joined_lines(path):
+        words = line.split()
+        if words and words[0][0] in "xX":
             nodes = [word for word in words[1:] if "=" not in word]
             if nodes and nodes[-1] in library and nodes[-1] not in used:
                 used.append(nodes[-1])
+    defined = defined_cells(path)
     return [cell for cell in used if cell not in defined]
 
 
@@ -278,13 +352,18 @@ def ramp_ns(slew):
     return slew / (SLEW_UPPER - SLEW_LOWER)
 
 
-def source(pin, low, high, rising_first, slew, edges):
+def node(pin):
+    """The deck's node of a pin. ngspice reads v(d[0]) as an index into a vector, so brackets are dropped."""
+    return re.sub(r"[\[\]]", "", pin.lower())
+
+
+def source(pin, low, high, rising_first, slew, times):
     half = ramp_ns(slew) / 2
-    first, second, _ = edges
+    first, second = times
     start, end = (low, high) if rising_first else (high, low)
     points = [(0, start), (first - half, start), (first + half, end), (second - half, end), (second + half, start)]
     text = " ".join(f"{time:.6g}n {level:.9g}" for time, level in points)
-    return f"v{pin.lower()} {pin.lower()} 0 pwl({text})"
+    return f"v{node(pin)} {node(pin)} 0 pwl({text})"
 
 
 def model_lines(corner):
@@ -299,18 +378,30 @@ def deck(setup, corner, slew, load):
     lines += model_lines(corner)
     lines += [f'.include "{path.resolve()}"' for path in setup.netlists]
     lines += [f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
-    for pin, rising_first in first_moves(spec).items():
-        low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
-        lines.append(source(pin, low, high, rising_first, slew, spec.edges))
-    ports = " ".join(port.lower() for port in port_order(setup))
-    lines.append(f"xdut {ports} {spec.name}")
-    lines += [f"cload_{pin.lower()} {pin.lower()} 0 {load:g}f" for pin in spec.outputs]
+    moves = first_moves(spec)
+    for index, group in enumerate(spec.groups):
+        for pin in group:
+            low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
+            lines.append(source(pin, low, high, moves[pin], slew, spec.times(index)))
+    lines.append(f"xdut {' '.join(nodes(port_order(setup), setup))} {spec.name}")
+    lines += [f"cload_{node(pin)} {node(pin)} 0 {load:g}f" for pin in spec.outputs]
     lines += [line for line in setup.fixture.splitlines() if line.strip()]
-    probes = [*(f"v({pin.lower()})" for pin in spec.inputs + spec.outputs), "i(vvdd)",
-              *(f"i(v{pin.lower()})" for pin in spec.inputs)]
+    probes = [*(f"v({node(pin)})" for pin in spec.inputs + spec.outputs), "i(vvdd)",
+              *(f"i(v{node(pin)})" for pin in spec.inputs)]
     lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran 0.1p {spec.edges[2]:g}n 0 {MAX_STEP_PS:g}p", f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc", ".end"]
+              f"tran 0.1p {spec.stop:g}n 0 {MAX_STEP_PS:g}p", f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def nodes(ports, setup):
+    """The deck's nodes of the subcircuit's ports, which must stay apart."""
+    found = {}
+    for port in ports:
+        if node(port) in found:
+            raise CharacterisationError(f"{setup.netlists[0]}: ports {found[node(port)]} and {port} of "
+                                        f"{setup.spec.name} would share the node {node(port)}")
+        found[node(port)] = port
+    return list(found)
 
 
 def first_moves(spec):
@@ -372,48 +463,60 @@ def charge(time, current):
     return float(np.sum((delivered[1:] + delivered[:-1]) / 2 * np.diff(time)))
 
 
+def static_power(waves, spec, corner, time, where):
+    """What every source delivers at one time, in W."""
+    powers = [corner.vdd * -sample(waves, "i(vvdd)", time, where)]
+    for pin in spec.inputs:
+        powers.append(sample(waves, f"v({node(pin)})", time, where) * -sample(waves, f"i(v{node(pin)})", time, where))
+    return sum(powers)
+
+
 def measure(waves, setup, corner, slew, load, where):
     spec = setup.spec
-    first, second, stop = (value * 1e-9 for value in spec.edges)
     ramp = ramp_ns(slew) * 1e-9
     point = Point(slew, load)
-    windows = {1: (first - ramp / 2 - 50e-12, second - ramp / 2), 0: (second - ramp / 2 - 50e-12, stop)}
+    starts = [event.time * 1e-9 - ramp / 2 - 50e-12 for event in spec.events]
+    ends = [event.time * 1e-9 - ramp / 2 for event in spec.events[1:]] + [spec.stop * 1e-9]
 
-    # Static power in both states
-    for rising, (start, _) in windows.items():
-        powers = [corner.vdd * -sample(waves, "i(vvdd)", start, where)]
-        for pin in spec.inputs:
-            powers.append(sample(waves, f"v({pin.lower()})", start, where) * -sample(waves, f"i(v{pin.lower()})", start, where))
-        point.static[1 - rising] = sum(powers)
-
-    for rising, (start, end) in windows.items():
+    # Every group starts with its true pins low
+    state = [0] * len(spec.groups)
+    for event, start, end in zip(spec.events, starts, ends):
+        point.static[tuple(state)] = static_power(waves, spec, corner, start, where)
         time, supply = waves.window("i(vvdd)", start, end)
         drawn = corner.vdd * charge(time, supply)
 
         # Inputs: the true pins and single inputs move with rising, the complements against it
-        moved = {pin: initial if rising else 1 - initial for pin, initial in first_moves(spec).items()}
+        moved = {pin: event.rising if position == 0 else 1 - event.rising
+                 for index in event.moved for position, pin in enumerate(spec.groups[index])}
         entered = {}
         for pin, direction in moved.items():
             low, high = (volts(level, corner.vdd) for level in setup.levels[pin])
-            _, pin_volts = waves.window(f"v({pin.lower()})", start, end)
+            _, pin_volts = waves.window(f"v({node(pin)})", start, end)
             entered[pin] = one_crossing(time, pin_volts, low + INPUT_MIDDLE * (high - low), direction, f"{where}: input {pin}")
-            _, current = waves.window(f"i(v{pin.lower()})", start, end)
+            _, current = waves.window(f"i(v{node(pin)})", start, end)
             point.charges[pin, direction] = abs(charge(time, current)) / (high - low)
 
-        # Outputs
-        switching = len(spec.outputs)
+        # Outputs of the inputs that moved; the others must stand
+        switching = [pin for pin, related in spec.follows.items() if related in moved]
         for pin, related in spec.follows.items():
-            direction = 1 - moved[related] if pin in spec.against else moved[related]
             what = f"{where}: output {pin}"
-            _, value = waves.window(f"v({pin.lower()})", start, end)
+            _, value = waves.window(f"v({node(pin)})", start, end)
+            if pin not in switching:
+                if np.ptp(value) > HELD_SHARE * corner.vdd:
+                    raise CharacterisationError(f"{what} moves by {np.ptp(value):.4g} V at the edge of "
+                                                f"{', '.join(moved)}, though {related} stands still")
+                continue
+            direction = 1 - moved[related] if pin in spec.against else moved[related]
             before, after = settled_levels(time, value, what)
             if (after - before) * (1 if direction else -1) <= 0:
                 raise CharacterisationError(f"{what} goes from {before:.4g} V to {after:.4g} V, "
                                             f"{'with' if pin in spec.against else 'against'} {related}")
             middle, lower, upper = (one_crossing(time, value, before + share * (after - before), direction, what)
                                     for share in (OUTPUT_MIDDLE, SLEW_LOWER, SLEW_UPPER))
-            energy = drawn / switching - load * 1e-15 * corner.vdd ** 2 / 2
+            energy = drawn / len(switching) - load * 1e-15 * corner.vdd ** 2 / 2
             point.edges[pin, direction] = Edge(middle - entered[related], abs(upper - lower), energy)
+        for index in event.moved:
+            state[index] = event.rising
     return point
 
 
@@ -510,11 +613,12 @@ def static_powers(found):
 
 
 def state_condition(spec, state):
-    """The Liberty condition of the state in which the true inputs sit at state."""
+    """The Liberty condition of the state in which each group's true pins sit at its level in state."""
     terms = []
-    for true, complement in spec.pairs:
-        terms += [true if state else f"!{true}", f"!{complement}" if state else complement]
-    terms += [pin if state else f"!{pin}" for pin in spec.singles]
+    for group, level in zip(spec.groups, state, strict=True):
+        true, *complements = group
+        terms.append(true if level else f"!{true}")
+        terms += [f"!{pin}" if level else pin for pin in complements]
     return "&".join(terms)
 
 
@@ -558,6 +662,12 @@ def write_libraries(cells_by_corner, corners, sources):
         os.replace(temporary, final)
 
 
+def simulator_seconds():
+    """CPU time of the finished ngspice runs of this process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bislice.characterise")
     parser.add_argument("cells", nargs="+")
@@ -581,16 +691,17 @@ def main(argv=None):
         for corner in corners:
             cells_by_corner[corner.name] = []
             for setup in setups:
-                started = time.monotonic()
+                started, spent = time.monotonic(), simulator_seconds()
                 slews, loads, found = characterise_corner(setup, corner, args.runs, jobs)
                 cells_by_corner[corner.name].append(liberty_cell(setup, corner, slews, loads, found))
                 print(f"characterised {setup.spec.name} at {corner.name}: {len(slews)} x {len(loads)} points, "
-                      f"{len(found)} runs on {jobs} threads in {time.monotonic() - started:.0f} s")
+                      f"{len(found)} runs on {jobs} threads in {time.monotonic() - started:.0f} s, "
+                      f"{simulator_seconds() - spent:.0f} s of ngspice CPU")
 
             # Tap and fill hold no device, so they have no leakage to state
             for name in args.physical:
                 cells_by_corner[corner.name].append(liberty.Cell(name, lef_area(args.lef, name), []))
-        sources = sorted({str(path.relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else str(path)
+        sources = sorted({str(path.resolve().relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else str(path)
                           for setup in setups for path in setup.netlists})
         write_libraries(cells_by_corner, corners, sources)
     except CharacterisationError as error:

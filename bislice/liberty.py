@@ -1,9 +1,12 @@
 """Liberty text of the characterised cells, in ns, fF, V, nW and fJ."""
 
+import re
 from dataclasses import dataclass, field
 
 # Thresholds in percent of each pin's own swing (see bislice.characterise)
 THRESHOLDS = {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80}
+
+BIT = re.compile(r"(\w+)\[(\d+)\]")
 
 
 @dataclass(frozen=True)
@@ -71,25 +74,92 @@ def _table(kind, table, indent):
             f"{pad}}}"]
 
 
-def _pin(pin):
-    lines = [f"    pin ({pin.name}) {{", f"      direction : {pin.direction};"]
+def _pin(pin, indent=4):
+    pad = " " * indent
+    lines = [f"pin ({pin.name}) {{", f"  direction : {pin.direction};"]
     if pin.name not in ("VBN", "VBNL"):
-        lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        lines += ["  related_power_pin : VDD;", "  related_ground_pin : VSS;"]
     for key in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
         if getattr(pin, key) is not None:
-            lines.append(f"      {key} : {number(getattr(pin, key))};")
+            lines.append(f"  {key} : {number(getattr(pin, key))};")
     if pin.function:
-        lines.append(f'      function : "{pin.function}";')
+        lines.append(f'  function : "{pin.function}";')
     for arc in pin.arcs:
-        lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
-                  "        timing_type : combinational;"]
+        lines += ["  timing () {", f'    related_pin : "{arc.related}";', f"    timing_sense : {arc.sense};",
+                  "    timing_type : combinational;"]
         for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            lines += _table(kind, getattr(arc, kind), 8)
-        lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
-        lines += _table("rise_power", arc.rise_power, 8) + _table("fall_power", arc.fall_power, 8)
-        lines.append("      }")
-    lines.append("    }")
-    return lines
+            lines += _table(kind, getattr(arc, kind), 4)
+        lines += ["  }", "  internal_power () {", f'    related_pin : "{arc.related}";']
+        lines += _table("rise_power", arc.rise_power, 4) + _table("fall_power", arc.fall_power, 4)
+        lines.append("  }")
+    lines.append("}")
+    return [pad + line for line in lines]
+
+
+@dataclass(frozen=True)
+class Bus:
+    name: str
+    direction: str
+    pins: tuple
+
+    @property
+    def high(self):
+        return max(int(BIT.fullmatch(pin.name)[2]) for pin in self.pins)
+
+    @property
+    def low(self):
+        return min(int(BIT.fullmatch(pin.name)[2]) for pin in self.pins)
+
+    @property
+    def type_name(self):
+        return f"bus_{self.high}_{self.low}"
+
+
+def signals(cell):
+    """The cell's pins in order, with the bits of each bus gathered where its first bit stands."""
+    items, buses = [], {}
+    for pin in cell.pins:
+        match = BIT.fullmatch(pin.name)
+        if not match:
+            items.append(pin)
+        elif match[1] in buses:
+            buses[match[1]].append(pin)
+        else:
+            buses[match[1]] = [pin]
+            items.append(match[1])
+    found = []
+    for item in items:
+        if not isinstance(item, str):
+            found.append(item)
+            continue
+        pins = buses[item]
+        bus = Bus(item, pins[0].direction, tuple(pins))
+        indices = sorted(int(BIT.fullmatch(pin.name)[2]) for pin in pins)
+        if indices != list(range(bus.low, bus.high + 1)):
+            raise ValueError(f"cell {cell.name}: the bits of {item} are {indices}, not one unbroken range")
+        if any(pin.direction != bus.direction for pin in pins):
+            raise ValueError(f"cell {cell.name}: the bits of {item} differ in direction")
+        if any(not isinstance(other, str) and other.name == item for other in items):
+            raise ValueError(f"cell {cell.name}: {item} is both a pin and a bus")
+        found.append(bus)
+    return found
+
+
+def _bus(bus):
+    lines = [f"    bus ({bus.name}) {{", f"      bus_type : {bus.type_name};", f"      direction : {bus.direction};"]
+    for pin in bus.pins:
+        lines += _pin(pin, 6)
+    return lines + ["    }"]
+
+
+def bus_types(cells):
+    return {bus.type_name: bus for cell in cells for bus in signals(cell) if isinstance(bus, Bus)}
+
+
+def _type(bus):
+    return [f"  type ({bus.type_name}) {{", "    base_type : array;", "    data_type : bit;",
+            f"    bit_width : {bus.high - bus.low + 1};", f"    bit_from : {bus.high};", f"    bit_to : {bus.low};",
+            "    downto : true;", "  }"]
 
 
 def templates(cells):
@@ -148,6 +218,11 @@ def render(name, vdd, temp, cells, generator, sources, corner):
                       f"    index_1 ({index(table.slews)});",
                       f"    index_2 ({index(table.loads)});",
                       "  }"]
+    # Bus bits are written in bus groups of a declared type, since OpenSTA
+    # reads a plain pin named D[0] as a pin of that literal name, which no
+    # Verilog bus connects to, and Yosys stops on it.
+    for _, bus in sorted(bus_types(cells).items()):
+        lines += _type(bus)
     for cell in cells:
         lines += [f"  cell ({cell.name}) {{", f"    area : {number(cell.area)};"]
         if cell.leakage:
@@ -157,8 +232,8 @@ def render(name, vdd, temp, cells, generator, sources, corner):
                 lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {number(value)};", "    }"]
         lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
                   "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
-        for pin in cell.pins:
-            lines += _pin(pin)
+        for item in signals(cell):
+            lines += _bus(item) if isinstance(item, Bus) else _pin(item)
         lines.append("  }")
     lines.append("}")
     return "\n".join(lines) + "\n"

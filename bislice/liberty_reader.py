@@ -1,8 +1,10 @@
 """A small reader of Liberty files as our characterisation writes them.
 
 It knows groups, simple and complex attributes and comments, and turns the
-library, cell, pin, timing and table groups into plain objects. Any other
-group is kept as a Group, so nothing in the file is dropped unread.
+library, cell, pin, bus, timing and table groups into plain objects. Any
+other group is kept as a Group, so nothing in the file is dropped unread.
+A bus gives a pin for each of its bits, named as D[0], which inherits the
+bus's attributes.
 """
 import math
 import re
@@ -10,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9, "1us": 1e-6}
+POWER_UNITS = {"1pW": 1e-12, "1nW": 1e-9, "1uW": 1e-6, "1mW": 1e-3, "1W": 1.0}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
 
 
@@ -68,6 +71,20 @@ class Pin:
 
 
 @dataclass
+class Bus:
+    name: str
+    direction: str
+    bit_from: int
+    bit_to: int
+    line: int
+
+    @property
+    def bits(self):
+        step = 1 if self.bit_to >= self.bit_from else -1
+        return [f"{self.name}[{index}]" for index in range(self.bit_from, self.bit_to + step, step)]
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -75,6 +92,8 @@ class Cell:
     pins: dict
     pg_pins: dict
     line: int
+    buses: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -85,6 +104,7 @@ class Library:
     units: dict
     templates: dict
     cells: dict
+    types: dict = field(default_factory=dict)
 
 
 # tokens
@@ -347,25 +367,107 @@ def read_pin(group, templates, path):
                dict(group.attributes), timing, group.line)
 
 
-def read_cell(group, templates, path):
+def whole_number(group, key, path):
+    text = group.attributes.get(key)
+    if text is None:
+        raise LibertyError(f"{path}:{group.line}: {group.title} has no {key}")
+    if not re.fullmatch(r"\d+", text):
+        raise LibertyError(f"{path}:{group.lines[key]}: {key} of {group.title} is not a whole number: {text!r}")
+    return int(text)
+
+
+def read_type(group, path):
+    """Bit range of a bus type, as (bit_from, bit_to)."""
+    if len(group.names) != 1:
+        raise LibertyError(f"{path}:{group.line}: type needs one name")
+    for key, wanted in (("base_type", "array"), ("data_type", "bit")):
+        if group.attributes.get(key, wanted) != wanted:
+            raise LibertyError(f"{path}:{group.lines[key]}: {key} of {group.title} is "
+                               f"{group.attributes[key]!r}, not {wanted}")
+    bit_from, bit_to = whole_number(group, "bit_from", path), whole_number(group, "bit_to", path)
+    if "bit_width" in group.attributes and whole_number(group, "bit_width", path) != abs(bit_from - bit_to) + 1:
+        raise LibertyError(f"{path}:{group.lines['bit_width']}: bit_width of {group.title} is "
+                           f"{group.attributes['bit_width']}, but bits {bit_from} to {bit_to} are {abs(bit_from - bit_to) + 1}")
+    return bit_from, bit_to
+
+
+def read_bus(group, types, templates, path, cell):
+    """The bus and a pin for each bit. Each bit needs a pin group of its own, since ours hold the bit's arcs."""
+    where = f"{path}:{group.line}: bus {group.names[0]} of cell {cell}"
+    kind = group.attributes.get("bus_type")
+    if kind is None:
+        raise LibertyError(f"{where} has no bus_type")
+    if kind not in types:
+        raise LibertyError(f"{where} has bus_type {kind}, which is no type of the library or the cell")
+    bus = Bus(group.names[0], group.attributes.get("direction"), *types[kind], group.line)
+    inherited = {key: value for key, value in group.attributes.items() if key != "bus_type"}
+    pins = {}
+    for child in group.groups:
+        if child.kind != "pin":
+            raise LibertyError(f"{path}:{child.line}: {child.kind} of the whole bus {bus.name} is not read; "
+                               f"give it in each bit's pin")
+        if len(child.names) != 1:
+            raise LibertyError(f"{path}:{child.line}: pin needs one name")
+        name = child.names[0]
+        if name not in bus.bits:
+            raise LibertyError(f"{path}:{child.line}: pin {name} is not a bit of bus {bus.name}, "
+                               f"whose bits are {bus.bits[0]} to {bus.bits[-1]}")
+        if name in pins:
+            raise LibertyError(f"{path}:{child.line}: pin {name} of cell {cell} defined again")
+        direction = child.attributes.get("direction", bus.direction)
+        if bus.direction is not None and direction != bus.direction:
+            raise LibertyError(f"{path}:{child.line}: pin {name} is {direction}, its bus {bus.name} {bus.direction}")
+        merged = Group(child.kind, child.names, child.line, inherited | child.attributes,
+                       {key: group.lines[key] for key in inherited} | child.lines, child.complex, child.groups, child.end)
+        pins[name] = read_pin(merged, templates, path)
+    missing = [bit for bit in bus.bits if bit not in pins]
+    if missing:
+        raise LibertyError(f"{where} has no pin group for {', '.join(missing)}")
+    bus.direction = pins[bus.bits[0]].direction
+    return bus, pins
+
+
+def read_cell(group, templates, path, types=None):
     area = None
     if "area" in group.attributes:
         area = number(group.attributes["area"], path, group.lines["area"], "area")
-    pins, pg_pins = {}, {}
+    types = dict(types or {})
+    types.update({child.names[0]: read_type(child, path) for child in group.children("type")})
+    pins, pg_pins, buses, leakage = {}, {}, {}, {}
     for child in group.groups:
-        if child.kind not in ("pin", "pg_pin"):
+        if child.kind == "type":
+            continue
+        if child.kind == "leakage_power":
+            when = child.attributes.get("when", "")
+            if when in leakage:
+                raise LibertyError(f"{path}:{child.line}: leakage_power of cell {group.names[0]} "
+                                   f"for {when or 'no condition'} given again")
+            if "value" not in child.attributes:
+                raise LibertyError(f"{path}:{child.line}: leakage_power of cell {group.names[0]} has no value")
+            leakage[when] = number(child.attributes["value"], path, child.lines["value"], "leakage_power value")
+            continue
+        if child.kind not in ("pin", "pg_pin", "bus"):
             check_tables(child, templates, path)
             continue
         if len(child.names) != 1:
             raise LibertyError(f"{path}:{child.line}: {child.kind} needs one name")
         name = child.names[0]
-        if name in pins or name in pg_pins:
-            raise LibertyError(f"{path}:{child.line}: pin {name} of cell {group.names[0]} defined again")
-        if child.kind == "pin":
+        if child.kind == "bus":
+            bus, bits = read_bus(child, types, templates, path, group.names[0])
+            added = {name: bus.line} | {bit: pin.line for bit, pin in bits.items()}
+        else:
+            added = {name: child.line}
+        for pin_name, line in added.items():
+            if pin_name in pins or pin_name in pg_pins or pin_name in buses:
+                raise LibertyError(f"{path}:{line}: pin {pin_name} of cell {group.names[0]} defined again")
+        if child.kind == "bus":
+            buses[name] = bus
+            pins.update(bits)
+        elif child.kind == "pin":
             pins[name] = read_pin(child, templates, path)
         else:
             pg_pins[name] = dict(child.attributes)
-    return Cell(group.names[0], area, dict(group.attributes), pins, pg_pins, group.line)
+    return Cell(group.names[0], area, dict(group.attributes), pins, pg_pins, group.line, buses, leakage)
 
 
 def read_units(group, path):
@@ -377,7 +479,14 @@ def read_units(group, path):
     if load is None or len(load) != 2 or load[1].lower() not in CAPACITANCE_UNITS:
         raise LibertyError(f"{path}:{line}: capacitive_load_unit must be (number, ff or pf), found {load}")
     capacitance = number(load[0], path, line, "capacitive_load_unit") * CAPACITANCE_UNITS[load[1].lower()]
-    return {"time": TIME_UNITS[time_unit], "capacitance": capacitance}
+    units = {"time": TIME_UNITS[time_unit], "capacitance": capacitance}
+    if "leakage_power_unit" in group.attributes:
+        power = group.attributes["leakage_power_unit"]
+        if power not in POWER_UNITS:
+            raise LibertyError(f"{path}:{group.lines['leakage_power_unit']}: leakage_power_unit {power!r} "
+                               f"is not one of {', '.join(POWER_UNITS)}")
+        units["leakage"] = POWER_UNITS[power]
+    return units
 
 
 def read(path):
@@ -387,12 +496,16 @@ def read(path):
     if top.kind != "library" or len(top.names) != 1:
         raise LibertyError(f"{path}:{top.line}: the file is not one library group")
     units = read_units(top, path)
-    templates = {}
+    templates, types = {}, {}
     for group in top.groups:
         if group.kind in ("lu_table_template", "power_lut_template"):
             if group.names[0] in templates:
                 raise LibertyError(f"{path}:{group.line}: template {group.names[0]} defined again")
             templates[group.names[0]] = read_template(group, path)
+        elif group.kind == "type":
+            if group.names and group.names[0] in types:
+                raise LibertyError(f"{path}:{group.line}: type {group.names[0]} defined again")
+            types[group.names[0] if group.names else ""] = read_type(group, path)
     cells = {}
     for group in top.children("cell"):
         if len(group.names) != 1:
@@ -401,8 +514,8 @@ def read(path):
         if name in cells:
             raise LibertyError(f"{path}:{group.line}: cell {name} defined again "
                                f"(first at line {cells[name].line})")
-        cells[name] = read_cell(group, templates, path)
-    return Library(top.names[0], path, dict(top.attributes), units, templates, cells)
+        cells[name] = read_cell(group, templates, path, types)
+    return Library(top.names[0], path, dict(top.attributes), units, templates, cells, types)
 
 
 # functions

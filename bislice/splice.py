@@ -13,7 +13,8 @@ from pathlib import Path
 from . import liberty_reader
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+# Library-level groups that a cell's group names: table templates and bus types
+TEMPLATE_KINDS = ("lu_table_template", "power_lut_template", "type")
 
 
 class SpliceError(RuntimeError):
@@ -33,13 +34,15 @@ class Layout:
 
 
 def tables_of(group):
-    """Template names of every table below a parsed group."""
+    """Template names of every table below a parsed group, and the types of its buses."""
     names = set()
     for child in group.groups:
         if "values" in child.complex:
             names.add(child.names[0] if child.names else "scalar")
         else:
             names |= tables_of(child)
+        if child.kind == "bus" and "bus_type" in child.attributes:
+            names.add(child.attributes["bus_type"])
     return names
 
 
@@ -88,11 +91,19 @@ def spliced_text(clean_path, new_path, cell):
     if missing:
         raise SpliceError(f"cell {cell} is not in {' nor in '.join(str(path) for path in missing)}")
 
-    # Templates that the new group names and the clean header lacks
+    # Templates and types that the new group names and the clean header lacks.
+    # A type of the same name must be the same type, or the other cells' buses would change.
     added = ""
-    for name in sorted(new.used[cell] - set(clean.templates) - {"scalar"}):
+    for name in sorted(new.used[cell] - {"scalar"}):
+        if name not in new.templates:
+            # a type that the cell's group defines itself travels with it
+            continue
         start, end = new.templates[name]
-        added += new.text[start:end]
+        if name not in clean.templates:
+            added += new.text[start:end]
+        elif new.text[start:end].lstrip().startswith("type") and \
+                new.text[start:end] != clean.text[slice(*clean.templates[name])]:
+            raise SpliceError(f"type {name} of {new.path} differs from that of {clean.path}")
 
     start, end = clean.cells[cell]
     first = min(begin for begin, _ in clean.cells.values())

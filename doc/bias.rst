@@ -24,7 +24,7 @@ converters, and VBNL for the three-high stacks of the latch and the divider
    VSS     supply     Metal1 rails at 0 and 15.12 um, joined inside by Metal4
    ======  =========  ===========================================================
 
-The slice is lane-height, 36.0 x 22.68 um, and sits at the left end of a
+The slice is lane-height, 36.96 x 22.68 um, and sits at the left end of a
 lane. Its three rows alternate R0, MX and R0 as the rows of the lane do, so
 that its rails, wells and tracks meet the row slices on its right.
 
@@ -108,20 +108,30 @@ divider as 21 vertical units joined head to head, the rhigh reference in its
 well band, and a decoupling device. The decoupling devices fill the rest of
 each row.
 
-Five Metal2 risers at the left edge carry VBN, VBNL, VREF, NB and VCKH
+Five Metal2 risers near the left edge carry VBN, VBNL, VREF, NB and VCKH
 between the rows. They run half a stack pitch from the rail via stacks, so
 they cross the rails with pad spacing. Branches to the devices run on Metal3,
 clear of the bias tracks and of the head feed track of the template
-(``head_feed``), over which the tiler will run the Metal3 feed from each D
-pin to its row. Metal4 is used only for the two straps that join the rails of
+(``head_feed``), over which the tiler runs the Metal3 feed from each D pin
+to its row. Metal4 is used only for the two straps that join the rails of
 one net, which sit half a stack pitch from the first two stacks.
+
+Everything inside the frame is drawn one stack pitch (0.96 um) to the right
+of where the first slice had it, which is why the slice is 36.96 um wide and
+not 36.0. The data lane's D pin stubs stand in the Metal2 column next to the
+left edge, at the head feed heights, and the VBN riser crosses those heights
+in rows 1 and 2. At its old place, 0.72 um from the edge, it came 0.14 um
+from the end of a stub, under the 0.21 um of M2.b. A shift of one stack
+pitch keeps every device where it was against the rail via stacks and the
+taps (the design note of the data lane, section Bias slice and the D pins).
 
 The kit's DRC deck, with all rules but density, found nothing in the slice
 alone, nor in an array of a lane (the bias slice and three rows of three
 buffers, R0, MX and R0), the same lane flipped above it, and a second bias
 slice on its left. That array was a probe outside CI, built from this
 generator's GDS with a throw-away KLayout script, and was run on both the
-first 33.6 um slice and the present 36.0 um one.
+first 33.6 um slice and the 36.0 um one that came before the shift for the
+data lane's D pins. The lane itself is now a cell of the sign-off.
 
 Schematic sizing
 ----------------

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bislice import characterise, liberty, ngspice, waveforms
+from bislice import characterise, liberty, liberty_reader, ngspice, waveforms
 from bislice.characterise import CharacterisationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,8 +29,8 @@ def ramp(time, centre, duration, start, end):
 def synthetic(slew=0.03, delay_ns=0.02, rise_ns=0.04, fall_ns=0.025, sense=1, supply_amps=270e-6, pulse_coulombs=0.0,
               input_coulombs=4e-15):
     """A buffer that follows its inputs by delay_ns with straight output ramps, as wrdata would give it."""
-    time = np.arange(0, characterise.STOP_NS * 1e-9, 0.2e-12)
-    first, second = characterise.FIRST_EDGE_NS * 1e-9, characterise.SECOND_EDGE_NS * 1e-9
+    time = np.arange(0, SPEC.stop * 1e-9, 0.2e-12)
+    first, second = (event.time * 1e-9 for event in SPEC.events)
     duration = characterise.ramp_ns(slew) * 1e-9
     low, high = 0.8, 1.2
     inp = ramp(time, first, duration, low, high) + ramp(time, second, duration, 0, low - high)
@@ -97,12 +97,12 @@ def test_capacitance_is_charge_over_swing():
 
 def test_static_power_of_both_states():
     point = characterise.measure(synthetic(supply_amps=270e-6), setup_of(), TT, 0.03, 10, "synthetic")
-    assert point.static[0] == pytest.approx(1.2 * 270e-6, rel=1e-6)
-    assert point.static[1] == pytest.approx(1.2 * 270e-6, rel=1e-6)
+    assert point.static[0,] == pytest.approx(1.2 * 270e-6, rel=1e-6)
+    assert point.static[1,] == pytest.approx(1.2 * 270e-6, rel=1e-6)
 
 
 def test_an_output_still_moving_at_the_window_end_fails_just_past_the_limit():
-    first_window = (characterise.SECOND_EDGE_NS - characterise.FIRST_EDGE_NS + 0.05) * 1e-9
+    first_window = (characterise.SETTLE_NS + 0.05) * 1e-9
     limit = characterise.SETTLED_SHARE * 0.4 / (0.1 * first_window)
     for factor, fails in ((0.9, False), (1.1, True)):
         waves = synthetic()
@@ -152,7 +152,7 @@ def test_bend_just_past_the_limit_adds_points_and_just_inside_does_not():
 
 def sharp_point(setup, corner, slew, load, runs):
     """A point of a table that bends at every scale."""
-    point = characterise.Point(slew, load, static={0: 1.0, 1: 1.0})
+    point = characterise.Point(slew, load, static={(0,): 1.0, (1,): 1.0})
     for pin in SPEC.outputs:
         for direction in (1, 0):
             point.edges[pin, direction] = characterise.Edge(1e-11 * (2 + np.sin(1000 * slew) + np.sin(100 * load)), 1e-11, 0.0)
@@ -296,7 +296,7 @@ def test_one_point_on_the_extracted_buffer(tmp_path):
         assert 5e-12 < edge.delay < 35e-12, f"{pin} {direction}: {edge.delay * 1e12:.2f} ps"
 
     # The tail current is VSW / R_L, about 270 uA at tt
-    assert point.static[0] / 1.2 == pytest.approx(270e-6, rel=0.05)
+    assert point.static[0,] / 1.2 == pytest.approx(270e-6, rel=0.05)
 
 
 # Single CMOS inputs and the converters
@@ -318,7 +318,7 @@ def logic_waves(spec, delays_ns, rise_ns=0.04, fall_ns=0.025, slew=0.03, wrong=(
 
     An output named in wrong moves the other way.
     """
-    first, second, stop = (value * 1e-9 for value in spec.edges)
+    (first, second), stop = (event.time * 1e-9 for event in spec.events), spec.stop * 1e-9
     time = np.arange(0, stop, 0.2e-12)
     duration = characterise.ramp_ns(slew) * 1e-9
     levels = {pin: (0.0, 1.2) for pin in spec.singles} | {pin: (0.8, 1.2) for pair in spec.pairs for pin in pair}
@@ -402,7 +402,7 @@ def test_deck_drives_a_cmos_input_between_the_rails_and_a_pair_between_its_level
 
 def test_deck_of_the_bit_row_ends_at_its_own_window():
     setup = characterise.Setup(BITROW, {"A": list(characterise.RAILS)}, "", (LOGIC_CASES / "bislice_bitrow.spice",), 1)
-    assert BITROW.edges == (1.5, 3.0, 4.5)
+    assert [event.time for event in BITROW.events] == [1.5, 3.0] and BITROW.stop == 4.5
     text = characterise.deck(setup, TT, 0.06, 5)
     assert "va a 0 pwl(0n 0 1.45n 0 1.55n 1.2 2.95n 1.2 3.05n 0)" in text
     assert "tran 0.1p 4.5n 0 5p" in text
@@ -427,15 +427,15 @@ def test_a_garbled_level_fails():
 
 
 def test_leakage_conditions_of_pairs_and_single_inputs():
-    assert characterise.state_condition(SPEC, 1) == "INP&!INN"
-    assert characterise.state_condition(SPEC, 0) == "!INP&INN"
-    assert characterise.state_condition(CONVERTER, 1) == "A"
-    assert characterise.state_condition(CONVERTER, 0) == "!A"
-    assert characterise.state_condition(RESTORER, 0) == "!INP&INN"
+    assert characterise.state_condition(SPEC, (1,)) == "INP&!INN"
+    assert characterise.state_condition(SPEC, (0,)) == "!INP&INN"
+    assert characterise.state_condition(CONVERTER, (1,)) == "A"
+    assert characterise.state_condition(CONVERTER, (0,)) == "!A"
+    assert characterise.state_condition(RESTORER, (0,)) == "!INP&INN"
 
 
 def flat_point(spec, slew, load):
-    point = characterise.Point(slew, load, static={0: 2e-4, 1: 3e-4})
+    point = characterise.Point(slew, load, static={(0,): 2e-4, (1,): 3e-4})
     for pin in spec.outputs:
         for direction in (1, 0):
             point.edges[pin, direction] = characterise.Edge((50 + 10 * direction + slew * 100 + load) * 1e-12,
@@ -462,7 +462,7 @@ def test_liberty_of_the_converter_states_functions_senses_and_states():
 def test_the_bit_row_runs_its_four_points_and_no_more(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: sharp_point_of(BITROW, slew, load))
     slews, loads, found = characterise.characterise_corner(converter_setup(BITROW), TT, tmp_path, 1)
-    assert (slews, loads) == (characterise.BITROW_SLEWS_NS, characterise.BITROW_LOADS_FF)
+    assert (slews, loads) == (characterise.LANE_SLEWS_NS, characterise.LANE_LOADS_FF)
     assert sorted(found) == sorted(itertools.product(slews, loads)) and len(found) == 4
 
 
@@ -473,7 +473,7 @@ def test_the_converters_refine_as_the_buffer_does(monkeypatch, tmp_path):
 
 
 def sharp_point_of(spec, slew, load):
-    point = characterise.Point(slew, load, static={0: 1.0, 1: 1.0})
+    point = characterise.Point(slew, load, static={(0,): 1.0, (1,): 1.0})
     for pin in spec.outputs:
         for direction in (1, 0):
             point.edges[pin, direction] = characterise.Edge(1e-11 * (2 + np.sin(1000 * slew) + np.sin(100 * load)), 1e-11, 0.0)
@@ -514,3 +514,167 @@ def test_liberty_goes_to_the_folder_given(monkeypatch, tmp_path):
     assert written == ["bislice_ss_1p08V_125C.lib", "bislice_tt_1p20V_25C.lib"]
     text = (tmp_path / "lib" / "bislice_tt_1p20V_25C.lib").read_text()
     assert "cell (bislice_bitrow)" in text and 'index_1 ("0.04, 0.16");' in text and 'when : "!A";' in text
+
+
+# The data lane: three single inputs, switched one at a time
+
+LANE_CASES = ROOT / "tests" / "cases" / "characterise_lane"
+LANE = characterise.CELLS["bislice_lane3"]
+LANE_STATES = [(0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 1, 1), (0, 1, 1), (0, 0, 1)]
+
+
+def lane_setup():
+    levels = {pin: list(characterise.RAILS) for pin in LANE.singles}
+    return characterise.Setup(LANE, levels, "", (LANE_CASES / "bislice_lane3.spice",), 88.8 * 22.68)
+
+
+def test_the_lane_bits_move_one_at_a_time():
+    events = LANE.events
+    assert [event.time for event in events] == [1.5, 3.0, 4.5, 6.0, 7.5, 9.0] and LANE.stop == 10.5
+    assert [(event.moved, event.rising) for event in events] == [((0,), 1), ((1,), 1), ((2,), 1),
+                                                                  ((0,), 0), ((1,), 0), ((2,), 0)]
+    assert LANE.times(1) == (3.0, 7.5)
+    assert (LANE.slews, LANE.loads, LANE.refinements) == ((0.04, 0.16), (5.0, 20.0), 0)
+
+
+def test_deck_of_the_lane_has_no_bracketed_node():
+    text = characterise.deck(lane_setup(), TT, 0.06, 5)
+    assert "vd1 d1 0 pwl(0n 0 2.95n 0 3.05n 1.2 7.45n 1.2 7.55n 0)" in text
+    assert "xdut d0 d1 d2 q0 q1 q2 vdd vss bislice_lane3" in text
+    assert "cload_q2 q2 0 5f" in text and "tran 0.1p 10.5n 0 5p" in text
+    assert "wrdata waves.txt v(d0) v(d1) v(d2) v(q0) v(q1) v(q2) i(vvdd) i(vd0) i(vd1) i(vd2)" in text
+    assert not [line for line in text.splitlines() if "[" in line and not line.startswith(("*", ".include"))]
+
+
+def test_ports_that_would_share_a_node_fail():
+    setup = lane_setup()
+    setup.netlists = (LANE_CASES / "clash" / "bislice_lane3.spice",)
+    with pytest.raises(CharacterisationError, match=r"ports D\[0\] and D0 of bislice_lane3 would share the node d0"):
+        characterise.deck(setup, TT, 0.04, 5)
+
+
+def test_a_lane_that_includes_its_slices_needs_no_other_netlist():
+    setup = characterise.read_setup(LANE_CASES / "lane.toml", "bislice_lane3", LANE_CASES, LANE_CASES)
+    assert setup.netlists == (LANE_CASES / "bislice_lane3.spice",)
+    assert setup.levels == {pin: ("0", "vdd") for pin in LANE.singles}
+    assert setup.fixture == "" and setup.area == pytest.approx(88.8 * 22.68)
+
+
+def test_a_missing_include_fails():
+    folder = LANE_CASES / "missing_include"
+    with pytest.raises(CharacterisationError, match=r"includes .*slices\.spice, which does not exist"):
+        characterise.read_setup(LANE_CASES / "lane.toml", "bislice_lane3", folder, folder)
+
+
+def test_a_lane_with_a_fixture_fails():
+    with pytest.raises(CharacterisationError, match="bislice_lane3 holds its own bias slice.* takes no fixture"):
+        characterise.read_setup(LANE_CASES / "fixture.toml", "bislice_lane3", LANE_CASES, LANE_CASES)
+
+
+def lane_waves(delays_ns, follows=None, slew=0.04, bump=None, idle_amps=4.4e-3, high_amps=20e-6):
+    """A lane whose outputs follow their inputs by delays_ns, and whose supply current rises with each high input.
+
+    follows maps an output to another input than its own, and bump adds
+    (output, volts) as a short pulse 0.5 ns after the first edge.
+    """
+    time = np.arange(0, LANE.stop * 1e-9, 0.5e-12)
+    duration = characterise.ramp_ns(slew) * 1e-9
+    columns, inputs = {}, {}
+    for index, (pin,) in enumerate(LANE.groups):
+        rise, fall = (value * 1e-9 for value in LANE.times(index))
+        inputs[pin] = ramp(time, rise, duration, 0, 1.2) + ramp(time, fall, duration, 0, -1.2)
+        columns[f"v({characterise.node(pin)})"] = inputs[pin]
+        columns[f"i(v{characterise.node(pin)})"] = np.zeros_like(time)
+    columns["i(vvdd)"] = -(idle_amps + high_amps * sum(inputs.values()) / 1.2)
+    for pin, related in LANE.follows.items():
+        related = (follows or {}).get(pin, related)
+        index = LANE.inputs.index(related)
+        rise, fall = (value * 1e-9 + delays_ns[pin] * 1e-9 for value in LANE.times(index))
+        value = ramp(time, rise, 0.04e-9 / 0.6, 0, 1.2) + ramp(time, fall, 0.025e-9 / 0.6, 0, -1.2)
+        if bump and bump[0] == pin:
+            value = value + bump[1] * (np.abs(time - LANE.events[0].time * 1e-9 - 0.5e-9) < 10e-12)
+        columns[f"v({characterise.node(pin)})"] = value
+    return waveforms.Waves(Path("synthetic"), time, columns)
+
+
+LANE_DELAYS = {"Q[0]": 0.24, "Q[1]": 0.246, "Q[2]": 0.253}
+
+
+def test_measure_times_each_bit_at_its_own_edge():
+    point = characterise.measure(lane_waves(LANE_DELAYS), lane_setup(), TT, 0.04, 5, "synthetic")
+    assert sorted(point.edges) == [(pin, direction) for pin in LANE.outputs for direction in (0, 1)]
+    for pin, delay in LANE_DELAYS.items():
+        assert point.edges[pin, 1].delay == pytest.approx(delay * 1e-9, abs=0.05e-12)
+        assert point.edges[pin, 0].delay == pytest.approx(delay * 1e-9, abs=0.05e-12)
+        assert point.edges[pin, 1].slew == pytest.approx(40e-12, abs=0.1e-12)
+        assert point.edges[pin, 0].slew == pytest.approx(25e-12, abs=0.1e-12)
+
+
+def test_static_power_of_each_state_before_an_edge():
+    point = characterise.measure(lane_waves(LANE_DELAYS), lane_setup(), TT, 0.04, 5, "synthetic")
+    assert sorted(point.static) == sorted(LANE_STATES)
+    for state in LANE_STATES:
+        assert point.static[state] == pytest.approx(1.2 * (4.4e-3 + 20e-6 * sum(state)), rel=1e-9), state
+
+
+@pytest.mark.parametrize("factor, fails", [(0.9, False), (1.1, True)])
+def test_a_held_output_that_moves_fails_just_past_the_limit(factor, fails):
+    waves = lane_waves(LANE_DELAYS, bump=("Q[2]", factor * characterise.HELD_SHARE * 1.2))
+    if fails:
+        with pytest.raises(CharacterisationError, match=r"output Q\[2\] moves by .* at the edge of D\[0\], though D\[2\]"):
+            characterise.measure(waves, lane_setup(), TT, 0.04, 5, "synthetic")
+    else:
+        characterise.measure(waves, lane_setup(), TT, 0.04, 5, "synthetic")
+
+
+def test_crossed_bits_fail():
+    waves = lane_waves(LANE_DELAYS, follows={"Q[0]": "D[1]", "Q[1]": "D[0]"})
+    with pytest.raises(CharacterisationError, match=r"output Q\[[01]\]"):
+        characterise.measure(waves, lane_setup(), TT, 0.04, 5, "synthetic")
+
+
+def test_leakage_conditions_of_the_lane_name_every_bit():
+    assert characterise.state_condition(LANE, (1, 0, 0)) == "D[0]&!D[1]&!D[2]"
+    assert characterise.state_condition(LANE, (0, 1, 1)) == "!D[0]&D[1]&D[2]"
+    with pytest.raises(ValueError):
+        characterise.state_condition(LANE, (1,))
+
+
+def lane_point(slew, load):
+    point = characterise.Point(slew, load, static={state: (4.4e-3 + 20e-6 * sum(state)) * 1.2 for state in LANE_STATES})
+    for bit, pin in enumerate(LANE.outputs):
+        for direction in (1, 0):
+            point.edges[pin, direction] = characterise.Edge((240 + 6 * bit + 10 * direction + 300 * slew + load) * 1e-12,
+                                                            (20 + load) * 1e-12, 1e-15)
+    point.charges = {(pin, direction): 18e-15 for pin in LANE.inputs for direction in (1, 0)}
+    return point
+
+
+def test_liberty_of_the_lane_has_three_arcs_and_six_states():
+    found = {(slew, load): lane_point(slew, load) for slew in LANE.slews for load in LANE.loads}
+    cell = characterise.liberty_cell(lane_setup(), TT, LANE.slews, LANE.loads, found)
+    pins = {pin.name: pin for pin in cell.pins}
+    assert list(pins) == ["D[0]", "D[1]", "D[2]", "Q[0]", "Q[1]", "Q[2]"]
+    assert [(pins[f"Q[{bit}]"].function, pins[f"Q[{bit}]"].arcs[0].related) for bit in range(3)] == [
+        ("D[0]", "D[0]"), ("D[1]", "D[1]"), ("D[2]", "D[2]")]
+    assert cell.leakage["D[0]&D[1]&!D[2]"] == pytest.approx(1.2 * 4.44e-3 * 1e9)
+    assert len(cell.leakage) == 6
+    # 240 ps, 6 ps for each bit, 10 ps for a rise, 12 ps for 0.04 ns and 5 ps for 5 fF
+    assert pins["Q[2]"].arcs[0].cell_rise.values[0][0] == pytest.approx((240 + 12 + 10 + 12 + 5) * 1e-3)
+
+
+def test_the_lane_runs_its_four_points_and_no_more(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: lane_point(slew, load))
+    slews, loads, found = characterise.characterise_corner(lane_setup(), TT, tmp_path, 1)
+    assert (slews, loads) == (characterise.LANE_SLEWS_NS, characterise.LANE_LOADS_FF) and len(found) == 4
+
+
+def test_the_lane_liberty_reads_back_with_its_buses(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: lane_point(slew, load))
+    assert characterise.main(["bislice_lane3", "--config", str(LANE_CASES / "lane.toml"), "--extracted", str(LANE_CASES),
+                              "--lef", str(LANE_CASES), "--runs", str(tmp_path / "runs"),
+                              "--lib-out", str(tmp_path / "lib")]) == 0
+    library = liberty_reader.read(tmp_path / "lib" / "bislice_tt_1p20V_25C.lib")
+    cell = library.cells["bislice_lane3"]
+    assert sorted(cell.buses) == ["D", "Q"] and list(cell.pins) == ["D[0]", "D[1]", "D[2]", "Q[0]", "Q[1]", "Q[2]"]
+    assert cell.pins["Q[1]"].timing[0].related_pin == "D[1]"

@@ -1,3 +1,4 @@
+import itertools
 import re
 import shutil
 import subprocess
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bislice import liberty_reader
+from bislice import characterise, liberty, liberty_reader, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = {"tt": ROOT / "build" / "lib" / "bislice_tt_1p20V_25C.lib",
@@ -192,3 +193,174 @@ def test_a_report_without_a_total_row_fails():
 
 def test_the_total_row_is_read_in_order():
     assert total_power("Total  -2.5e-05  2.4e-05  9.7e-04  9.69e-04  100.0%\n") == (-2.5e-05, 2.4e-05, 9.7e-04, 9.69e-04)
+
+
+# The lane's leakage carries its own bias slice (review finding C4)
+
+LANE = "bislice_lane3"
+LANE_BITS = 3
+
+# Slices of one bit and the leakage state of each when the bit is high or low
+BIT_SLICES = (("bislice_cmos2cml_1", 1, ("A", "!A")),
+              ("bislice_cmlbuf_1", 3, ("INP&!INN", "!INP&INN")),
+              ("bislice_cml2cmos_1", 1, ("INP&!INN", "!INP&INN")))
+BIAS_NETLIST = ROOT / "build" / "extracted" / "bislice_bias.spice"
+
+# What a lane state draws beyond its fifteen slices must be the bias slice's
+# own supply power within this share, which a lane without its bias slice
+# (nothing) or with it twice (double) misses either way.
+BIAS_BAND = 0.2
+
+BIAS_DECK = """* bislice_bias alone at {corner}: the supply current of its operating point
+{models}
+.include "{netlist}"
+vvdd vdd 0 {vdd}
+xbias vbn vbnl vdd 0 bislice_bias
+.control
+op
+let bias_supply_current = -i(vvdd)
+echo "bias_supply_current = $&bias_supply_current"
+.endc
+.end
+"""
+
+
+class LeakageError(RuntimeError):
+    pass
+
+
+def lane_state(when):
+    """The levels of D[0] to D[2] in a lane leakage state, which must name one state of the three bits."""
+    function = liberty_reader.Function(when)
+    pins = [f"D[{bit}]" for bit in range(LANE_BITS)]
+    if sorted(function.pins) != sorted(pins):
+        raise LeakageError(f"lane leakage state {when!r} does not name each of {', '.join(pins)}")
+    states = [levels for levels in itertools.product((0, 1), repeat=LANE_BITS)
+              if function.evaluate(dict(zip(pins, levels)))]
+    if len(states) != 1:
+        raise LeakageError(f"lane leakage state {when!r} holds {len(states)} states of the bits, not one")
+    return states[0]
+
+
+def slices_leakage(cells, levels):
+    """What the lane's fifteen slices draw in a state of its bits, by their own Liberty, in the library's unit."""
+    total = 0.0
+    for level in levels:
+        for name, count, (high, low) in BIT_SLICES:
+            if name not in cells:
+                raise LeakageError(f"the library has no {name}; run make lib")
+            states = cells[name].leakage
+            when = high if level else low
+            if when not in states:
+                raise LeakageError(f"{name} has no leakage state {when!r}")
+            total += count * states[when]
+    return total
+
+
+def bias_problems(library, bias_watts):
+    """Each lane state whose excess over its slices is not the bias slice's own power within BIAS_BAND."""
+    cells = library.cells
+    if LANE not in cells:
+        raise LeakageError(f"{library.path} has no {LANE}; the characterisation of the lane must write it")
+    states = cells[LANE].leakage
+    if not states:
+        raise LeakageError(f"{library.path}: {LANE} has no leakage state")
+    problems = []
+    for when, value in states.items():
+        excess = (value - slices_leakage(cells, lane_state(when))) * library.units["leakage"]
+        if abs(excess / bias_watts - 1) > BIAS_BAND:
+            problems.append(f"{when}: {excess * 1e6:.1f} uW over the slices, the bias slice {bias_watts * 1e6:.1f} uW")
+    return problems
+
+
+def bias_power(corner, folder, netlist=BIAS_NETLIST):
+    """VDD times the supply current of the extracted bias slice's operating point, in W."""
+    if not netlist.is_file():
+        raise LeakageError(f"no extracted bias slice at {netlist}; run make extract")
+    deck = BIAS_DECK.format(corner=corner.name, models="\n".join(characterise.model_lines(corner)),
+                            netlist=netlist, vdd=corner.vdd)
+    figures = ngspice.run(deck, folder, ["bias_supply_current"], f"bias slice at {corner.name}")
+    return corner.vdd * figures["bias_supply_current"]
+
+
+@pytest.mark.parametrize("corner", characterise.read_corners(ROOT / "signoff" / "bislice.limits.toml"),
+                         ids=lambda corner: corner.name)
+def test_lane_leakage_carries_its_bias_slice(corner, tmp_path):
+    assert LIBRARIES[corner.name] == corner.lib
+    library = liberty_reader.read(corner.lib)
+    bias_watts = bias_power(corner, tmp_path)
+
+    # The bias slice's current by hand: 412 uA at tt and 311 uA at ss (review finding C4)
+    assert bias_watts / corner.vdd == pytest.approx({"tt": 412e-6, "ss": 311e-6}[corner.name], rel=0.1)
+    assert bias_problems(library, bias_watts) == []
+
+
+# Own cases: a lane written by the characteriser's writer over slices with known leakage
+
+CASE_SLICES = {"bislice_cmos2cml_1": ((325e3, "A"), (325e3, "!A")),
+               "bislice_cmlbuf_1": ((325e3, "INP&!INN"), (325e3, "!INP&INN")),
+               "bislice_cml2cmos_1": ((314e3, "INP&!INN"), (269e3, "!INP&INN"))}
+CASE_BIAS_NW = 495e3
+
+
+def case_library(tmp_path, bias_share=1.0, states=None):
+    cells = [liberty.Cell(name, 1.0, [], {when: value for value, when in pair}) for name, pair in CASE_SLICES.items()]
+    lane = {}
+    for levels in states or [(0, 0, 0), (1, 0, 0), (1, 1, 1)]:
+        when = characterise.state_condition(characterise.CELLS[LANE], levels)
+        slices = sum(count * CASE_SLICES[name][1 - level][0] for level in levels for name, count, _ in BIT_SLICES)
+        lane[when] = slices + bias_share * CASE_BIAS_NW
+    cells.append(liberty.Cell(LANE, 2014.0, [], lane))
+    path = tmp_path / "case.lib"
+    path.write_text(liberty.render("case", 1.2, 25, cells, "tests/test_liberty_power.py", ["none"], "tt"))
+    return liberty_reader.read(path)
+
+
+def test_a_lane_with_its_bias_slice_passes(tmp_path):
+    assert bias_problems(case_library(tmp_path), CASE_BIAS_NW * 1e-9) == []
+
+
+@pytest.mark.parametrize("share, fails", [(0.0, True), (2.0, True), (1 - 1.01 * BIAS_BAND, True), (1 + 1.01 * BIAS_BAND, True),
+                                          (1 - 0.99 * BIAS_BAND, False), (1 + 0.99 * BIAS_BAND, False)])
+def test_a_lane_without_its_bias_slice_or_with_it_twice_fails(tmp_path, share, fails):
+    problems = bias_problems(case_library(tmp_path, share), CASE_BIAS_NW * 1e-9)
+    assert len(problems) == (3 if fails else 0), problems
+
+
+def test_each_state_takes_the_slices_of_its_own_bits(tmp_path):
+    """The cml2cmos draws 45 uW more high than low, so states read with their bits reversed miss by 135 uW."""
+    library = case_library(tmp_path)
+    assert bias_problems(library, CASE_BIAS_NW * 1e-9) == []
+    high = library.cells[LANE].leakage["D[0]&D[1]&D[2]"]
+    low = library.cells[LANE].leakage["!D[0]&!D[1]&!D[2]"]
+    assert high - low == pytest.approx(3 * 45e3)
+    assert slices_leakage(library.cells, (1, 1, 1)) - slices_leakage(library.cells, (0, 0, 0)) == pytest.approx(3 * 45e3)
+
+
+@pytest.mark.parametrize("when, message", [("D[0]&!D[1]", "does not name each of"), ("D[0]&D[1]&D[2]|!D[0]&D[1]&D[2]", "holds 2 states"),
+                                           ("D[0]&D[1]&D[3]", "does not name each of")])
+def test_a_lane_state_that_is_not_one_state_fails(when, message):
+    with pytest.raises(LeakageError, match=message):
+        lane_state(when)
+
+
+def test_a_library_without_the_lane_fails(tmp_path):
+    library = case_library(tmp_path)
+    del library.cells[LANE]
+    with pytest.raises(LeakageError, match="has no bislice_lane3"):
+        bias_problems(library, CASE_BIAS_NW * 1e-9)
+
+
+def test_a_slice_without_the_state_fails(tmp_path):
+    library = case_library(tmp_path)
+    del library.cells["bislice_cml2cmos_1"].leakage["INP&!INN"]
+    with pytest.raises(LeakageError, match="bislice_cml2cmos_1 has no leakage state 'INP&!INN'"):
+        bias_problems(library, CASE_BIAS_NW * 1e-9)
+    del library.cells["bislice_cmlbuf_1"]
+    with pytest.raises(LeakageError, match="the library has no bislice_cmlbuf_1"):
+        bias_problems(library, CASE_BIAS_NW * 1e-9)
+
+
+def test_a_missing_bias_netlist_fails(tmp_path):
+    with pytest.raises(LeakageError, match="no extracted bias slice"):
+        bias_power(characterise.read_corners(ROOT / "signoff" / "bislice.limits.toml")[0], tmp_path, tmp_path / "none.spice")

@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from bislice import liberty_reader, splice
+from bislice import liberty, liberty_reader, splice
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "splice"
@@ -199,3 +199,46 @@ def test_the_project_library_splices_into_itself_unchanged_but_for_the_note(tmp_
     text = splice.spliced_text(library, library, "bislice_cmlbuf_1")
     note = "/* bislice_cmlbuf_1 spliced in by bislice.splice from lib/bislice_tt_1p20V_25C.lib */\n"
     assert text.replace(note, "", 1) == library.read_text()
+
+
+# Buses and their types
+
+def bus_library(folder, corner, width):
+    """A library of an inverter and a lane whose bus D has width bits, by the characteriser's writer."""
+    cells = [liberty.Cell("case_inv_1", 2.0, [liberty.Pin("A", "input", capacitance=1.0)]),
+             liberty.Cell("case_lane", 9.0, [liberty.Pin(f"D[{bit}]", "input", capacitance=18.0) for bit in range(width)])]
+    path = folder / f"{corner}.lib"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(liberty.render(corner, 1.2, 25, cells, "tests/test_splice.py", ["none"], corner.removeprefix("case_")))
+    return path
+
+
+def bus_corners(tmp_path, clean_width=2, new_width=3):
+    for name in CORNERS:
+        bus_library(tmp_path / "clean", name, clean_width)
+        bus_library(tmp_path / "new", name, new_width)
+    return corners(tmp_path / "clean", tmp_path / "new", tmp_path / "out")
+
+
+def test_a_bus_type_that_only_the_new_library_has_comes_along(tmp_path):
+    splice.splice("case_lane", bus_corners(tmp_path))
+    library = liberty_reader.read(tmp_path / "out" / "case_tt.lib")
+    assert sorted(library.types) == ["bus_1_0", "bus_2_0"]
+    assert list(library.cells["case_lane"].pins) == ["D[0]", "D[1]", "D[2]"]
+    assert library.cells["case_lane"].buses["D"].bits == ["D[2]", "D[1]", "D[0]"]
+
+
+def test_a_bus_type_of_the_same_name_and_another_range_fails_and_writes_nothing(tmp_path):
+    found = bus_corners(tmp_path, clean_width=3)
+    for clean, _, _ in found:
+        clean.write_text(clean.read_text().replace("    downto : true;\n", "    downto : false;\n", 1))
+    with pytest.raises(splice.SpliceError, match=r"type bus_2_0 of .*new/case_tt.lib differs from that of .*clean/case_tt.lib"):
+        splice.splice("case_lane", found)
+    assert written(tmp_path / "out") == []
+
+
+def test_a_lane_splices_into_its_own_library_unchanged_but_for_the_note(tmp_path):
+    found = bus_corners(tmp_path, clean_width=3)
+    clean = found[0][0]
+    text = splice.spliced_text(clean, tmp_path / "new" / "case_tt.lib", "case_lane")
+    assert re.sub(r"/\* case_lane spliced in .*\*/\n", "", text) == clean.read_text()

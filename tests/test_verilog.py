@@ -1,3 +1,4 @@
+import itertools
 import re
 import shutil
 import subprocess
@@ -65,7 +66,7 @@ def fixture_models(tmp_path_factory):
 def test_reader_reads_the_fixture():
     library = liberty_reader.read(FIXTURE_TT)
     assert library.name == "fixture_tt_1p20V_25C"
-    assert library.units == {"time": 1e-9, "capacitance": 1e-15}
+    assert library.units == {"time": 1e-9, "capacitance": 1e-15, "leakage": 1e-9}
     assert list(library.cells) == FIXTURE_CELLS
     buffer = library.cells["bislice_cmlbuf_1"]
     assert buffer.area == 61.6896
@@ -482,10 +483,33 @@ def run(command, folder, label):
     return output
 
 
-def driver(cell, pin):
-    """The bench net on an input: a P and N pair switch together, as the configuration's legal says."""
-    partner = cell.pins.get(pin[:-1] + "P") if pin.endswith("N") else None
-    return "~clock" if partner is not None and partner.direction == "input" else "clock"
+def prbs5():
+    """The 31 bits of the PRBS-5 sequence x^5 + x^3 + 1."""
+    state, bits = 0b11111, []
+    for _ in range(31):
+        bits.append(state & 1)
+        state = (state >> 1) | (((state >> 0) ^ (state >> 2)) & 1) << 4
+    return bits
+
+
+PATTERN = prbs5()
+
+# Each bit of a bus gets the pattern shifted by this many slots for each
+# place, so that no two bits of a bench switch alike.
+BIT_SHIFT = 10
+
+
+def driver(item, pin):
+    """The bench's stream on an input, and whether the input takes it inverted.
+
+    A P and N pair switch together on the clock, as the configuration's legal
+    says. Each bit of a bus has a stream of its own, so crossed bits show.
+    """
+    for bus in item.cell.buses.values():
+        if pin in bus.bits:
+            return f"{item.instance}_{verilog.identifier(pin)}", False
+    partner = item.cell.pins.get(pin[:-1] + "P") if pin.endswith("N") else None
+    return "clock", partner is not None and partner.direction == "input"
 
 
 def device(instance, module, library, name, delays_from=None):
@@ -496,7 +520,55 @@ def device(instance, module, library, name, delays_from=None):
         for arc in arcs.values():
             overrides[arc.rise_name] = arc.rise
             overrides[arc.fall_name] = arc.fall
+        paths, _ = verilog.bus_paths(library.cells[name], list(arcs.values()))
+        overrides.update({path.name: path.delay for path in paths})
     return Device(instance, module, library.cells[name], arcs, overrides)
+
+
+def streams(devices, slots):
+    """{stream: its level before the first slot and in each slot}. The clock toggles in every slot."""
+    found = {"clock": [0] + [1 - slot % 2 for slot in range(slots)]}
+    for item in devices:
+        for bus in item.cell.buses.values():
+            if bus.direction != "input":
+                continue
+            for place, bit in enumerate(reversed(bus.bits)):
+                shift = BIT_SHIFT * (place + 1)
+                found[driver(item, bit)[0]] = [PATTERN[(slot + shift) % len(PATTERN)] for slot in range(-1, slots)]
+    return found
+
+
+def used(cell, pin):
+    return any(pin in Function(other.function).pins for other in cell.pins.values()
+               if other.direction == "output" and other.function)
+
+
+def connections(item):
+    """The instance's port connections and the bench's declarations for them."""
+    found, declared, done = [], [], set()
+    for name, pin in item.cell.pins.items():
+        bus = next((bus for bus in item.cell.buses.values() if name in bus.bits), None)
+        port = bus.name if bus else name
+        if port in done:
+            continue
+        done.add(port)
+        if pin.direction == "output":
+            width = f"[{bus.bit_from}:{bus.bit_to}] " if bus else ""
+            declared.append(f"  wire {width}{item.instance}_{port};")
+            found.append(f".{port}({item.instance}_{port})")
+        elif bus:
+            found.append(f".{port}({{{', '.join(driver(item, bit)[0] for bit in bus.bits)}}})")
+        else:
+            stream, inverted = driver(item, name)
+            net = "~" * inverted + stream if used(item.cell, name) else "1'bz"
+            found.append(f".{port}({net})")
+    return found, declared
+
+
+def output_net(item, output):
+    """The bench's net of an output, a bit of a vector for a bus bit."""
+    match = re.fullmatch(r"(\w+)\[(\d+)\]", output)
+    return f"{item.instance}_{match[1]}[{match[2]}]" if match else f"{item.instance}_{output}"
 
 
 def pulse_width(devices):
@@ -511,57 +583,54 @@ def pulse_width(devices):
 
 def bench(devices, half_period, pulses, periods=20):
     ns = verilog.nanoseconds
-    lines = ["`timescale 1ns/1fs", "module bench;", "  reg clock;"]
+    levels = streams(devices, 2 * periods)
+    lines = ["`timescale 1ns/1fs", "module bench;", *(f"  reg {name};" for name in levels)]
     for item in devices:
-        connections = []
-        for name, pin in item.cell.pins.items():
-            if pin.direction == "output":
-                lines.append(f"  wire {item.instance}_{name};")
-                connections.append(f".{name}({item.instance}_{name})")
-            else:
-                used = any(name in Function(other.function).pins for other in item.cell.pins.values()
-                           if other.direction == "output" and other.function)
-                net = driver(item.cell, name) if used else "1'bz"
-                connections.append(f".{name}({net})")
+        found, declared = connections(item)
+        lines += declared
         override = ", ".join(f".{key}({ns(value)})" for key, value in item.overrides.items())
         lines.append(f"  {item.module} {'#(' + override + ') ' if override else ''}"
-                     f"{item.instance} ({', '.join(connections)});")
+                     f"{item.instance} ({', '.join(found)});")
         for name in item.arcs:
-            net = f"{item.instance}_{name}"
+            net = output_net(item, name)
             lines.append(f"  always @({net}) $display(\"out {item.instance} {name} %.6f %b\", $realtime, {net});")
-    lines += ["  always @(clock) $display(\"in %.6f %b\", $realtime, clock);",
-              "  initial begin",
-              "    clock = 1'b0;",
+    lines += [f"  always @({name}) $display(\"in {name} %.6f %b\", $realtime, {name});" for name in levels]
+    lines += ["  initial begin", *(f"    {name} = 1'b{values[0]};" for name, values in levels.items()),
               f"    #{SETTLE_NS:.6f};"]
     for item in devices:
-        for name in item.arcs:
-            net = f"{item.instance}_{name}"
-            lines.append(f"    $display(\"start {item.instance} {name} %b %b\", {net}, clock);")
-    # the rate clock, then pulses high and low
-    lines.append(f"    repeat ({2 * periods}) #{ns(half_period)} clock = ~clock;")
+        for name, arc in item.arcs.items():
+            stream = driver(item, arc.related)[0]
+            lines.append(f"    $display(\"start {item.instance} {name} %b %b\", {output_net(item, name)}, {stream});")
+
+    # the streams at the rate, then pulses high and low on all of them
+    for slot in range(1, 2 * periods + 1):
+        changes = " ".join(f"{name} = 1'b{values[slot]};" for name, values in levels.items()
+                           if values[slot] != values[slot - 1])
+        lines.append(f"    #{ns(half_period)}{' ' + changes if changes else ';'}")
+    flip = " ".join(f"{name} = ~{name};" for name in levels)
     if pulses:
         lines += ["    #1;",
-                  f"    repeat (2) begin clock = ~clock; #{ns(pulses)} clock = ~clock; #0.5; end",
-                  "    clock = ~clock; #0.5;",
-                  f"    repeat (2) begin clock = ~clock; #{ns(pulses)} clock = ~clock; #0.5; end"]
+                  f"    repeat (2) begin {flip} #{ns(pulses)} {flip} #0.5; end",
+                  f"    {flip} #0.5;",
+                  f"    repeat (2) begin {flip} #{ns(pulses)} {flip} #0.5; end"]
     lines += ["    #1 $display(\"done\");", "    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
 
 IGNORED = re.compile(r"^(- |\S+:\d+: \$finish called at |\s*$)")
 TIME = r"(\d+\.\d{6})"
-INPUT_LINE = re.compile(rf"in {TIME} ([01])")
-OUTPUT_LINE = re.compile(rf"out (\w+) (\w+) {TIME} ([01xz])")
-START_LINE = re.compile(r"start (\w+) (\w+) ([01xz]) ([01])")
+INPUT_LINE = re.compile(rf"in (\w+) {TIME} ([01])")
+OUTPUT_LINE = re.compile(rf"out (\w+) (\S+) {TIME} ([01xz])")
+START_LINE = re.compile(r"start (\w+) (\S+) ([01xz]) ([01])")
 
 
 def check_edges(log, devices):
     """Problems of the run: every output has one edge for each edge of its input, late by its delay."""
     problems = []
-    inputs, outputs, starts, done = [], {}, {}, False
+    inputs, outputs, starts, done = {}, {}, {}, False
     for line in log.splitlines():
         if match := INPUT_LINE.fullmatch(line):
-            inputs.append((round(float(match[1]) * 1e6), int(match[2])))
+            inputs.setdefault(match[1], []).append((round(float(match[2]) * 1e6), int(match[3])))
         elif match := OUTPUT_LINE.fullmatch(line):
             outputs.setdefault((match[1], match[2]), []).append((round(float(match[3]) * 1e6), match[4]))
         elif match := START_LINE.fullmatch(line):
@@ -573,15 +642,15 @@ def check_edges(log, devices):
     if not done:
         problems.append("the bench did not finish")
     settle = round(SETTLE_NS * 1e6)
-    edges = [(time, value) for time, value in inputs if time >= settle]
     for item in devices:
         for output, arc in item.arcs.items():
             key = (item.instance, output)
             function = Function(item.cell.pins[output].function)
-            inverted = driver(item.cell, arc.related) == "~clock"
+            stream, inverted = driver(item, arc.related)
+            edges = [(time, value) for time, value in inputs.get(stream, []) if time >= settle]
 
-            def expected(clock):
-                return function.evaluate({arc.related: clock ^ inverted})
+            def expected(level):
+                return function.evaluate({arc.related: level ^ inverted})
             start = starts.get(key)
             if start is None or start[0] != str(expected(int(start[1]))):
                 problems.append(f"{item.instance}.{output} starts at {start and start[0]}")
@@ -593,9 +662,9 @@ def check_edges(log, devices):
             if len(changes) != len(edges):
                 problems.append(f"{item.instance}.{output}: {len(changes)} output edges for {len(edges)} input edges")
                 continue
-            for number, ((start_time, clock), (time, value)) in enumerate(zip(edges, changes)):
+            for number, ((start_time, level), (time, value)) in enumerate(zip(edges, changes)):
                 value = int(value)
-                if value != expected(clock):
+                if value != expected(level):
                     problems.append(f"{item.instance}.{output} edge {number} goes to {value}")
                     continue
                 delay = arc.rise if value else arc.fall
@@ -613,7 +682,7 @@ def synthetic_log(lags, start="0", finish=True, extra=""):
     for number, lag in enumerate(lags):
         time = 1000000 + 50000 * (number + 1)
         clock, value = 1 - clock, 1 - value
-        lines.append(f"in {verilog.nanoseconds(time)} {clock}")
+        lines.append(f"in clock {verilog.nanoseconds(time)} {clock}")
         if lag is not None:
             lines.append(f"out dut Y {verilog.nanoseconds(time + lag)} {value}")
     lines.append(extra)
@@ -650,7 +719,8 @@ def test_check_edges_counts_edges():
     (lambda rise, fall: synthetic_log([fall, rise], start="x"), "dut.Y starts at x"),
     (lambda rise, fall: re.sub(r"^(out .*) 1$", r"\1 x", synthetic_log([fall, rise]), flags=re.M),
      "dut.Y goes unknown"),
-    (lambda rise, fall: synthetic_log([fall, rise]).replace("in 1.050000 1", "in 1.05 1"), "unread line 'in 1.05 1'"),
+    (lambda rise, fall: synthetic_log([fall, rise]).replace("in clock 1.050000 1", "in clock 1.05 1"),
+     "unread line 'in clock 1.05 1'"),
     (lambda rise, fall: "", "the bench did not finish"),
 ])
 def test_check_edges_fails_a_broken_run(log, problem):
@@ -835,12 +905,15 @@ LOGIC_CELLS = ["bislice_cmos2cml_1", "bislice_cml2cmos_1", "bislice_bitrow"]
 # Rise and fall delays of the synthetic tables at no slew and no load, in ps.
 # Each arc's differ, and so do OUTN's of OUTP's, so a swap shows.
 LOGIC_DELAYS_PS = {("bislice_cmos2cml_1", "OUTP"): (60, 72), ("bislice_cmos2cml_1", "OUTN"): (78, 66),
-                   ("bislice_cml2cmos_1", "Y"): (140, 118), ("bislice_bitrow", "Y"): (290, 250)}
+                   ("bislice_cml2cmos_1", "Y"): (140, 118), ("bislice_bitrow", "Y"): (290, 250),
+                   ("bislice_lane3", "Q[0]"): (240, 252), ("bislice_lane3", "Q[1]"): (246, 259),
+                   ("bislice_lane3", "Q[2]"): (253, 265)}
 LOGIC_SS_SCALE = 1.45
 
 
 def logic_point(spec, slew, load, scale):
-    point = characterise.Point(slew, load, static={0: 3.0e-4, 1: 3.1e-4})
+    point = characterise.Point(slew, load, static={(level,) * len(spec.groups): 3.0e-4 + 1e-5 * level
+                                                   for level in (0, 1)})
     for pin in spec.outputs:
         for direction, base in zip((1, 0), LOGIC_DELAYS_PS[spec.name, pin]):
             delay = scale * (base + 300 * slew + 0.9 * load) * 1e-12
@@ -849,14 +922,12 @@ def logic_point(spec, slew, load, scale):
     return point
 
 
-@pytest.fixture(scope="module")
-def logic_views(tmp_path_factory):
+def synthetic_views(folder, names):
     """Liberty at tt and ss from the characteriser's own writer on synthetic points, and the models of it."""
-    folder = tmp_path_factory.mktemp("logic")
     libraries = {}
     for corner, vdd, temp, scale in (("tt", 1.2, 25, 1.0), ("ss", 1.08, 125, LOGIC_SS_SCALE)):
         cells = []
-        for name in LOGIC_CELLS:
+        for name in names:
             spec = characterise.CELLS[name]
             setup = characterise.Setup(spec, {}, "", (), 75.6)
             found = {(slew, load): logic_point(spec, slew, load, scale) for slew in spec.slews for load in spec.loads}
@@ -864,10 +935,15 @@ def logic_views(tmp_path_factory):
         libraries[corner] = folder / f"logic_{corner}.lib"
         libraries[corner].write_text(liberty.render(f"logic_{corner}", vdd, temp, cells, generator="tests/test_verilog.py",
                                                     sources=["synthetic points"], corner=corner))
-    for name in LOGIC_CELLS:
+    for name in names:
         schematic.write(CIRCUITS[name], folder / f"{name}.cdl")
-    verilog.generate(LOGIC_CELLS, libraries["tt"], folder / "models", str(folder / "{cell}.cdl"), [libraries["ss"]])
+    verilog.generate(names, libraries["tt"], folder / "models", str(folder / "{cell}.cdl"), [libraries["ss"]])
     return {corner: liberty_reader.read(path) for corner, path in libraries.items()}, folder / "models"
+
+
+@pytest.fixture(scope="module")
+def logic_views(tmp_path_factory):
+    return synthetic_views(tmp_path_factory.mktemp("logic"), LOGIC_CELLS)
 
 
 def test_converter_models_follow_their_functions(logic_views):
@@ -961,3 +1037,240 @@ def test_icarus_specify_applies_the_converter_path_delays(logic_views, tmp_path)
     assert len(problems) == 40 and all(" late by " in problem for problem in problems)
     rise = values["RISE_INP_Y"]
     assert f"slow.Y rise 0 late by {rise + 5000} fs, Liberty {rise} fs" in problems
+
+
+# the data lane, whose bits are buses
+
+LANE = "bislice_lane3"
+
+
+@pytest.fixture(scope="module")
+def lane_views(tmp_path_factory):
+    return synthetic_views(tmp_path_factory.mktemp("lane"), [LANE])
+
+
+def test_lane_model_has_vector_ports(lane_views):
+    _, models = lane_views
+    text = (models / f"{LANE}.v").read_text()
+    assert re.search(r"module bislice_lane3 \(\n    input wire \[2:0\] D,\n    output reg \[2:0\] Q\n"
+                     r"`ifdef USE_POWER_PINS\n    , inout wire VDD\n    , inout wire VSS\n`endif\n\);", text)
+    for bit in range(3):
+        assert f"always @(posedge D[{bit}]) Q[{bit}] <= #(RISE_D{bit}_Q{bit}) D[{bit}];" in text
+        assert f"always @(negedge D[{bit}]) Q[{bit}] <= #(FALL_D{bit}_Q{bit}) D[{bit}];" in text
+    assert "(D => Q) = PATH_D_Q;" in text and "[" not in text[text.index("  specify\n"):]
+    assert "// A bus has one path in the specify block" in text
+
+
+def test_lane_delays_equal_the_liberty_entries_bit_by_bit(lane_views):
+    libraries, models = lane_views
+    tt = libraries["tt"]
+    values = parameters((models / f"{LANE}.v").read_text())
+    for bit in range(3):
+        for edge, table in (("RISE", "cell_rise"), ("FALL", "cell_fall")):
+            assert values[f"{edge}_D{bit}_Q{bit}"] == entry_fs(tt, LANE, f"Q[{bit}]", table, 0, 1)
+    # 0.04 ns and 20 fF: Q[1]'s rise of 246 ps at no slew and load, plus 12 ps and 18 ps
+    assert values["RISE_D1_Q1"] == 276000
+    assert values["PATH_D_Q"] == min(value for name, value in values.items() if name != "PATH_D_Q") == 270000
+
+
+def test_lane_models_of_both_corners_agree_in_pins(lane_views):
+    libraries, _ = lane_views
+    for corner in ("tt", "ss"):
+        cell = libraries[corner].cells[LANE]
+        assert [(bus.name, bus.direction, bus.bit_from, bus.bit_to) for bus in cell.buses.values()] == [
+            ("D", "input", 2, 0), ("Q", "output", 2, 0)]
+        assert [cell.pins[f"Q[{bit}]"].timing[0].related_pin for bit in range(3)] == ["D[0]", "D[1]", "D[2]"]
+
+
+def lane_devices(libraries, corner, instance="lane", module=LANE):
+    other = libraries["ss"] if corner == "ss" else None
+    return [device(instance, module, libraries["tt"], LANE, other)]
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_lane_model_passes_every_edge(lane_views, tmp_path, corner, simulator):
+    libraries, models = lane_views
+    assert transport(lane_devices(libraries, corner), [models / f"{LANE}.v"], corner, simulator, tmp_path) == []
+
+
+def test_each_bit_of_the_lane_bench_has_its_own_sequence(lane_views):
+    libraries, _ = lane_views
+    levels = streams(lane_devices(libraries, "tt"), 40)
+    bits = [levels[f"lane_D{bit}"] for bit in range(3)]
+    edges = [{slot for slot in range(1, 41) if values[slot] != values[slot - 1]} for values in bits]
+    assert all(len(found) >= 15 for found in edges)
+    assert all(first != second for first, second in itertools.combinations(edges, 2))
+    # a one-slot pulse on every bit, so each is driven at the rate
+    assert all(any(values[slot - 1] != values[slot] != values[slot + 1] for slot in range(1, 40)) for values in bits)
+
+
+def crossed(text):
+    """Q[0] and Q[1] each following the other's input."""
+    text = re.sub(r"Q\[0\] (<?=)", r"Q[9] \1", text)
+    text = re.sub(r"Q\[1\] (<?=)", r"Q[0] \1", text)
+    return text.replace("Q[9]", "Q[1]")
+
+
+@pytest.mark.parametrize("simulator", SIMULATORS)
+def test_planted_crossed_lane_model_fails(lane_views, tmp_path, simulator):
+    libraries, models = lane_views
+    module = "bislice_lane3_crossed"
+    text = planted(models / f"{LANE}.v", module, crossed)
+    assert "always @(posedge D[0]) Q[1] <= #(RISE_D0_Q0) D[0];" in text
+    assert "always @(posedge D[1]) Q[0] <= #(RISE_D1_Q1) D[1];" in text
+    (tmp_path / f"{module}.v").write_text(text)
+    problems = transport(lane_devices(libraries, "tt", "crossed", module), [tmp_path / f"{module}.v"], "tt",
+                         simulator, tmp_path / "run")
+    for bit in (0, 1):
+        assert [problem for problem in problems if problem.startswith(f"crossed.Q[{bit}]")], problems
+    assert not [problem for problem in problems if problem.startswith("crossed.Q[2]")], problems
+
+
+def test_icarus_specify_applies_the_lane_path_delay(lane_views, tmp_path):
+    """A bus path 10 ps slower than every bit fails with -gspecify only, so that simulator reads the path."""
+    libraries, models = lane_views
+    values = parameters((models / f"{LANE}.v").read_text())
+    slowest = max(values.values())
+    module = "bislice_lane3_slow_path"
+    text = planted(models / f"{LANE}.v", module, lambda text: text.replace(
+        f"parameter real PATH_D_Q = {verilog.nanoseconds(values['PATH_D_Q'])};",
+        f"parameter real PATH_D_Q = {verilog.nanoseconds(slowest + 10000)};"))
+    (tmp_path / f"{module}.v").write_text(text)
+    devices = lane_devices(libraries, "tt", "slow", module)
+    sources = [tmp_path / f"{module}.v"]
+    assert transport(devices, sources, "tt", "icarus", tmp_path / "plain") == []
+    problems = transport(devices, sources, "tt", "icarus-specify", tmp_path / "specify")
+    assert problems and all(" late by " in problem for problem in problems), problems
+    assert {problem.split()[0] for problem in problems} == {"slow.Q[0]", "slow.Q[1]", "slow.Q[2]"}
+
+
+def test_signoff_reading_sees_the_lane_path(lane_views):
+    require("iverilog")
+    libraries, models = lane_views
+    text = preprocessed(models / f"{LANE}.v")
+    assert "(D => Q) = PATH_D_Q;" in text
+    entries = [value for corner in libraries.values() for bit in range(3)
+               for table in ("cell_rise", "cell_fall")
+               for row in corner.cells[LANE].pins[f"Q[{bit}]"].timing[0].tables[table].values for value in row]
+    assert min(entries) * 1e6 <= parameters(text)["PATH_D_Q"] <= max(entries) * 1e6
+
+
+def test_lane_arcs_that_cross_bits_fail(lane_views):
+    libraries, _ = lane_views
+    tt = libraries["tt"]
+    arcs = verilog.cell_arcs(tt, LANE)
+    crossed_arc = verilog.Arc("D[1]", "Q[0]", 1, 2, 0.04e-9, 20e-15)
+    with pytest.raises(GeneratorError, match=r"arc from D\[1\] to Q\[0\] does not run bit to bit"):
+        verilog.bus_paths(tt.cells[LANE], [crossed_arc, *arcs[1:]])
+    with pytest.raises(GeneratorError, match=r"only Q\[1\], Q\[2\] of bus Q have arcs from D"):
+        verilog.bus_paths(tt.cells[LANE], arcs[1:])
+
+
+# Liberty buses
+
+def lane_text(lane_views):
+    libraries, _ = lane_views
+    return libraries["tt"].path.read_text()
+
+
+def without_group(text, opening):
+    """The text less the group whose first line is opening, up to its closing brace at the same indent."""
+    start = text.index(opening)
+    indent = opening[:len(opening) - len(opening.lstrip())]
+    end = text.index(f"\n{indent}}}\n", start) + len(indent) + 3
+    return text[:start] + text[end:]
+
+
+def test_bus_bits_stand_in_bus_groups_of_a_declared_type(lane_views):
+    text = lane_text(lane_views)
+    assert "  type (bus_2_0) {\n    base_type : array;\n    data_type : bit;\n    bit_width : 3;\n" \
+           "    bit_from : 2;\n    bit_to : 0;\n    downto : true;\n  }\n" in text
+    assert "    bus (D) {\n      bus_type : bus_2_0;\n      direction : input;\n      pin (D[0]) {\n" in text
+    assert not re.search(r"^    pin \(\w+\[", text, re.M)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("pin (D[2])", "pin (D[3])", 1), r"pin D\[3\] is not a bit of bus D, whose bits are D\[2\] to D\[0\]"),
+    (lambda text: text.replace("pin (D[0])", "pin (D0)", 1), r"pin D0 is not a bit of bus D"),
+    (lambda text: without_group(text, "      pin (D[1]) {"), r"bus D of cell bislice_lane3 has no pin group for D\[1\]"),
+    (lambda text: text.replace("      bus_type : bus_2_0;\n", "", 1), r"bus D of cell bislice_lane3 has no bus_type"),
+    (lambda text: text.replace("bus_type : bus_2_0;", "bus_type : bus_9_0;", 1), r"bus_type bus_9_0, which is no type"),
+    (lambda text: text.replace("bit_from : 2;", "bit_from : 2.5;", 1), r"bit_from of type \(bus_2_0\) is not a whole number"),
+    (lambda text: text.replace("bit_width : 3;", "bit_width : 4;", 1), r"bit_width of type \(bus_2_0\) is 4, but bits 2 to 0 are 3"),
+    (lambda text: text.replace("base_type : array;", "base_type : integer;", 1), r"base_type of type \(bus_2_0\) is 'integer'"),
+    (lambda text: text.replace("  type (bus_2_0) {", "  type (bus_2_0) { bit_from : 2; bit_to : 0; }\n  type (bus_2_0) {", 1),
+     r"type bus_2_0 defined again"),
+    (lambda text: text.replace("      pin (Q[1]) {\n        direction : output;", "      pin (Q[1]) {\n        direction : input;", 1),
+     r"pin Q\[1\] is input, its bus Q output"),
+    (lambda text: text.replace("    bus (D) {", "    pin (D) {\n      direction : input;\n    }\n    bus (D) {", 1),
+     r"pin D of cell bislice_lane3 defined again"),
+    (lambda text: text.replace("      bus_type : bus_2_0;\n      direction : output;",
+                               '      bus_type : bus_2_0;\n      direction : output;\n      timing () {\n        related_pin : "D";\n      }', 1),
+     r"timing of the whole bus Q is not read"),
+    (lambda text: text.replace('leakage_power_unit : "1nW"', 'leakage_power_unit : "1kW"', 1), r"leakage_power_unit '1kW'"),
+    (lambda text: text.replace("      value : ", "      worth : ", 1), r"leakage_power of cell bislice_lane3 has no value"),
+    (lambda text: text.replace('when : "D[0]&D[1]&D[2]"', 'when : "!D[0]&!D[1]&!D[2]"', 1),
+     r"for !D\[0\]&!D\[1\]&!D\[2\] given again"),
+])
+def test_garbled_lane_liberty_fails(lane_views, tmp_path, change, message):
+    text = lane_text(lane_views)
+    changed = change(text)
+    assert changed != text
+    with pytest.raises(LibertyError, match=message):
+        liberty_reader.read(write_variant(tmp_path, changed))
+
+
+def lane_pins(*names, direction="input"):
+    return [liberty.Pin(name, direction) for name in names]
+
+
+@pytest.mark.parametrize("pins, message", [
+    (lane_pins("D[0]", "D[2]"), r"the bits of D are \[0, 2\], not one unbroken range"),
+    (lane_pins("D[0]") + lane_pins("D[1]", direction="output"), "the bits of D differ in direction"),
+    (lane_pins("D[0]", "D[1]", "D"), "D is both a pin and a bus"),
+])
+def test_writer_refuses_a_bus_it_cannot_state(pins, message):
+    with pytest.raises(ValueError, match=message):
+        liberty.render("case", 1.2, 25, [liberty.Cell("case_bus", 1.0, pins)], "tests", ["none"], "tt")
+
+
+STA_BUS = """read_liberty {library}
+read_verilog top.v
+link_design top
+create_clock -name clock -period 1
+set_input_delay 0 -clock clock [all_inputs]
+set_output_delay 0 -clock clock [all_outputs]
+set_input_transition 0.04 [all_inputs]
+set_load 5 [all_outputs]
+report_checks -through [get_pins lane/Q[1]] -digits 4
+"""
+
+TOP_BUS = """module top (input [2:0] d, output [2:0] q);
+  bislice_lane3 lane (.D(d), .Q(q));
+endmodule
+"""
+
+
+def test_opensta_and_yosys_read_the_lane_buses(lane_views, tmp_path):
+    require("sta")
+    require("yosys")
+    libraries, _ = lane_views
+    (tmp_path / "top.v").write_text(TOP_BUS)
+    (tmp_path / "bus.tcl").write_text(STA_BUS.format(library=libraries["tt"].path))
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "bus.tcl"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and not re.search(r"^\s*(Warning|Error)", output, re.M), output
+    # Q[1] falls 259 ps after D[1] at no slew and load, plus 12 ps for 0.04 ns and 4.5 ps for 5 fF
+    assert re.search(r"0\.2755 v lane/Q\[1\] \(bislice_lane3\)", output), output
+    result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {libraries['tt'].path}"], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and not re.search(r"warning|error", result.stdout + result.stderr, re.I), \
+        result.stdout + result.stderr
+
+
+def test_leakage_reads_back_by_state(lane_views):
+    libraries, _ = lane_views
+    leakage = libraries["tt"].cells[LANE].leakage
+    assert leakage == {"!D[0]&!D[1]&!D[2]": pytest.approx(3.0e5), "D[0]&D[1]&D[2]": pytest.approx(3.1e5)}
