@@ -4,15 +4,15 @@ TOOLS := .tools
 UV := $(TOOLS)/bin/uv
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := bislice_cmlbuf_1 bislice_bias bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_tap bislice_fill bislice_bitrow bislice_lane3
+CELLS := bislice_cmlbuf_1 bislice_bias bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_tap bislice_fill bislice_lane3
 # Cells with logic, which the characteriser times and the model generator covers
-TIMED := bislice_cmlbuf_1 bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_bitrow bislice_lane3
+TIMED := bislice_cmlbuf_1 bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_lane3
 # Cells without signal pins, whose Liberty and models hold the area and supplies alone
 PHYSICAL := bislice_tap bislice_fill
 CONVERTERS := bislice_cmos2cml_1 bislice_cml2cmos_1
 # Cells that klayout-pex extracts a second time
 SECOND := bislice_cmlbuf_1 $(CONVERTERS)
-DATASHEETS := bislice_cmlbuf_1 bislice_bias $(CONVERTERS) $(PHYSICAL)
+DATASHEETS := bislice_cmlbuf_1 bislice_bias $(CONVERTERS) $(PHYSICAL) bislice_lane3
 # The kit cell that the converters' delays are set beside
 KIT_BUFFER := sg13g2_buf_1
 LIBS := build/lib/bislice_tt_1p20V_25C.lib build/lib/bislice_ss_1p08V_125C.lib

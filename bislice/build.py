@@ -14,7 +14,6 @@ GENERATORS = {
     "bislice_cml2cmos_1": "cml2cmos",
     "bislice_tap": "tap",
     "bislice_fill": "fill",
-    "bislice_bitrow": "bitrow",
     "bislice_lane3": "lane3",
 }
 

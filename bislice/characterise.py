@@ -152,8 +152,7 @@ class CellSpec:
 # a flip-flop's D input (1.5 fF) and a short route, 20 fF a long route. Each
 # run simulates fifteen slices and the bias slice, so the lane has these
 # 2 x 2 points and no refinement, and 1.5 ns of settling after each edge,
-# about three times the specification's lane delay limit at ss. The bit row
-# takes the same grid while it stays in the library.
+# about three times the specification's lane delay limit at ss.
 LANE_SLEWS_NS = (0.04, 0.16)
 LANE_LOADS_FF = (5.0, 20.0)
 LANE_SETTLE_NS = 1.5
@@ -172,8 +171,6 @@ CELLS = {
                                    against=("OUTN",), bias_pins=("VBN",)),
     "bislice_cml2cmos_1": CellSpec("bislice_cml2cmos_1", pairs=(("INP", "INN"),), follows={"Y": "INP"},
                                    bias_pins=("VBN",)),
-    "bislice_bitrow": CellSpec("bislice_bitrow", singles=("A",), follows={"Y": "A"}, bias_pins=("VBN",),
-                               slews=LANE_SLEWS_NS, loads=LANE_LOADS_FF, refinements=0, settle=LANE_SETTLE_NS),
     "bislice_lane3": CellSpec("bislice_lane3", singles=LANE_INPUTS, follows=dict(zip(LANE_OUTPUTS, LANE_INPUTS)),
                               slews=LANE_SLEWS_NS, loads=LANE_LOADS_FF, refinements=0, settle=LANE_SETTLE_NS,
                               staggered=True),

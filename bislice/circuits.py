@@ -213,22 +213,6 @@ FILL = Circuit(
     directions={"VDD": "power", "VSS": "ground"},
 )
 
-# One bit row of a data lane, abutted as a cell so that signoff checks the
-# slices' junctions before the tiler exists.
-BITROW = Circuit(
-    name="bislice_bitrow",
-    ports=("A", "Y", "VBN", "VDD", "VSS"),
-    directions={"A": "input", "Y": "output", "VBN": "input", "VDD": "power", "VSS": "ground"},
-    devices=(
-        Instance("convert_in", "bislice_cmos2cml_1", ("A", "P0", "N0", "VBN", "VDD", "VSS")),
-        Instance("buffer_1", "bislice_cmlbuf_1", ("P0", "N0", "P1", "N1", "VBN", "VDD", "VSS")),
-        Instance("buffer_2", "bislice_cmlbuf_1", ("P1", "N1", "P2", "N2", "VBN", "VDD", "VSS")),
-        Instance("buffer_3", "bislice_cmlbuf_1", ("P2", "N2", "P3", "N3", "VBN", "VDD", "VSS")),
-        Instance("convert_out", "bislice_cml2cmos_1", ("P3", "N3", "Y", "VBN", "VDD", "VSS")),
-    ),
-)
-
-
 def _bit(index):
     """One bit row of a data lane: nets BIT<index>_P0 to _P3 and _N0 to _N3 join its slices."""
     true = [f"BIT{index}_P{stage}" for stage in range(4)]
@@ -263,4 +247,4 @@ LANE3 = Circuit(
 )
 
 CIRCUITS = {circuit.name: circuit for circuit in
-            (CMLBUF_1, BIAS, CMOS2CML_1, CML2CMOS_1, TAP, FILL, BITROW, LANE3)}
+            (CMLBUF_1, BIAS, CMOS2CML_1, CML2CMOS_1, TAP, FILL, LANE3)}

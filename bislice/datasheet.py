@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, circuits, crosscheck, liberty_reader, ngspice, verilog, waveforms
+from . import characterise, circuits, crosscheck, ladder, liberty_reader, ngspice, verilog, waveforms
 
 ROOT = Path(__file__).resolve().parent.parent
 BUFFER = "bislice_cmlbuf_1"
@@ -30,7 +30,7 @@ FILL = "bislice_fill"
 PHYSICAL = (TAP, FILL)
 
 # Rate ladder: the plan's rungs, continued for the buffer alone
-RUNGS_GBPS = (2, 2.5, 3, 4, 5, 6, 8, 10, 12.5, 16, 20, 25)
+RUNGS_GBPS = (*ladder.PLAN_RATES, 12.5, 16, 20, 25)
 PATTERN = "0100110111000101"
 COPIES = 2
 EDGE_PS = 20
@@ -322,9 +322,9 @@ def bits():
     return [int(bit) for bit in PATTERN * COPIES]
 
 
-def pattern_source(name, node, levels, bit_time):
-    """A PWL source through the pattern, each change an EDGE_PS ramp centred on the bit boundary."""
-    sequence = bits()
+def pattern_source(name, node, levels, bit_time, sequence=None):
+    """A PWL source through the pattern or the given bits, each change an EDGE_PS ramp centred on the bit boundary."""
+    sequence = bits() if sequence is None else list(sequence)
     edge = EDGE_PS * 1e-12
     points = [(0.0, levels[sequence[0]])]
     for index in range(1, len(sequence)):
@@ -413,16 +413,6 @@ def judge(time, differential, bit_time, swing):
     return Eye(bool(margins[best] >= 0), float(margins[best]), float(offsets[best]))
 
 
-def ladder(passes):
-    """The highest rung passed below the first miss, None when the first misses, and whether the top passed."""
-    highest = None
-    for rate in sorted(passes):
-        if not passes[rate]:
-            return highest, False
-        highest = rate
-    return highest, True
-
-
 # Cross-checks
 
 # The transfer sweep's slope and the bench's AC gain are two simulations of one figure
@@ -495,6 +485,10 @@ class Rung:
     eye: Eye
     folder: Path
 
+    @property
+    def passed(self):
+        return self.eye.passed
+
 
 @dataclass(frozen=True)
 class Sweep:
@@ -558,19 +552,21 @@ def run_sweep(netlists, corner, runs):
     return read_sweep(folder / "sweep.txt", corner.name)
 
 
+def climb(netlists, corner, runs):
+    return ladder.climb(RUNGS_GBPS, lambda rate: run_rung(netlists, corner, rate, runs))
+
+
 def simulate(netlists, corners, runs, jobs):
-    """Every rung at every corner and the transfer sweeps, all at once on jobs threads."""
-    tasks = [(run_rung, netlists, corner, rate, runs) for corner in corners for rate in RUNGS_GBPS]
-    tasks += [(run_sweep, netlists, corner, runs) for corner in corners]
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as pool:
-        results = list(pool.map(lambda task: task[0](*task[1:]), tasks))
-    rungs = {(rung.corner, rung.rate): rung for rung in results if isinstance(rung, Rung)}
-    sweeps = {sweep.corner: sweep for sweep in results if isinstance(sweep, Sweep)}
-    return rungs, sweeps
+    """Each corner's ladder on a thread of its own, one rung after another, beside the transfer sweeps."""
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2 * len(corners)))) as pool:
+        climbs = {corner.name: pool.submit(climb, netlists, corner, runs) for corner in corners}
+        sweeps = {corner.name: pool.submit(run_sweep, netlists, corner, runs) for corner in corners}
+        return ({name: future.result() for name, future in climbs.items()},
+                {name: future.result() for name, future in sweeps.items()})
 
 
-def maximum_rate(rungs, corner):
-    return ladder({rate: rungs[corner, rate].eye.passed for rate in RUNGS_GBPS})
+def maximum_rate(climbs, corner):
+    return climbs[corner].highest, climbs[corner].topped
 
 
 def rate_text(highest, topped):
@@ -610,12 +606,12 @@ def plot_transfer(sweeps, corners, path):
     plt.close(figure)
 
 
-def plot_rate(rungs, corners, path):
+def plot_rate(climbs, corners, path):
     plt = pyplot()
     figure, panels = plt.subplots(len(corners), 1, figsize=(6.0, 1.9 * len(corners)))
     for axes, corner in zip(np.atleast_1d(panels), corners):
-        highest, _ = maximum_rate(rungs, corner.name)
-        rung = rungs[corner.name, highest if highest is not None else RUNGS_GBPS[0]]
+        highest, _ = maximum_rate(climbs, corner.name)
+        rung = climbs[corner.name].outcome(highest if highest is not None else RUNGS_GBPS[0])
         waves = waveforms.read(rung.folder / "waves.txt")
         bit_time = 1e-9 / rung.rate
         differential = waves[f"v(p{STAGES})"] - waves[f"v(n{STAGES})"]
@@ -837,7 +833,7 @@ class BufferSheet:
     found: list
     tail: list
     liberty: dict
-    rungs: dict
+    climbs: dict
     sweeps: dict
     report: dict
     size: tuple
@@ -868,7 +864,7 @@ class BufferSheet:
         rows.append(["Slope of the transfer curve at zero input",
                      *(f"{number(self.sweeps[corner].slope)} V/V" for corner in names), "", "transfer sweep"])
         rows.append(["Maximum rate of a chain of four buffers (section Maximum rate)",
-                     *(rate_text(*maximum_rate(self.rungs, corner)) for corner in names), "", "rate ladder"])
+                     *(rate_text(*maximum_rate(self.climbs, corner)) for corner in names), "", "rate ladder"])
         rows.append(["The same for a linear chain of four first-order stages with the bench's delay, by hand",
                      *(f"{number(self.hand_rates[corner])} Gb/s" for corner in names), "", "hand calculation"])
         return list_table("Measured figures", ["Figure", *names, "Limit", "Run"], rows, widths=[40, 13, 13, 13, 21])
@@ -879,8 +875,11 @@ class BufferSheet:
         for rate in RUNGS_GBPS:
             cells = []
             for corner in names:
-                eye = self.rungs[corner, rate].eye
-                cells.append(f"{'passed' if eye.passed else 'missed'}, {number(eye.margin * 1e3)} mV")
+                rung = self.climbs[corner].outcome(rate)
+                if rung is None:
+                    cells.append("not run")
+                    continue
+                cells.append(f"{'passed' if rung.passed else 'missed'}, {number(rung.eye.margin * 1e3)} mV")
             rows.append([f"{rate:g} Gb/s", *cells])
         return list_table("Rungs of the rate ladder, with the eye's margin past VSW / 2",
                           ["Rate", *names], rows, widths=[30, 35, 35])
@@ -929,8 +928,9 @@ class BufferSheet:
             f"lie up to {LATENCY_SEARCH_NS:g} ns, or one bit if that is longer, behind their input bits.")
         lines += paragraph(
             "The ladder is the plan's 2, 2.5, 3, 4, 5, 6, 8 and 10 Gb/s, continued with 12.5, 16, 20 and 25 Gb/s, "
-            "since no CMOS end limits a chain of buffers. Every rung is run, and the maximum rate is the highest "
-            "rung passed below the first that missed, so a rung passed above a miss does not count.")
+            "since no CMOS end limits a chain of buffers. Each corner climbs it from the bottom, one run a rung, "
+            "and stops at the first rung that misses. The maximum rate is the highest rung passed below it, and "
+            "the rungs above it are not run.")
         lines += self.rung_table()
         lines += figure(self.RATE, "Differential output of the fourth stage at the maximum rate, from the rate "
                         "ladder. The dots are the samples of the judged copy at the best phase, on the shaded "
@@ -1409,6 +1409,239 @@ def read_bias_waves(pattern, corners, end):
     return found
 
 
+# Lane sheet
+
+LANE = "bislice_lane3"
+LANE_ROWS = ("data_lane_supply_current", "lane_rate_tt", "lane_rate_ss")
+PORT_USES[LANE] = {
+    **{f"D[{bit}]": f"CMOS input of bit {bit}, Metal2 pin on the left edge" for bit in range(circuits.LANE_BITS)},
+    **{f"Q[{bit}]": f"CMOS output of bit {bit}, which follows D[{bit}], Metal2 pin on the right edge"
+       for bit in range(circuits.LANE_BITS)},
+    "VDD": "Metal5 strap over each row, on the rails' via stacks",
+    "VSS": "Metal5 strap over each row, on the rails' via stacks",
+}
+
+# Parts of the supply-current table, in its order, with the words for each
+LANE_PARTS = {
+    "lane": "Whole lane on one supply (the lane's netlist)",
+    "CML core": "CML core, the bias slice and nine buffers",
+    "converters": "Converters, three cmos2cml and three cml2cmos",
+    "cmos2cml": "of which the three cmos2cml",
+    "cml2cmos": "of which the three cml2cmos",
+    "core and converters": "CML core and converters summed, a second simulation of the whole lane",
+    "kit chain": "Chain of kit sg13g2_buf_1, five a bit",
+}
+
+
+@dataclass
+class LaneSheet:
+    corners: list
+    found: list
+    held: dict
+    hand: dict
+    outcomes: dict
+    delays: dict
+    report: dict
+    size: tuple
+    values_path: Path
+    lane_netlist: Path
+    extracted: Path
+
+    SUPPLY = f"{LANE}_supply.png"
+
+    def below_text(self):
+        below = all(value * 1e-3 < self.hand[corner].total for corner, values in self.held.items() for value in values)
+        return (" The bench lies below the sum in both states at every corner, since a cml2cmos carries less than "
+                "I_T while its mirror side is off." if below else "")
+
+    def hand_table(self):
+        names = [corner.name for corner in self.corners]
+        parts = (("tails", "15 CML tails at I_T = VSW / R_L"), ("replicas", "the bias slice's two replicas"),
+                 ("divider", "its reference divider"), ("reference", "its rhigh reference"),
+                 ("otas", "its two OTA tails, as mirrors of the reference"), ("cmos_ends", "the CMOS ends, held"))
+        rows = [[words, *(f"{number(getattr(self.hand[corner], part) * 1e6)} uA" for corner in names)]
+                for part, words in parts]
+        rows.append(["Sum by hand", *(f"{number(self.hand[corner].total * 1e3)} mA" for corner in names)])
+        rows.append(["The bench in sign-off, each state",
+                     *(" and ".join(f"{number(value)} mA" for value in self.held[corner]) for corner in names)])
+        return list_table("Held supply current by hand beside the bench", ["Part", *names], rows, widths=[50, 25, 25])
+
+    def supply_table(self):
+        from . import supply
+        header = ["Part"]
+        for corner in self.corners:
+            header += [f"mean at {corner.name}", f"peak to peak at {corner.name}", f"share at {corner.name}"]
+        rows = []
+        for name, words in LANE_PARTS.items():
+            cells = [words]
+            for corner in self.corners:
+                current = supply.part(self.outcomes, corner.name, name)
+                cells += [f"{number(current.mean * 1e6)} uA", f"{number(current.peak_to_peak * 1e6)} uA",
+                          f"{number(100 * current.share)}%"]
+            rows.append(cells)
+        return list_table("Supply current under PRBS-5 data at 2.5 Gb/s", header, rows,
+                          widths=[28, *([12] * 3 * len(self.corners))])
+
+    def quieter_text(self):
+        from . import supply
+        sentences = []
+        for corner in self.corners:
+            quiet, loud, ratio = supply.quieter(self.outcomes, corner.name)
+            lane, chain = (supply.part(self.outcomes, corner.name, name) for name in ("lane", "kit chain"))
+            peaks = {"lane": lane.peak_to_peak, "kit chain": chain.peak_to_peak}
+            sentences.append(f"At {corner.name} the {quiet} is quieter, and the {loud}'s peak to peak of "
+                             f"{number(peaks[loud] * 1e6)} uA is {number(ratio)} times the {quiet}'s "
+                             f"{number(peaks[quiet] * 1e6)} uA.")
+        return " ".join(sentences)
+
+    def delay_table(self):
+        names = [corner.name for corner in self.corners]
+        first = self.delays[names[0]][0]
+        rows = []
+        for bit in range(circuits.LANE_BITS):
+            for rising in (True, False):
+                cells = [f"D[{bit}] to Q[{bit}], {'rising' if rising else 'falling'}"]
+                for corner in names:
+                    pair = next(item for item in self.delays[corner] if item.bit == bit and item.rising == rising
+                                and item.slew_ns == first.slew_ns and item.load_ff == first.load_ff)
+                    cells += [f"{number(pair.lane * 1e3)} ps", f"{number(pair.slices * 1e3)} ps"]
+                rows.append(cells)
+        header = ["Arc"]
+        for corner in names:
+            header += [f"lane at {corner}", f"slices at {corner}"]
+        return list_table(f"D to Q delay at a D slew of {first.slew_ns:g} ns into {first.load_ff:g} fF", header, rows,
+                          widths=[28, 18, 18, 18, 18])
+
+    def text(self):
+        from . import supply
+        names = [corner.name for corner in self.corners]
+        lines = heading(f"Datasheet of the data lane {LANE}", "=")
+        lines += heading("Design", "-")
+        lines += paragraph(
+            f"{LANE} is one data lane of the macro, {self.size[0]:g} x {self.size[1]:g} um. Each of its three bit rows "
+            "carries the CMOS input D[i] through a cmos2cml, three CML buffers and a cml2cmos to the CMOS output "
+            "Q[i], and the lane's own bias slice and tap slice stand at its left end, so VBN stays inside the lane "
+            "and the lane has no bias pin. The figures below were measured on the netlists that ``signoff "
+            "extract`` wrote from the layouts, and each names its run in the section Runs.")
+        lines += port_table(LANE, circuits.LANE3)
+        lines += corner_section(self.corners)
+
+        lines += heading("Specification rows", "-")
+        lines += paragraph(
+            "The data_lane bench holds two lanes, one with every D low and one with every D high, and prints the "
+            "supply current of each, so both states are judged. The lane_rate bench climbs the plan's rate ladder "
+            "with every bit carrying PRBS-5 data. Every figure of this table comes from the sign-off run.")
+        lines += rows_table(f"Specification rows of {LANE} (sign-off run)", self.found, self.corners)
+        lines += missed_section(self.found)
+
+        lines += heading("Held supply current by hand", "-")
+        lines += paragraph(
+            "By hand, the lane draws 15 tails at I_T = VSW / R_L, with R_L measured as one load resistor with VSW "
+            "across it, and the bias slice's replicas, divider, reference and OTA tails. The converters' CMOS "
+            "gates draw only leakage while their inputs are held. Each state of the bench must lie within "
+            f"{100 * supply.HAND_AGREEMENT:g}% of the sum, or the datasheet is not written." + self.below_text())
+        lines += self.hand_table()
+
+        lines += heading("Supply current under data", "-")
+        lines += paragraph(
+            f"Every bit carries PRBS-5 data at {supply.RATE_GBPS:g} Gb/s, each at its own phase, from a kit "
+            f"{supply.KIT_BUFFER} on a supply of its own, whose output stage is a kit flip-flop's. Each Q and each "
+            f"kit chain output drives {supply.LOAD_FF:g} fF. Three runs at each corner give the figures. The whole "
+            "lane runs on its own netlist and one supply. The lane built from its slices' netlists runs with the "
+            "CML core, the cmos2cml and the cml2cmos each on a supply of its own, and a chain of five kit buffers a "
+            f"bit runs on one supply. The figures are taken over one whole period of the patterns, "
+            f"{supply.PERIOD} bits after a lead-in of {supply.LEAD_BITS} bits, with a largest time step of "
+            f"{supply.MAX_STEP_PS:g} ps. The share is the peak to peak over the mean.")
+        lines += self.supply_table()
+        lines += paragraph(
+            self.quieter_text() + " The share of the mean reads the other way, since the kit chain draws "
+            "nothing between edges. As finding P1 of the shared design review (section Probe of the supply current) "
+            "found, the converters and not the CML core set the lane's supply noise. The summed parts must come "
+            f"within {100 * supply.MEAN_AGREEMENT:g}% of the whole lane's mean and within "
+            f"{100 * supply.PEAK_AGREEMENT:g}% of its peak to peak, or the datasheet is not written.")
+        lines += figure(self.SUPPLY, "Supply currents less their means over the judged window, from the supply "
+                        "study at " + " and ".join(names) + ", all on one scale.")
+
+        lines += heading("Delay", "-")
+        lines += paragraph(
+            "The lane's D to Q delays come from its Liberty. Beside them stands the sum of its slices' Liberty "
+            "delays at the same corner: the cmos2cml from A, three buffers and the cml2cmos to Y, each at the "
+            "slew that the stage before gives and into the next stage's input capacitance, interpolated in the "
+            "tables. The true and complement paths through the CML stages are followed apart, and a CML stage "
+            "counts the mean of the two, which is the delay of the differential crossing. At every point of the "
+            f"lane's grid, each bit's delay on each edge must lie within {100 * supply.DELAY_AGREEMENT:g}% of the "
+            "sum, or the datasheet is not written.")
+        lines += self.delay_table()
+
+        lines += heading("Runs", "-")
+        libs = " and ".join(f"``{relative(corner.lib)}``" for corner in self.corners)
+        lines += list_table("Runs behind the figures", ["Run", "What was run"], [
+            ["sign-off", signoff_run(self.report) + " The values are in "
+                         f"``{relative(self.values_path)}``, and the table gives the value nearer the limit."],
+            ["hand calculation", "One operating point of a load resistor, a divider unit and the reference branch "
+                                 "alone, and the sum, by ``python -m bislice.datasheet``."],
+            ["supply study", f"Three transients at each corner by ``python -m bislice.datasheet``, ngspice on "
+                             f"``{relative(self.lane_netlist)}`` and the slices' netlists in "
+                             f"``{relative(self.extracted)}``, one thread a run."],
+            ["characterisation", f"``python -m bislice.characterise``, which wrote {libs}."],
+        ], widths=[20, 80])
+
+        lines += heading("What was not run", "-")
+        lines += paragraph(
+            "The ff corner was not run, and no mismatch was simulated. The supplies are ideal sources, so the "
+            "peak to peak is that of the current and not a ripple on any supply net. The D drivers stand for a "
+            "flip-flop's output stage without its clock.")
+        return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def lane_inputs(args, corners, rows, values):
+    """The lane's rows, the bench's held currents and both Liberty comparisons, before any simulation."""
+    from . import supply
+    found = measured_rows(rows, values, LANE, args.values, names=LANE_ROWS)
+    held = {}
+    for corner in corners:
+        printed = values.get(("data_lane_supply_current", corner.name), [])
+        if len(printed) != len(supply.HELD_STATES):
+            raise DatasheetError(f"{args.values}: {len(printed)} values of data_lane_supply_current at "
+                                 f"{corner.name}, not one for each held state; {SIGNOFF_HINT}")
+        held[corner.name] = [value.value for value in printed]
+    try:
+        delays = {}
+        for corner in corners:
+            delays[corner.name] = supply.delay_pairs(supply.read_library(corner.lib))
+            supply.check_delays(delays[corner.name], f"{relative(corner.lib)}")
+    except supply.SupplyError as error:
+        raise DatasheetError(str(error)) from None
+    if not Path(args.lane_netlist).is_file():
+        raise DatasheetError(f"no lane netlist {args.lane_netlist}; run signoff extract signoff/bislice.toml {LANE}")
+    return found, held, delays
+
+
+def write_lane(args, corners, inputs, report, size, staged):
+    """The hand calculation and the supply study, then the sheet and its plot, staged."""
+    from . import supply
+    found, held, delays = inputs
+    try:
+        hand = {}
+        for corner in corners:
+            hand[corner.name] = supply.hand_current(corner, supply.measure_devices(corner, args.runs / "lane" / corner.name))
+            supply.check_held(dict(zip(supply.HELD_STATES, held[corner.name])), hand[corner.name],
+                              f"data_lane_supply_current at {corner.name}")
+        started = clock.monotonic()
+        outcomes = supply.study(corners, args.lane_netlist, args.extracted, args.runs / "lane",
+                                jobs=min(supply.PARALLEL_RUNS, characterise.workers()))
+        print(f"supply study: {len(outcomes)} runs in {clock.monotonic() - started:.0f} s, "
+              + ", ".join(f"{outcome.run} at {outcome.corner} {outcome.cpu_seconds:.0f} s of CPU"
+                          for outcome in outcomes.values()))
+        sheet = LaneSheet(corners, found, held, hand, outcomes, delays, report, size, args.values,
+                          Path(args.lane_netlist), Path(args.extracted))
+        staged += [args.out / sheet.SUPPLY, args.out / f"{LANE}.rst"]
+        supply.plot(outcomes, corners, stage(args.out / sheet.SUPPLY))
+        stage(args.out / f"{LANE}.rst").write_text(sheet.text())
+    except supply.SupplyError as error:
+        raise DatasheetError(str(error)) from None
+
+
 # Command
 
 def ngspice_version(folder):
@@ -1422,7 +1655,7 @@ def stage(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m bislice.datasheet")
-    parser.add_argument("cells", nargs="+", choices=(BUFFER, BIAS, *CONVERTERS, *PHYSICAL))
+    parser.add_argument("cells", nargs="+", choices=(BUFFER, BIAS, *CONVERTERS, *PHYSICAL, LANE))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "datasheet")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "bislice.limits.toml")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "bislice.toml")
@@ -1438,6 +1671,8 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "datasheet_runs")
     parser.add_argument("--crosscheck", type=Path, default=ROOT / "build" / "crosscheck",
                         help="tables of python -m bislice.crosscheck")
+    parser.add_argument("--lane-netlist", type=Path, default=ROOT / "build" / "extracted" / f"{LANE}.spice",
+                        help="netlist of the whole data lane for its supply study")
     args = parser.parse_args(argv)
 
     staged = []
@@ -1476,27 +1711,30 @@ def main(argv=None):
                 check_area(cell, areas, sizes[cell])
                 physical[cell] = PhysicalSheet(cell, corners, measured_rows(library_rows, values, cell, args.values),
                                                report, sizes[cell], args.values, areas)
+        if LANE in args.cells:
+            lane = lane_inputs(args, corners, rows, values)
 
         # Simulations and plots, staged beside their final names
         args.out.mkdir(parents=True, exist_ok=True)
         if BUFFER in args.cells:
             started = clock.monotonic()
             jobs = characterise.workers()
-            rungs, sweeps = simulate(netlists, corners, args.runs, jobs)
-            print(f"rate ladder and transfer sweeps: {len(rungs) + len(sweeps)} runs on {jobs} threads "
+            climbs, sweeps = simulate(netlists, corners, args.runs, jobs)
+            runs = sum(len(found.rungs) for found in climbs.values()) + len(sweeps)
+            print(f"rate ladders and transfer sweeps: {runs} runs on {jobs} threads "
                   f"in {clock.monotonic() - started:.0f} s")
             hand = {}
             for corner in corners:
-                print(f"maximum rate at {corner.name}: {rate_text(*maximum_rate(rungs, corner.name))}")
+                print(f"maximum rate at {corner.name}: {rate_text(*maximum_rate(climbs, corner.name))}")
                 check_slope(sweeps[corner.name].slope, row_value(found, "cmlbuf_gain", corner.name), corner.name)
                 hand[corner.name] = hand_rate(row_value(found, "cmlbuf_delay", corner.name) * 1e-12)
-                check_rate(maximum_rate(rungs, corner.name)[0], hand[corner.name], corner.name)
-            version = ngspice_version(next(iter(rungs.values())).folder)
-            sheet = BufferSheet(corners, found, tail, liberty, rungs, sweeps, report, sizes[BUFFER], args.values, netlists,
+                check_rate(maximum_rate(climbs, corner.name)[0], hand[corner.name], corner.name)
+            version = ngspice_version(climbs[corners[0].name].rungs[0].outcome.folder)
+            sheet = BufferSheet(corners, found, tail, liberty, climbs, sweeps, report, sizes[BUFFER], args.values, netlists,
                                 version, hand)
             staged += [args.out / sheet.TRANSFER, args.out / sheet.RATE, args.out / f"{BUFFER}.rst"]
             plot_transfer(sweeps, corners, stage(args.out / sheet.TRANSFER))
-            plot_rate(rungs, corners, stage(args.out / sheet.RATE))
+            plot_rate(climbs, corners, stage(args.out / sheet.RATE))
             stage(args.out / f"{BUFFER}.rst").write_text(sheet.text())
         if BIAS in args.cells:
             sheet = BiasSheet(corners, bias_found, report, sizes[BIAS], args.values,
@@ -1508,6 +1746,8 @@ def main(argv=None):
         for cell, sheet in {**converters, **physical}.items():
             staged.append(args.out / f"{cell}.rst")
             stage(args.out / f"{cell}.rst").write_text(sheet.text())
+        if LANE in args.cells:
+            write_lane(args, corners, lane, report, sizes[LANE], staged)
     except (DatasheetError, characterise.CharacterisationError, waveforms.WaveformError) as error:
         for path in staged:
             stage(path).unlink(missing_ok=True)

@@ -9,8 +9,8 @@ of the specification, ``build/lib/bislice_tt_1p20V_25C.lib`` and
 and writes a Verilog model per cell, and the datasheet generator reads them
 together with the last whole sign-off run. The cells with logic are the
 buffer bislice_cmlbuf_1, the converters bislice_cmos2cml_1 and
-bislice_cml2cmos_1, and the bit row bislice_bitrow, which abuts one converter
-in, three buffers and one converter out.
+bislice_cml2cmos_1, and the data lane bislice_lane3, whose three bit rows
+each hold one converter in, three buffers and one converter out.
 
 .. list-table::
    :header-rows: 1
@@ -27,22 +27,26 @@ in, three buffers and one converter out.
    * - bislice_cml2cmos_1
      - INP, INN (CML pair)
      - Y = INP (CMOS)
-   * - bislice_bitrow
-     - A (CMOS)
-     - Y = A (CMOS)
+   * - bislice_lane3
+     - D[2:0] (CMOS)
+     - Q[i] = D[i] (CMOS)
 
 Circuit
 -------
 
-The cell's extracted netlist runs with the extracted bias slice on VBN, as the
+A slice's extracted netlist runs with the extracted bias slice on VBN, as the
 sign-off configuration's fixture puts it. The bias slice has a supply source
-of its own, so the cell's supply current, and with it its leakage and
-energy, is the cell's alone. Every output carries the same load capacitor.
+of its own, so the slice's supply current, and with it its leakage and
+energy, is the slice's alone. The lane holds its own bias slice and takes no
+fixture, so its Liberty carries the bias slice's current as well (finding C4). Every output carries the same load capacitor.
 A CML pair such as INP and INN is driven together by straight ramps between
 the input levels of the configuration, VDD and VDD - VDD / 3, and a CMOS input
 such as A by a straight ramp between the rails, since the configuration gives
 it no levels. One run holds a rising and a falling edge of the true inputs,
-each followed by 2 ns of settling, or 1.5 ns in the bit row.
+each followed by 2 ns of settling. In the lane the bits switch one at a time,
+each edge with the other two inputs held and followed by 1.5 ns, since the
+sign-off times each arc with its side inputs held and takes the slowest of
+those states. The six edges of one run fit in 10.5 ns.
 
 Thresholds are shares of each pin's own swing, since a CML pin never reaches
 the rails. An input's 50% lies midway between its CML levels, or between the
@@ -86,17 +90,17 @@ charging the output net must be taken back in the cell's own figure. OpenSTA's
 ``report_power`` of three chained buffers toggling at 1 GHz then gives their
 static power within 0.1% at tt and ss (``tests/test_liberty_power.py``). A
 tool that clamps negative internal power to zero would overstate the power.
-The same test holds the bit row's ``report_power`` from its own Liberty to
-that of its five slices in a chain, within 1% in total.
+The same test holds the lane's ``report_power`` from its own Liberty to
+that of its fifteen slices in three chains and the bias slice's own power.
 
 The grid of the buffer and the converters has input slews of 0.01 to 0.16 ns
 and loads of 2 to 40 fF. Where linear interpolation from its neighbours
 misses a table entry by more than 10%, the characteriser adds a point on each
 side of it, for at most two rounds.
 
-The bit row has a 2 x 2 grid and no extra points, which keeps its share of
-the CI budget small, since each of its runs simulates five slices. The points
-are what a lane's ends see by the kit's Liberty. The input slews are 0.04 ns,
+The lane has a 2 x 2 grid and no extra points, which keeps its share of
+the CI budget small, since each of its runs simulates sixteen slices. The
+points are what a lane's ends see by the kit's Liberty. The input slews are 0.04 ns,
 the rise transition of sg13g2_dfrbp_1 into about 5 fF at tt, and 0.16 ns, its
 transition into 23 fF at ss. The loads are 5 fF, a flip-flop's D input of
 1.5 fF with a short route, and 20 fF for a long route. Its settling of 1.5 ns
@@ -120,7 +124,10 @@ an input slew of 0.04 ns and a load of 15 fF, the index nearest one buffer's
 input and 5 fF. The models pass the transport test of the second review in
 Icarus and Verilator at 10 GHz with the tt delays and at 4 GHz with the ss
 delays (``tests/test_verilog.py``), and so do models of the converters and
-the bit row written from synthetic tables. Icarus with -gspecify times a path
+the lane written from synthetic tables. The lane's buses become vector
+ports with a transport delay for each bit, and its specify block has one
+path from D to Q with the least of the bits' delays, since Icarus gives the
+bits of a vector path a single delay (finding L4). Icarus with -gspecify times a path
 from its input's last edge, so for these slower cells its clock is slowed
 until the half period exceeds the longest delay by 10 ps.
 
@@ -207,7 +214,9 @@ The converters and the bit row were checked by a separate deck of our own,
 with a pulse source, ``.meas`` statements and a step of at most 0.5 ps, on the
 first extracted netlists of the converters and a bit row made of the extracted
 slices. Every delay agreed with the characteriser's table within 0.43 ps and
-every transition within 0.51 ps.
+every transition within 0.51 ps. The bit row has since left the library,
+since the data lane holds the same junctions, and its line stays as the
+record of that check.
 
 .. list-table:: Delays by the characteriser and by the separate deck, in ps
    :header-rows: 1
@@ -238,7 +247,6 @@ Each arc is characterised with both inputs on one ramp, while in a chain of
 buffers the rising input is slower than the falling one. OpenSTA on a chain
 of five extracted buffers is therefore early at the fourth stage by up to 4%
 at tt and 5% at ss, and its fall slews are a third short (review finding C3,
-open). The bias slice's own current is in no Liberty yet (finding C4). The ff
-corner is not characterised. The bit row's tables are linear between their
-two points on each axis, and a tool that reads them outside 0.04 to 0.16 ns
-or 5 to 20 fF extrapolates.
+open). The ff corner is not characterised. The lane's tables are linear
+between their two points on each axis, and a tool that reads them outside
+0.04 to 0.16 ns or 5 to 20 fF extrapolates.

@@ -485,8 +485,12 @@ points, bilinear interpolation of the tables agreed with fresh runs within
        miss about 0.5 mW. The buffer's own leakage is right, 1.2 V times
        271.3 uA at tt.
      - medium
-     - The lane Liberty that the tiler brings must carry every bias slice.
-     - open, ``plan:liberty:bislice_bias``
+     - The data lane holds its own bias slice, so the lane's Liberty
+       carries the slice's current in every leakage state. Its leakage
+       exceeds the sum of its fifteen slices' by 0.97 to 1.08 times the
+       bias slice's own power from a DC operating point of its extracted
+       netlist.
+     - fixed, ``tests/test_liberty_power.py``
    * - C5
      - The Verilog delay was the table entry at 0.03 ns and 10 fF, 18.9 ps at
        tt, while a buffer in a chain drives one buffer's input of 11 fF and
@@ -576,9 +580,10 @@ junction, and the bit row's Liberty to agree with its lane deck within 1.0 to
        not. Each lone slice's netlist holds only capacitors, so its current is
        0 nA at both corners, with the D1 overhang as well.
      - medium
-     - None yet. The tap must be judged abutted in a lane, with VDD and VSS
-       kept apart, which the lane (issue 9) brings.
-     - open, ``plan:check:tap_abutted``
+     - The data lane places the tap between the bias slice and the rows,
+       so the lane's DRC and LVS judge it between two real neighbours, with
+       VDD and VSS apart.
+     - fixed, the lane's drc and lvs items in sign-off
    * - D7
      - The pending list cited a review finding that did not exist, and the
        converter, tap and fill datasheets were not in ``doc/datasheet``.
@@ -590,9 +595,9 @@ junction, and the bit row's Liberty to agree with its lane deck within 1.0 to
        (8.16, 0.68), where its A stub meets the buffer's tail strap. Only the
        converter's design note says so.
      - low
-     - None yet. The tiler must refuse that order, or the buffer's tail
-       strap must end further from its edge.
-     - open, ``plan:check:converter_order``
+     - The tiler refuses a cmos2cml to the right of a buffer and writes no
+       file.
+     - fixed, ``tests/test_tiler.py``
    * - D9
      - The template gave 0.84 um for A, Y and the head feed, and nothing tied
        A to the head feed.
@@ -655,3 +660,68 @@ come with those steps.
        ``arcs:bislice_cmlbuf_1/tt/slew/INP-OUTP/rise``. The listed miss
        slew_thresholds_differ is unchanged.
      - fixed, ``tests/test_splice.py`` and the faults check
+
+Findings of the data lane step
+------------------------------
+
+The tiler, the lane's views and its benches turned up the points below while
+they were built and run. No reviewer outside the work took part, so these
+rows are the step's own and not a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - L1
+     - The bias slice's VBN riser, 0.72 um from its left edge, crosses the
+       head feed heights of rows 1 and 2 and came 0.14 um from the end of a
+       D pin stub, under the 0.21 um of M2.b.
+     - high
+     - The bias slice's interior moved one rail via stack pitch to the
+       right, and the slice grew from 36.0 to 36.96 um.
+     - fixed, the lane's drc item in sign-off
+   * - L2
+     - The slices carry their VBN track end to end, so the tiler's Metal3
+       strap adds no connection. The plan's strap-cut fault, a tiler that
+       omits lane 2's strap, would leave VBN whole and fail nothing.
+     - medium
+     - The strap is drawn as the plan asks. The fault must cut the track
+       itself when the macro brings it.
+     - open, ``plan:fault:strap_cut_lane2``
+   * - L3
+     - With bus bits written as ``pin ("D[0]")``, OpenSTA made a scalar pin
+       named ``D\[0\]`` and a Verilog ``[2:0] D`` did not connect to it
+       (Warning 201, no paths), and Yosys 0.69 stopped on an assertion.
+     - high
+     - The Liberty writes a bus group with a bus type, which both read
+       without a warning, and the models have vector ports.
+     - fixed, ``tests/test_verilog.py`` runs OpenSTA and Yosys on it
+   * - L4
+     - Icarus with -gspecify gives the bits of a vector path one delay, the
+       lowest bit's, and warns about paths from bit selects.
+     - low
+     - A bus has one specify path with the least of its bits' delays, and
+       each bit's transport delay in the body prevails.
+     - fixed, the lane's transport test in ``tests/test_verilog.py``
+   * - L5
+     - A D pin of the lane loads its driver with 23.2 fF at tt, against
+       18.4 fF at the converter's own A, since the Metal3 feed across the
+       38.9 um lane head adds about 5 fF.
+     - low
+     - The lane's Liberty states the figure, and the lane_rate bench drives
+       each D through a kit cell into that load.
+     - measured; the load match of the macro's pins waits for the macro
+       (``plan:check:pin_load_match``)
+   * - L6
+     - The lane's D to Q delay lies 0.3 to 7.6% above the sum of its
+       slices' Liberty delays, and its rising and falling delays differ by
+       only 3 to 5%. The comparison's 15% band therefore catches a factor of
+       2 but not swapped edges on the real tables.
+     - low
+     - Swapped edges are caught on synthetic tables only.
+     - listed weakness, ``tests/test_supply.py``

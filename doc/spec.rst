@@ -115,7 +115,14 @@ slices run on a real VBN and VBNL.
      - input clock at ``clock_ghz``, started from each of the two start states
    * - data_lane
      - bislice_lane3
-     - one data lane with its inputs held
+     - an operating point of two data lanes, each on a supply source of its
+       own, one with every D low and one with every D high; both currents
+       are printed under the row's name, so both are judged
+   * - lane_rate
+     - bislice_lane3
+     - our own command, ``python -m bislice.lane_rate``: the rate ladder,
+       each D driven by a kit sg13g2_buf_1 from a PRBS-5 source of its own
+       phase, each Q loaded by 10 fF; it prints 0 when the first rung misses
    * - lane
      - bislice_edge4
      - the macro with each of the thirteen inputs driven by the same kit buffer,

@@ -304,7 +304,6 @@ def test_one_point_on_the_extracted_buffer(tmp_path):
 LOGIC_CASES = ROOT / "tests" / "cases" / "characterise_logic"
 CONVERTER = characterise.CELLS["bislice_cmos2cml_1"]
 RESTORER = characterise.CELLS["bislice_cml2cmos_1"]
-BITROW = characterise.CELLS["bislice_bitrow"]
 
 
 def converter_setup(spec=CONVERTER):
@@ -376,19 +375,6 @@ def test_a_cmos_input_threshold_lies_midway_between_the_rails():
     assert point.edges["OUTP", 1].delay == pytest.approx(61e-12 - 50e-12 / 3, abs=0.05e-12)
 
 
-def test_the_bit_row_settles_within_its_own_window_just_past_the_limit():
-    first_window = (BITROW.settle + 0.05) * 1e-9
-    limit = characterise.SETTLED_SHARE * 1.2 / (0.1 * first_window)
-    for factor, fails in ((0.9, False), (1.1, True)):
-        waves = logic_waves(BITROW, {"Y": 0.3})
-        waves.columns["v(y)"] = waves.columns["v(y)"] + factor * limit * waves.time
-        if fails:
-            with pytest.raises(CharacterisationError, match="output Y has not settled"):
-                characterise.measure(waves, converter_setup(BITROW), TT, 0.04, 5, "synthetic")
-        else:
-            characterise.measure(waves, converter_setup(BITROW), TT, 0.04, 5, "synthetic")
-
-
 def test_deck_drives_a_cmos_input_between_the_rails_and_a_pair_between_its_levels():
     setup = characterise.Setup(CONVERTER, {"A": list(characterise.RAILS)}, "", (LOGIC_CASES / "bislice_cmos2cml_1.spice",), 1)
     text = characterise.deck(setup, TT, 0.03, 10)
@@ -398,15 +384,6 @@ def test_deck_drives_a_cmos_input_between_the_rails_and_a_pair_between_its_level
     buffer = characterise.deck(setup_of(), TT, 0.03, 10)
     assert "vinp inp 0 pwl(0n 0.8 1.975n 0.8 2.025n 1.2 3.975n 1.2 4.025n 0.8)" in buffer
     assert "vinn inn 0 pwl(0n 1.2 1.975n 1.2 2.025n 0.8 3.975n 0.8 4.025n 1.2)" in buffer
-
-
-def test_deck_of_the_bit_row_ends_at_its_own_window():
-    setup = characterise.Setup(BITROW, {"A": list(characterise.RAILS)}, "", (LOGIC_CASES / "bislice_bitrow.spice",), 1)
-    assert [event.time for event in BITROW.events] == [1.5, 3.0] and BITROW.stop == 4.5
-    text = characterise.deck(setup, TT, 0.06, 5)
-    assert "va a 0 pwl(0n 0 1.45n 0 1.55n 1.2 2.95n 1.2 3.05n 0)" in text
-    assert "tran 0.1p 4.5n 0 5p" in text
-    assert "xdut a y vbn vdd vss bislice_bitrow" in text
 
 
 def test_a_cmos_input_without_levels_takes_the_rails():
@@ -459,13 +436,6 @@ def test_liberty_of_the_converter_states_functions_senses_and_states():
     assert pins["OUTN"].arcs[0].cell_fall.values[0][0] == pytest.approx((50 + 1 + 2) * 1e-3)
 
 
-def test_the_bit_row_runs_its_four_points_and_no_more(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: sharp_point_of(BITROW, slew, load))
-    slews, loads, found = characterise.characterise_corner(converter_setup(BITROW), TT, tmp_path, 1)
-    assert (slews, loads) == (characterise.LANE_SLEWS_NS, characterise.LANE_LOADS_FF)
-    assert sorted(found) == sorted(itertools.product(slews, loads)) and len(found) == 4
-
-
 def test_the_converters_refine_as_the_buffer_does(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: sharp_point_of(CONVERTER, slew, load))
     slews, loads, found = characterise.characterise_corner(converter_setup(), TT, tmp_path, 1)
@@ -481,39 +451,8 @@ def sharp_point_of(spec, slew, load):
     return point
 
 
-def test_a_bit_row_extracted_with_its_hierarchy_takes_its_slices(tmp_path):
-    for path in (LOGIC_CASES / "hierarchy").iterdir():
-        (tmp_path / path.name).write_text(path.read_text())
-    (tmp_path / "bislice_cml2cmos_1.spice").write_text(".subckt bislice_cml2cmos_1 INP INN Y VBN VDD VSS\n.ends\n")
-    setup = characterise.read_setup(LOGIC_CASES / "bitrow.toml", "bislice_bitrow", tmp_path, tmp_path)
-    assert [path.name for path in setup.netlists] == ["bislice_bitrow.spice", "bislice_bias.spice", "bislice_cmos2cml_1.spice",
-                                                       "bislice_cmlbuf_1.spice", "bislice_cml2cmos_1.spice"]
-    assert setup.levels == {"A": ("0", "vdd")}
-
-
-def test_a_bit_row_without_a_slice_netlist_fails():
-    folder = LOGIC_CASES / "hierarchy"
-    with pytest.raises(CharacterisationError, match="bislice_bitrow: no extracted netlist .*bislice_cml2cmos_1.spice"):
-        characterise.read_setup(LOGIC_CASES / "bitrow.toml", "bislice_bitrow", folder, folder)
-
-
 def test_a_flat_netlist_needs_no_other():
     assert characterise.undefined_cells(LOGIC_CASES / "bislice_cmos2cml_1.spice", ["bislice_cmlbuf_1"]) == []
-
-
-def test_liberty_goes_to_the_folder_given(monkeypatch, tmp_path):
-    netlists = tmp_path / "netlists"
-    netlists.mkdir()
-    for path in (LOGIC_CASES / "hierarchy").iterdir():
-        (netlists / path.name).write_text(path.read_text())
-    (netlists / "bislice_cml2cmos_1.spice").write_text(".subckt bislice_cml2cmos_1 INP INN Y VBN VDD VSS\n.ends\n")
-    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: flat_point(BITROW, slew, load))
-    assert characterise.main(["bislice_bitrow", "--config", str(LOGIC_CASES / "bitrow.toml"), "--extracted", str(netlists),
-                              "--lef", str(netlists), "--runs", str(tmp_path / "runs"), "--lib-out", str(tmp_path / "lib")]) == 0
-    written = sorted(path.name for path in (tmp_path / "lib").iterdir())
-    assert written == ["bislice_ss_1p08V_125C.lib", "bislice_tt_1p20V_25C.lib"]
-    text = (tmp_path / "lib" / "bislice_tt_1p20V_25C.lib").read_text()
-    assert "cell (bislice_bitrow)" in text and 'index_1 ("0.04, 0.16");' in text and 'when : "!A";' in text
 
 
 # The data lane: three single inputs, switched one at a time
@@ -546,6 +485,14 @@ def test_deck_of_the_lane_has_no_bracketed_node():
     assert not [line for line in text.splitlines() if "[" in line and not line.startswith(("*", ".include"))]
 
 
+def test_deck_of_the_lane_ends_at_its_own_window():
+    assert LANE.settle == characterise.LANE_SETTLE_NS == 1.5
+    text = characterise.deck(lane_setup(), TT, 0.06, 5)
+    assert "vd0 d0 0 pwl(0n 0 1.45n 0 1.55n 1.2 5.95n 1.2 6.05n 0)" in text
+    assert "vd2 d2 0 pwl(0n 0 4.45n 0 4.55n 1.2 8.95n 1.2 9.05n 0)" in text
+    assert "tran 0.1p 10.5n 0 5p" in text
+
+
 def test_ports_that_would_share_a_node_fail():
     setup = lane_setup()
     setup.netlists = (LANE_CASES / "clash" / "bislice_lane3.spice",)
@@ -563,6 +510,30 @@ def test_a_lane_that_includes_its_slices_needs_no_other_netlist():
 def test_a_missing_include_fails():
     folder = LANE_CASES / "missing_include"
     with pytest.raises(CharacterisationError, match=r"includes .*slices\.spice, which does not exist"):
+        characterise.read_setup(LANE_CASES / "lane.toml", "bislice_lane3", folder, folder)
+
+
+def hierarchy_netlists(folder):
+    """The lane extracted with its hierarchy and its slices' netlists, the cml2cmos one written last."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (LANE_CASES / "hierarchy").iterdir():
+        (folder / path.name).write_text(path.read_text())
+    (folder / "bislice_cml2cmos_1.spice").write_text(".subckt bislice_cml2cmos_1 INP INN Y VBN VDD VSS\n.ends\n")
+    return folder
+
+
+def test_a_lane_extracted_with_its_hierarchy_takes_its_slices(tmp_path):
+    folder = hierarchy_netlists(tmp_path)
+    setup = characterise.read_setup(LANE_CASES / "lane.toml", "bislice_lane3", folder, folder)
+    assert [path.name for path in setup.netlists] == ["bislice_lane3.spice", "bislice_bias.spice", "bislice_tap.spice",
+                                                       "bislice_cmos2cml_1.spice", "bislice_cmlbuf_1.spice",
+                                                       "bislice_cml2cmos_1.spice"]
+    assert setup.levels == {pin: ("0", "vdd") for pin in LANE.singles}
+
+
+def test_a_lane_without_a_slice_netlist_fails():
+    folder = LANE_CASES / "hierarchy"
+    with pytest.raises(CharacterisationError, match="bislice_lane3: no extracted netlist .*bislice_cml2cmos_1.spice"):
         characterise.read_setup(LANE_CASES / "lane.toml", "bislice_lane3", folder, folder)
 
 
@@ -627,6 +598,19 @@ def test_a_held_output_that_moves_fails_just_past_the_limit(factor, fails):
         characterise.measure(waves, lane_setup(), TT, 0.04, 5, "synthetic")
 
 
+def test_the_lane_settles_within_its_own_window_just_past_the_limit():
+    first_window = (LANE.settle + 0.05) * 1e-9
+    limit = characterise.SETTLED_SHARE * 1.2 / (0.1 * first_window)
+    for factor, fails in ((0.9, False), (1.1, True)):
+        waves = lane_waves(LANE_DELAYS)
+        waves.columns["v(q0)"] = waves.columns["v(q0)"] + factor * limit * waves.time
+        if fails:
+            with pytest.raises(CharacterisationError, match=r"output Q\[0\] has not settled"):
+                characterise.measure(waves, lane_setup(), TT, 0.04, 5, "synthetic")
+        else:
+            characterise.measure(waves, lane_setup(), TT, 0.04, 5, "synthetic")
+
+
 def test_crossed_bits_fail():
     waves = lane_waves(LANE_DELAYS, follows={"Q[0]": "D[1]", "Q[1]": "D[0]"})
     with pytest.raises(CharacterisationError, match=r"output Q\[[01]\]"):
@@ -663,10 +647,13 @@ def test_liberty_of_the_lane_has_three_arcs_and_six_states():
     assert pins["Q[2]"].arcs[0].cell_rise.values[0][0] == pytest.approx((240 + 12 + 10 + 12 + 5) * 1e-3)
 
 
-def test_the_lane_runs_its_four_points_and_no_more(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: lane_point(slew, load))
+@pytest.mark.parametrize("point", [lane_point, lambda slew, load: sharp_point_of(LANE, slew, load)],
+                         ids=["straight", "sharp"])
+def test_the_lane_runs_its_four_points_and_no_more(monkeypatch, tmp_path, point):
+    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: point(slew, load))
     slews, loads, found = characterise.characterise_corner(lane_setup(), TT, tmp_path, 1)
-    assert (slews, loads) == (characterise.LANE_SLEWS_NS, characterise.LANE_LOADS_FF) and len(found) == 4
+    assert (slews, loads) == (characterise.LANE_SLEWS_NS, characterise.LANE_LOADS_FF)
+    assert sorted(found) == sorted(itertools.product(slews, loads)) and len(found) == 4
 
 
 def test_the_lane_liberty_reads_back_with_its_buses(monkeypatch, tmp_path):
@@ -678,3 +665,14 @@ def test_the_lane_liberty_reads_back_with_its_buses(monkeypatch, tmp_path):
     cell = library.cells["bislice_lane3"]
     assert sorted(cell.buses) == ["D", "Q"] and list(cell.pins) == ["D[0]", "D[1]", "D[2]", "Q[0]", "Q[1]", "Q[2]"]
     assert cell.pins["Q[1]"].timing[0].related_pin == "D[1]"
+
+
+def test_liberty_goes_to_the_folder_given(monkeypatch, tmp_path):
+    netlists = hierarchy_netlists(tmp_path / "netlists")
+    monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: lane_point(slew, load))
+    assert characterise.main(["bislice_lane3", "--config", str(LANE_CASES / "lane.toml"), "--extracted", str(netlists),
+                              "--lef", str(netlists), "--runs", str(tmp_path / "runs"), "--lib-out", str(tmp_path / "lib")]) == 0
+    written = sorted(path.name for path in (tmp_path / "lib").iterdir())
+    assert written == ["bislice_ss_1p08V_125C.lib", "bislice_tt_1p20V_25C.lib"]
+    text = (tmp_path / "lib" / "bislice_tt_1p20V_25C.lib").read_text()
+    assert "cell (bislice_lane3)" in text and 'index_1 ("0.04, 0.16");' in text and 'when : "!D[0]&!D[1]&!D[2]";' in text

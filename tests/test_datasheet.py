@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bislice import characterise, datasheet
+from bislice import characterise, datasheet, ladder
 from bislice.datasheet import DatasheetError, Measured, Row, Value
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,31 +222,43 @@ def test_cut_short_waveform_fails():
 
 
 def eye_ladder(open_up_to, also_passed=()):
-    """The verdicts of the judge on synthetic rungs: a clean eye up to a rate, a closed one above it."""
-    passes = {}
-    for rate in datasheet.RUNGS_GBPS:
+    """The judge's climb on synthetic rungs, a clean eye up to a rate and a closed one above it, and the rates run."""
+    run = []
+
+    def judged(rate):
+        run.append(rate)
         bit_time = 1e-9 / rate
         level = 0.9 * SWING_TT if rate <= open_up_to or rate in also_passed else 0.3 * BOUND
-        passes[rate] = datasheet.judge(*pattern_wave(signed(level), bit_time, latency=0.1e-9), bit_time, SWING_TT).passed
-    return datasheet.ladder(passes)
+        return datasheet.judge(*pattern_wave(signed(level), bit_time, latency=0.1e-9), bit_time, SWING_TT)
+
+    climb = ladder.climb(datasheet.RUNGS_GBPS, judged)
+    return datasheet.maximum_rate({"tt": climb}, "tt"), run
 
 
 def test_ladder_stops_at_the_first_miss():
-    assert eye_ladder(8) == (8, False)
-    assert datasheet.rate_text(*eye_ladder(8)) == "8 Gb/s"
+    found, run = eye_ladder(8)
+    assert found == (8, False)
+    assert run == [2, 2.5, 3, 4, 5, 6, 8, 10]
+    assert datasheet.rate_text(*found) == "8 Gb/s"
 
 
-def test_ladder_ignores_a_pass_above_a_miss():
-    assert eye_ladder(5, also_passed=(8, 10)) == (5, False)
+def test_ladder_never_runs_a_rung_above_a_miss():
+    found, run = eye_ladder(5, also_passed=(8, 10))
+    assert found == (5, False)
+    assert run[-1] == 6
 
 
 def test_ladder_with_the_top_rung_passed():
-    assert eye_ladder(25) == (25, True)
+    found, run = eye_ladder(25)
+    assert found == (25, True)
+    assert run == list(datasheet.RUNGS_GBPS)
     assert datasheet.rate_text(25, True) == "at least 25 Gb/s"
 
 
 def test_ladder_with_the_first_rung_missed():
-    assert datasheet.ladder({2: False, 2.5: True}) == (None, False)
+    found, run = eye_ladder(1, also_passed=(2.5,))
+    assert found == (None, False)
+    assert run == [2]
     assert datasheet.rate_text(None, False) == "below 2 Gb/s"
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bislice import characterise, liberty, liberty_reader, ngspice
+from bislice import characterise, circuits, liberty, liberty_reader, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = {"tt": ROOT / "build" / "lib" / "bislice_tt_1p20V_25C.lib",
@@ -34,43 +34,48 @@ set_power_activity -input_port vbn -activity 0
 report_power -digits 6
 """
 
-# One bit row as a cell of its own, and as its five slices in a chain
-ROW = """module lane (a, vbn, y);
-  input a, vbn;
-  output y;
-  bislice_bitrow row (.A(a), .VBN(vbn), .Y(y));
+# One lane as a cell of its own, and as its fifteen slices in three chains of
+# five. The library has no bias slice, so the slices' VBN is a bare wire, and
+# the bias slice's own power, which the lane carries, is added to theirs.
+LANE = "bislice_lane3"
+LANE_BITS = 3
+
+LANE_DESIGN = """module lane (d, q);
+  input [2:0] d;
+  output [2:0] q;
+  bislice_lane3 lane (.D(d), .Q(q));
 endmodule
 """
 
-SLICES = """module lane (a, vbn, y);
-  input a, vbn;
-  output y;
-  wire p0, n0, p1, n1, p2, n2, p3, n3;
-  bislice_cmos2cml_1 convert_in (.A(a), .VBN(vbn), .OUTP(p0), .OUTN(n0));
-  bislice_cmlbuf_1 buffer_1 (.INP(p0), .INN(n0), .VBN(vbn), .OUTP(p1), .OUTN(n1));
-  bislice_cmlbuf_1 buffer_2 (.INP(p1), .INN(n1), .VBN(vbn), .OUTP(p2), .OUTN(n2));
-  bislice_cmlbuf_1 buffer_3 (.INP(p2), .INN(n2), .VBN(vbn), .OUTP(p3), .OUTN(n3));
-  bislice_cml2cmos_1 convert_out (.INP(p3), .INN(n3), .VBN(vbn), .Y(y));
-endmodule
+BIT_CHAIN = """  wire bit{bit}_p0, bit{bit}_n0, bit{bit}_p1, bit{bit}_n1, bit{bit}_p2, bit{bit}_n2, bit{bit}_p3, bit{bit}_n3;
+  bislice_cmos2cml_1 bit{bit}_convert_in (.A(d[{bit}]), .VBN(vbn), .OUTP(bit{bit}_p0), .OUTN(bit{bit}_n0));
+  bislice_cmlbuf_1 bit{bit}_buffer_1 (.INP(bit{bit}_p0), .INN(bit{bit}_n0), .VBN(vbn), .OUTP(bit{bit}_p1), .OUTN(bit{bit}_n1));
+  bislice_cmlbuf_1 bit{bit}_buffer_2 (.INP(bit{bit}_p1), .INN(bit{bit}_n1), .VBN(vbn), .OUTP(bit{bit}_p2), .OUTN(bit{bit}_n2));
+  bislice_cmlbuf_1 bit{bit}_buffer_3 (.INP(bit{bit}_p2), .INN(bit{bit}_n2), .VBN(vbn), .OUTP(bit{bit}_p3), .OUTN(bit{bit}_n3));
+  bislice_cml2cmos_1 bit{bit}_convert_out (.INP(bit{bit}_p3), .INN(bit{bit}_n3), .VBN(vbn), .Y(q[{bit}]));
 """
 
-LANE_CELLS = ("bislice_bitrow", "bislice_cmos2cml_1", "bislice_cmlbuf_1", "bislice_cml2cmos_1")
+SLICES = ("module lane (d, q);\n  input [2:0] d;\n  output [2:0] q;\n  wire vbn;\n"
+          + "".join(BIT_CHAIN.format(bit=bit) for bit in range(LANE_BITS)) + "endmodule\n")
+
+LANE_CELLS = (LANE, "bislice_cmos2cml_1", "bislice_cmlbuf_1", "bislice_cml2cmos_1")
 
 LANE_SCRIPT = """read_liberty {library}
 read_verilog chain.v
 link_design lane
 create_clock -name clock -period 1.0
-set_input_delay 0 -clock clock [get_ports a]
-set_input_transition 0.04 [get_ports a]
-set_load 5 [get_ports y]
+set_input_delay 0 -clock clock [get_ports d*]
+set_input_transition 0.04 [get_ports d*]
+set_load 5 [get_ports q*]
 set_power_activity -input -activity 0.5
-set_power_activity -input_port vbn -activity 0
 report_power -digits 6
 """
 
-# The bit row's power from its own Liberty and from its slices' must agree
-# within AGREEMENT in total, and their parts above leakage within the factor
-# to which the sign-off holds each pin's energy to its own simulation.
+# The lane's power from its own Liberty and from its slices' and bias slice's
+# must agree within AGREEMENT in total, and their parts above leakage within
+# the factor to which the sign-off holds each pin's energy to its own
+# simulation. The bias slice draws about a tenth of the lane's power, so
+# slices without it, or with it twice, miss by seven times AGREEMENT or more.
 ENERGY_FACTOR = 1.35
 
 # The buffer's internal energy cancels the switching power of its outputs,
@@ -126,43 +131,68 @@ def test_power_of_a_chain_is_its_static_power(corner, tmp_path):
         f"{corner}: report_power gives {total * 1e6:.2f} uW, three buffers' static power {expected * 1e6:.2f} uW")
 
 
-def compare_lanes(row, slices):
-    """Problems of the bit row's report against its slices': each a tuple of internal, switching, leakage and total."""
+def compare_lanes(lane, parts):
+    """Problems of the lane's report against its parts': each a tuple of internal, switching, leakage and total."""
     problems = []
-    if abs(row[3] - slices[3]) > AGREEMENT * slices[3]:
-        problems.append(f"total {row[3] * 1e6:.2f} uW against {slices[3] * 1e6:.2f} uW from the slices")
-    above = [total - leakage for _, _, leakage, total in (row, slices)]
+    if abs(lane[3] - parts[3]) > AGREEMENT * parts[3]:
+        problems.append(f"total {lane[3] * 1e6:.2f} uW against {parts[3] * 1e6:.2f} uW from the slices")
+    above = [total - leakage for _, _, leakage, total in (lane, parts)]
     if min(above) <= 0 or max(above) > ENERGY_FACTOR * min(above):
         problems.append(f"power above leakage {above[0] * 1e6:.2f} uW against {above[1] * 1e6:.2f} uW from the slices")
     return problems
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_power_of_a_bit_row_is_that_of_its_slices(corner, tmp_path):
-    cells = liberty_reader.read(LIBRARIES[corner]).cells
+def with_bias(slices, bias_watts):
+    """The slices' report with the bias slice's static power added to their leakage and total."""
+    internal, switching, leakage, total = slices
+    return internal, switching, leakage + bias_watts, total + bias_watts
+
+
+@pytest.mark.parametrize("corner", characterise.read_corners(ROOT / "signoff" / "bislice.limits.toml"),
+                         ids=lambda corner: corner.name)
+def test_power_of_the_lane_is_that_of_its_slices_and_bias_slice(corner, tmp_path):
+    assert LIBRARIES[corner.name] == corner.lib
+    cells = liberty_reader.read(corner.lib).cells
     missing = [name for name in LANE_CELLS if name not in cells]
-    assert not missing, f"{LIBRARIES[corner]} has no {', '.join(missing)}; run make lib"
-    (tmp_path / "row").mkdir()
+    assert not missing, f"{corner.lib} has no {', '.join(missing)}; run make lib"
+    (tmp_path / "lane").mkdir()
     (tmp_path / "slices").mkdir()
-    row = report(LIBRARIES[corner], tmp_path / "row", ROW, LANE_SCRIPT)
-    slices = report(LIBRARIES[corner], tmp_path / "slices", SLICES, LANE_SCRIPT)
-    assert compare_lanes(row, slices) == []
+    lane = report(corner.lib, tmp_path / "lane", LANE_DESIGN, LANE_SCRIPT)
+    slices = report(corner.lib, tmp_path / "slices", SLICES, LANE_SCRIPT)
+    bias_watts = bias_power(corner, tmp_path / "bias")
+    print(f"{corner.name}: lane {lane[3] * 1e6:.1f} uW, slices {slices[3] * 1e6:.1f} uW, bias slice {bias_watts * 1e6:.1f} uW")
+    assert compare_lanes(lane, with_bias(slices, bias_watts)) == []
 
 
 # Own cases
 
 def test_lanes_apart_just_past_the_limits_fail():
-    total = 1516e-6
-    slices = (-20e-6, 36e-6, total - 16e-6, total)
+    total = 5340e-6
+    parts = (-40e-6, 110e-6, total - 70e-6, total)
     for factor, fails in ((0.99, False), (1.01, True)):
         for sign in (1, -1):
             shifted = total * (1 + sign * factor * AGREEMENT)
-            problems = compare_lanes((14e-6, 2e-6, shifted - 16e-6, shifted), slices)
+            problems = compare_lanes((65e-6, 5e-6, shifted - 70e-6, shifted), parts)
             assert [problem.split()[0] for problem in problems] == (["total"] if fails else []), (factor, sign)
     for factor, fails in ((0.99, False), (1.01, True)):
-        for above, other in ((16e-6 * ENERGY_FACTOR * factor, 16e-6), (16e-6, 16e-6 * ENERGY_FACTOR * factor)):
-            row, lane = (0, 0, 1500e-6, 1500e-6 + above), (0, 0, 1500e-6, 1500e-6 + other)
-            assert bool(compare_lanes(row, lane)) == fails, (factor, above, other)
+        for above, other in ((70e-6 * ENERGY_FACTOR * factor, 70e-6), (70e-6, 70e-6 * ENERGY_FACTOR * factor)):
+            lane, slices = (0, 0, 5270e-6, 5270e-6 + above), (0, 0, 5270e-6, 5270e-6 + other)
+            assert bool(compare_lanes(lane, slices)) == fails, (factor, above, other)
+
+
+@pytest.mark.parametrize("share, fails", [(1.0, False), (0.0, True), (2.0, True)])
+def test_slices_without_the_bias_slice_or_with_it_twice_fail(share, fails):
+    """Round figures of tt: the lane 5365 uW, its fifteen slices 4852 uW and the bias slice 495 uW."""
+    lane, slices = (70e-6, 5e-6, 5290e-6, 5365e-6), (-39e-6, 110e-6, 4781e-6, 4852e-6)
+    problems = compare_lanes(lane, with_bias(slices, share * 495e-6))
+    assert [problem.split()[0] for problem in problems] == (["total"] if fails else []), problems
+
+
+def test_the_slices_design_is_the_lane_less_its_bias_and_tap():
+    instances = re.findall(r"^  (bislice_\w+) (\w+) \(", SLICES, re.M)
+    wanted = [(device.cell, device.name) for device in circuits.LANE3.devices
+              if device.cell not in ("bislice_bias", "bislice_tap")]
+    assert len(wanted) == 15 and instances == wanted
 
 
 def test_lanes_without_power_above_leakage_fail():
@@ -196,9 +226,6 @@ def test_the_total_row_is_read_in_order():
 
 
 # The lane's leakage carries its own bias slice (review finding C4)
-
-LANE = "bislice_lane3"
-LANE_BITS = 3
 
 # Slices of one bit and the leakage state of each when the bit is high or low
 BIT_SLICES = (("bislice_cmos2cml_1", 1, ("A", "!A")),

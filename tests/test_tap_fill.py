@@ -1,8 +1,8 @@
 import klayout.db as db
 import pytest
 
-from bislice import layers
-from bislice.cells import bitrow, fill, tap
+from bislice import build, layers
+from bislice.cells import fill, lane3, tap
 from bislice.lef import pin_shapes
 
 from test_bias_slice import region, rows_blocking_the_feed, um
@@ -20,6 +20,11 @@ def fill_slice(template):
     canvas = fill.build(template)
     canvas.merge()
     return canvas
+
+
+@pytest.fixture(scope="module")
+def lane(template):
+    return lane3.build(template)
 
 
 def size(canvas):
@@ -56,24 +61,32 @@ def test_tap_rails_of_one_net_are_joined_inside(tap_slice, template):
         assert any(um(box.bottom) <= low and um(box.top) >= high for box in pieces), rows
 
 
-def test_bit_row_is_its_slices_end_to_end(template):
-    canvas = bitrow.build(template)
-    widths = {name: bitrow.slice_width(bitrow.generator(name)(template)) for name in set(bitrow.SLICES)}
-    assert size(canvas)[0] == pytest.approx(sum(widths[name] for name in bitrow.SLICES))
-    pins = pin_shapes(canvas)
-    assert sorted(pins) == ["A", "VBN", "VDD", "VSS", "Y"]
-    metal = template["signal_tracks.layer"]
-    a = pins["A"][metal].bbox()
-    y = pins["Y"][metal].bbox()
-    assert um(a.left) == 0 and um(a.center().y) == pytest.approx(template.signal_y("A"))
-    assert um(y.right) == pytest.approx(size(canvas)[0]) and um(y.center().y) == pytest.approx(template.signal_y("Y"))
+def on_row(template, row, height):
+    """Height above a row's VSS rail, as placed in a lane whose odd rows are mirrored."""
+    base = row * template.height
+    return base + template.height - height if row % 2 else base + height
 
 
-def test_bit_row_keeps_no_inner_signal_label(template):
-    canvas = bitrow.build(template)
-    metal = template["signal_tracks.layer"]
-    labels = {text.text.string for text in canvas.cell.shapes(canvas.index(layers.TEXT[metal])).each()}
-    assert labels == {"A", "Y"}
+def test_lane_is_its_slices_end_to_end(lane, template):
+    widths = {name: size(build.generator(name)(template))[0] for name in set(lane3.HEAD) | set(lane3.ROW)}
+    width = sum(widths[name] for name in lane3.HEAD) + sum(widths[name] for name in lane3.ROW)
+    assert size(lane) == (pytest.approx(width), pytest.approx(template["lane_pitch"]))
+    pins = pin_shapes(lane)
+    assert sorted(pins) == ["D[0]", "D[1]", "D[2]", "Q[0]", "Q[1]", "Q[2]", "VDD", "VSS"]
+    metal = template["pin_tracks.layer"]
+    for row in range(template["rows_per_lane"]):
+        d = pins[f"D[{row}]"][metal].bbox()
+        q = pins[f"Q[{row}]"][metal].bbox()
+        assert um(d.left) == 0 and um(d.center().y) == pytest.approx(on_row(template, row, template.signal_y("A")))
+        assert um(q.right) == pytest.approx(width)
+        assert um(q.center().y) == pytest.approx(on_row(template, row, template.signal_y("Y")))
+
+
+def test_lane_keeps_no_inner_label(lane):
+    labels = {name: {text.text.string for text in lane.cell.shapes(lane.index(number)).each()}
+              for name, number in layers.TEXT.items()}
+    assert {name: found for name, found in labels.items() if found} == {
+        "Metal2": {"D[0]", "D[1]", "D[2]", "Q[0]", "Q[1]", "Q[2]"}, "Metal5": {"VDD", "VSS"}}
 
 
 # Implants and wells may reach past the side edges, as the kit rows' do, and
@@ -91,9 +104,9 @@ def outside_boundary(canvas):
             if not (region(canvas, layer) - boundary).is_empty()}
 
 
-@pytest.mark.parametrize("cell", sorted(set(bitrow.SLICES) | {"bislice_bias", "bislice_tap", "bislice_fill"}))
+@pytest.mark.parametrize("cell", sorted(set(lane3.HEAD) | set(lane3.ROW) | {"bislice_fill"}))
 def test_no_metal_leaves_the_slice(cell, template):
-    canvas = bitrow.generator(cell)(template)
+    canvas = build.generator(cell)(template)
     canvas.merge()
     assert outside_boundary(canvas) == {}
 

@@ -751,7 +751,7 @@ def transport(devices, sources, corner, simulator, folder, extra=(), pulses=None
     gets none: it times a path from the input's last edge, so a pulse shorter
     than the delay comes out wrong whatever the model's body does. For the
     same reason its clock is slowed until the half period exceeds the longest
-    delay by SPECIFY_MARGIN_FS, which the converters' and the bit row's need.
+    delay by SPECIFY_MARGIN_FS, which the converters' and the lane's need.
     """
     if pulses is None:
         pulses = simulator != "icarus-specify"
@@ -889,8 +889,9 @@ def test_built_models_pass_every_edge(tmp_path, corner, simulator):
     missing = [path for path in sources.values() if not path.is_file()]
     assert not missing, f"no model at {', '.join(map(str, missing))}"
 
-    # One bench a cell, since no single pulse is narrower than the buffer's
-    # delay and wider than the bit row's rise and fall difference.
+    # One bench a cell, since a pulse shared by all must be narrower than the
+    # buffer's delay and wider than the lane's rise and fall difference, which
+    # leave it a few picoseconds at ss.
     problems = []
     for name in names:
         devices = [device(f"dut_{name}", name, tt, name, ss if corner == "ss" else None)]
@@ -898,14 +899,14 @@ def test_built_models_pass_every_edge(tmp_path, corner, simulator):
     assert problems == []
 
 
-# the converters and the bit row
+# the converters and the lane
 
-LOGIC_CELLS = ["bislice_cmos2cml_1", "bislice_cml2cmos_1", "bislice_bitrow"]
+LOGIC_CELLS = ["bislice_cmos2cml_1", "bislice_cml2cmos_1", "bislice_lane3"]
 
 # Rise and fall delays of the synthetic tables at no slew and no load, in ps.
 # Each arc's differ, and so do OUTN's of OUTP's, so a swap shows.
 LOGIC_DELAYS_PS = {("bislice_cmos2cml_1", "OUTP"): (60, 72), ("bislice_cmos2cml_1", "OUTN"): (78, 66),
-                   ("bislice_cml2cmos_1", "Y"): (140, 118), ("bislice_bitrow", "Y"): (290, 250),
+                   ("bislice_cml2cmos_1", "Y"): (140, 118),
                    ("bislice_lane3", "Q[0]"): (240, 252), ("bislice_lane3", "Q[1]"): (246, 259),
                    ("bislice_lane3", "Q[2]"): (253, 265)}
 LOGIC_SS_SCALE = 1.45
@@ -960,19 +961,22 @@ def test_converter_models_follow_their_functions(logic_views):
                      r"    input wire VBN\n", restorer)
     assert "always @(negedge INP) Y <= #(FALL_INP_Y) INP;" in restorer
     assert "(INP => Y) = (RISE_INP_Y, FALL_INP_Y);" in restorer
-    row = (models / "bislice_bitrow.v").read_text()
-    assert "(A => Y) = (RISE_A_Y, FALL_A_Y);" in row
+    lane = (models / "bislice_lane3.v").read_text()
+    assert "always @(negedge D[2]) Q[2] <= #(FALL_D2_Q2) D[2];" in lane
+    assert "(D => Q) = PATH_D_Q;" in lane
 
 
 def test_converter_delays_equal_the_liberty_entries(logic_views):
     libraries, models = logic_views
     tt = libraries["tt"]
     for name, output, row, column in (("bislice_cmos2cml_1", "OUTP", 2, 3), ("bislice_cmos2cml_1", "OUTN", 2, 3),
-                                      ("bislice_cml2cmos_1", "Y", 2, 3), ("bislice_bitrow", "Y", 0, 1)):
+                                      ("bislice_cml2cmos_1", "Y", 2, 3), ("bislice_lane3", "Q[0]", 0, 1),
+                                      ("bislice_lane3", "Q[2]", 0, 1)):
         values = parameters((models / f"{name}.v").read_text())
         related = tt.cells[name].pins[output].timing[0].related_pin
         for edge, table in (("RISE", "cell_rise"), ("FALL", "cell_fall")):
-            assert values[f"{edge}_{related}_{output}"] == entry_fs(tt, name, output, table, row, column)
+            parameter = re.sub(r"[\[\]]", "", f"{edge}_{related}_{output}")
+            assert values[parameter] == entry_fs(tt, name, output, table, row, column)
     # 0.04 ns and 20 fF: OUTN's rise of 78 ps at no slew and load, plus 12 ps and 18 ps
     assert parameters((models / "bislice_cmos2cml_1.v").read_text())["RISE_A_OUTN"] == 108000
 

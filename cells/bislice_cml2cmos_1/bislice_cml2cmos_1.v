@@ -24,7 +24,7 @@ module bislice_cml2cmos_1 (
 );
 
   // INP to Y at 0.04 ns and 20 fF
-  parameter real RISE_INP_Y = 0.122812;
+  parameter real RISE_INP_Y = 0.122813;
   parameter real FALL_INP_Y = 0.128341;
 
   // Y = INP

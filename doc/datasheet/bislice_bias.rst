@@ -4,12 +4,12 @@ Datasheet of the bias slice bislice_bias
 Design
 ------
 
-bislice_bias is the replica bias of a lane, 36 x 22.68 um. It holds the drop
-across a replica of the loads at VSW = VDD / 3, so that every CML stage on its
-outputs swings by VSW and carries I_T = VSW / R_L at every corner. VBN biases
-the two-high stacks of the buffers and converters, and VBNL the three-high
-stacks of the latch and the divider. Its circuit and sizing are in the design
-note "Bias slice bislice_bias".
+bislice_bias is the replica bias of a lane, 36.96 x 22.68 um. It holds the
+drop across a replica of the loads at VSW = VDD / 3, so that every CML stage
+on its outputs swings by VSW and carries I_T = VSW / R_L at every corner. VBN
+biases the two-high stacks of the buffers and converters, and VBNL the three-
+high stacks of the latch and the divider. Its circuit and sizing are in the
+design note "Bias slice bislice_bias".
 
 .. list-table:: Ports
    :header-rows: 1
@@ -110,7 +110,7 @@ the tail current. Every figure comes from the sign-off run.
      - at most 10 %
    * - ``bias_step_settling``
      - Time after the same step until VBN stays within 1% of its final change
-     - 0.9072 ns
+     - 0.8966 ns
      - 26.08 ns
      - at most 100 ns
 
@@ -144,7 +144,7 @@ Runs
      - What was run
    * - sign-off
      - The spec check of the whole run of ``signoff run signoff/bislice.toml``
-       (signoff 1.6c). The run's verdict was OPEN, and its spec check's status
+       (signoff 1.6c). The run's verdict was FAIL, and its spec check's status
        was open. The values are in ``build/signoff/bislice/spec/values.csv``
        and the waveforms in
        ``build/signoff/bislice/spec/bias/tt/bias_waves.txt`` and

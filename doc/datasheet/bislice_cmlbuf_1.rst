@@ -191,9 +191,10 @@ half the full differential swing 2 VSW. The samples may lie up to 0.5 ns, or
 one bit if that is longer, behind their input bits.
 
 The ladder is the plan's 2, 2.5, 3, 4, 5, 6, 8 and 10 Gb/s, continued with
-12.5, 16, 20 and 25 Gb/s, since no CMOS end limits a chain of buffers. Every
-rung is run, and the maximum rate is the highest rung passed below the first
-that missed, so a rung passed above a miss does not count.
+12.5, 16, 20 and 25 Gb/s, since no CMOS end limits a chain of buffers. Each
+corner climbs it from the bottom, one run a rung, and stops at the first rung
+that misses. The maximum rate is the highest rung passed below it, and the
+rungs above it are not run.
 
 .. list-table:: Rungs of the rate ladder, with the eye's margin past VSW / 2
    :header-rows: 1
@@ -224,20 +225,20 @@ that missed, so a rung passed above a miss does not count.
      - passed, 129.5 mV
      - passed, 46.85 mV
    * - 10 Gb/s
-     - passed, 51.36 mV
+     - passed, 51.37 mV
      - missed, -38.96 mV
    * - 12.5 Gb/s
      - missed, -60.5 mV
-     - missed, -139.9 mV
+     - not run
    * - 16 Gb/s
-     - missed, -213.4 mV
-     - missed, -249.6 mV
+     - not run
+     - not run
    * - 20 Gb/s
-     - missed, -345.9 mV
-     - missed, -322.7 mV
+     - not run
+     - not run
    * - 25 Gb/s
-     - missed, -428.4 mV
-     - missed, -350 mV
+     - not run
+     - not run
 
 .. figure:: bislice_cmlbuf_1_rate.png
    :alt: Differential output of the fourth stage at the maximum rate, from the rate ladder
@@ -257,7 +258,7 @@ Runs
      - What was run
    * - sign-off
      - The spec check of the whole run of ``signoff run signoff/bislice.toml``
-       (signoff 1.6c). The run's verdict was OPEN, and its spec check's status
+       (signoff 1.6c). The run's verdict was FAIL, and its spec check's status
        was open. A bench that prints a row twice at a corner, once for each
        output, has the value nearer the limit given here. The values are in
        ``build/signoff/bislice/spec/values.csv``.

@@ -1,0 +1,2 @@
+.subckt bislice_tap VDD VSS
+.ends

@@ -1,2 +1,0 @@
-.subckt bislice_bitrow A Y VBN VDD VSS
-.ends

@@ -54,19 +54,27 @@ worker on each core that the run may use, as `nproc` counts them, and
 | bislice_cmlbuf_1 | CML buffer | 8.16 x 7.56 um |
 | bislice_cmos2cml_1 | CMOS to CML converter | 13.44 x 7.56 um |
 | bislice_cml2cmos_1 | CML to CMOS converter with a restoring inverter pair | 12.0 x 7.56 um |
-| bislice_bias | replica bias of a lane, lane-height | 36.0 x 22.68 um |
+| bislice_bias | replica bias of a lane, lane-height | 36.96 x 22.68 um |
 | bislice_tap | tap and end slice of a lane, lane-height | 1.92 x 22.68 um |
 | bislice_fill | filler with rails, taps and wells | 0.96 x 7.56 um |
-| bislice_bitrow | one bit row abutted: converter, three buffers, converter | 49.92 x 7.56 um |
+| bislice_lane3 | one data lane: bias and tap slices and three bit rows, tiled | 88.8 x 22.68 um |
 
 DRC, LVS, extraction, LEF, originality and rebuilt pass for all seven, and
-logic, Liberty and arcs for the four with logic. Every bench row passes but
-the buffer's gain at ss (`doc/spec.rst`). The bias slice, tap and filler have
-no logic, and their bench rows stand in for logic and arcs. Each slice has a
-datasheet in `doc/datasheet/`. The bit row is no slice of the plan's library.
-It is a cell of its own so that signoff checks the slices' junctions by DRC
-and LVS before the lanes exist. Every other cell of the plan is listed in
-`signoff/pending` until it is built.
+logic, Liberty and arcs for the four with logic. The bias slice, tap and
+filler have no logic, and their bench rows stand in for logic and arcs. Each
+cell has a datasheet in `doc/datasheet/`, and `doc/spec.rst` gives the bench
+rows and which of them are still open. The lane is built by the tiler,
+`bislice/tiler.py`, from the slices and the template alone, and signoff checks
+the slices' junctions in it (`doc/lane.rst`). Every other cell of the plan is
+listed in `signoff/pending` until it is built.
+
+The lane's pins, for a block that places it as a hard macro:
+
+| port | direction | place |
+|---|---|---|
+| D[2:0] | in | Metal2 stubs on the left edge, each centred on a Metal2 pin track |
+| Q[2:0] | out | Metal2 stubs on the right edge, each centred on a Metal2 pin track |
+| VDD, VSS | supply | Metal5 straps over the rails, 1.2 um wide |
 
 Signal ports of the one-row slices:
 
@@ -87,7 +95,7 @@ D pin lands on A with one via.
 
 The slices abut in the orders of a lane's row. A converter must not stand to
 the right of a buffer, since its A stub then comes within 0.145 um of the
-buffer's tail strap on Metal2. A lane never places one there, and
+buffer's tail strap on Metal2. The tiler refuses that order, and
 `doc/cmos2cml.rst` gives the details.
 
 Ports of the lane-height slices, whose three rows alternate R0, MX and R0 as a
@@ -99,7 +107,7 @@ lane's rows do:
 | bislice_bias, bislice_tap | VDD, VSS | supply | Metal1 rails on the four row edges, joined inside by Metal4 straps, with via stacks to Metal5 pads |
 
 The bias and tap slices keep Metal3 off the template's `head_feed` track in every
-row, so the tiler can run each D pin's feed across the lane head there. The
+row, so the tiler runs each D pin's feed across the lane head there. The
 bias slice's design and sizing are in `doc/bias.rst`.
 
 ## Tools
@@ -125,11 +133,11 @@ a row.
 | path | content |
 |---|---|
 | template/sg13g2.toml | slice height, grids, rails, wells, tracks, the head feed track, straps and rail vias |
-| bislice/ | template loader, slice frame, generators, schematic and LEF writers, characteriser, Liberty, model and datasheet generators, klayout-pex run |
+| bislice/ | template loader, slice frame, generators, tiler, schematic and LEF writers, characteriser, Liberty, model and datasheet generators, rate ladder, lane benches, klayout-pex run |
 | cells/CELL/ | committed CDL, LEF and Verilog model of each cell |
 | lib/ | committed Liberty at tt and ss |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | benches/ | sign-off benches, plain ngspice decks run by `signoff run` at each corner |
-| doc/ | specification, design review, sizing notes, the design notes of the bias slice, the converters and the characterisation, and the datasheets in doc/datasheet |
+| doc/ | specification, design review, sizing notes, the design notes of the bias slice, the converters, the data lane and the characterisation, and the datasheets in doc/datasheet |
 | sim/ | schematic-level sizing runs of the buffer and the bias slice, and the second review's cases |
 | tests/ | unit tests; inputs written here are in tests/cases, files from elsewhere in tests/fixtures |
