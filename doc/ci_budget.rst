@@ -206,10 +206,92 @@ they would take about pytest's 55 s off the eight-core wall. They would share
 the same two cores on the smaller machine and save no CPU, so they still run
 one after the other.
 
+The data lane step
+------------------
+
+The data lane added the lane's build, extraction and 2 x 2 characterisation,
+its logic, Liberty and arcs items, the data_lane and lane_rate benches, the
+supply study of its datasheet and about 150 tests, and took out the bit row.
+Two whole runs of ``bash .ci/run`` on fresh clones give the figures, timed as
+above. The eight-core run was of commit 86bd7f2, in which four tests failed
+for want of log fixtures that the ignore rules had hidden, so it exited 1
+with SIGNOFF OPEN. The two-core run was of commit 64419d0, which adds those
+fixtures, and it passed with SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - Step
+     - 86bd7f2, 8 cores
+     - CPU, 8 cores
+     - 64419d0, 2 cores
+     - CPU, 2 cores
+   * - setup
+     - 10 s
+     - not timed
+     - 12 s
+     - not timed
+   * - cells
+     - 19 s
+     - 20 s
+     - 20 s
+     - 20 s
+   * - extract
+     - 2 s
+     - 5 s
+     - 3 s
+     - 4 s
+   * - kpex
+     - 23 s
+     - 24 s
+     - 24 s
+     - 25 s
+   * - lib
+     - 68 s
+     - 413 s
+     - 221 s
+     - 431 s
+   * - crosscheck
+     - 20 s
+     - 39 s
+     - 20 s
+     - 39 s
+   * - unit
+     - 54 s
+     - 295 s
+     - 136 s
+     - 234 s
+   * - signoff
+     - 305 s
+     - 1088 s
+     - 538 s
+     - 1002 s
+   * - datasheets
+     - 112 s
+     - 241 s
+     - 121 s
+     - 229 s
+   * - whole run
+     - 10 min 13 s
+     - 35.6 min
+     - 18 min 14 s
+     - 33.3 min
+
+Against the run of commit 2fadff6 at the end of the CI budget repair, 8 min
+32 s and 30.5 CPU minutes on eight cores, the step added 5.1 CPU minutes of
+its 14. The lane's own runs account for most of it. The characterisation
+spends 68 s of ngspice CPU on the lane's eight runs and saves the bit row's.
+The lane_rate ladder climbs seven rungs at tt and five at ss, 101 s and 76 s
+of CPU, the data_lane bench takes a few seconds, and the lane's logic and arcs
+items grow the sign-off's logic and arcs checks to 87 s and 82 s of wall on
+eight cores. The supply study adds six transients to the datasheets, about
+130 s of CPU.
+
 Budget ahead
 ------------
 
-The plan gives the data lane 14 CPU minutes, the block flow 12, the
-sequential cells 14 and the clock lane with the macro 20. On top of the 24.9
-to 29.7 CPU minutes measured here that makes 85 to 90 CPU minutes, or about
-43 to 45 minutes of wall on two cores, inside the plan's 50.
+The plan gives the block flow 12 CPU minutes, the sequential cells 14 and
+the clock lane with the macro 20. On top of the 33.3 to 35.6 CPU minutes
+measured with the data lane, that makes 79 to 82 CPU minutes, or about 40 to
+41 minutes of wall on two cores, inside the plan's 50.

@@ -552,10 +552,12 @@ junction, and the bit row's Liberty to agree with its lane deck within 1.0 to
        converter took 86.2 ps at tt and 134.0 ps at ss against 90 and 135, and
        its rising and falling delays parted by 12.9% and 16.7% against 10%.
      - medium
-     - None yet. The data lane's bench (issue 9) drives A from a kit
-       flip-flop and judges the lane's delay, and the converter's drive or
-       A's load must be chosen against it.
-     - open, ``plan:check:cmos2cml_flipflop_drive``
+     - The lane_rate bench drives each D pin through a kit sg13g2_buf_1,
+       whose output inverter is the Q stage of sg13g2_dfrbp_1, into the
+       lane's own 23.2 fF. The lane passed 6 Gb/s at tt and 4 Gb/s at ss
+       against 4 and 2.5, and the cml2cmos, not the cmos2cml, set its first
+       miss. The converter's own rows still use 50 ps edges.
+     - fixed for the lane, the lane_rate rows in sign-off
    * - D4
      - The cross-check of the two extractions compared sense and levels only.
        Delays of 66.25 ps and 132.5 ps passed.

@@ -99,6 +99,55 @@ drain islands it reaches.
                                            0.11 um to each gate)
    ======  ==================  ==========  ============================================
 
+Measured figures
+----------------
+
+The figures below come from the whole run of ``bash .ci/run`` on a fresh
+clone of commit 86bd7f2 (signoff 1.6c, ngspice 45, the kit's models), on the
+netlist that ``signoff extract`` wrote from the lane's layout. The lane's
+datasheet gives the full tables.
+
+.. table:: Specification rows of the lane
+
+   ===========================  ===================  ===================  ==============
+   Row                          tt                   ss                   Limit
+   ===========================  ===================  ===================  ==============
+   data_lane_supply_current     4.339 and 4.448 mA   3.427 and 3.548 mA   3.2 to 5.0 mA
+   lane_rate_tt                 6 Gb/s                                    at least 4
+   lane_rate_ss                                      4 Gb/s               at least 2.5
+   ===========================  ===================  ===================  ==============
+
+The two held currents are those with every D low and every D high. The hand
+calculation of the datasheet, fifteen tails at I_T, the bias slice's
+replicas, reference and OTA tails, and no current in the held CMOS ends,
+gives 4.474 mA at tt and 3.650 mA at ss. The bench lies 0.6 to 6.1% below it,
+since a cml2cmos carries less than I_T while its mirror side is off.
+
+The rate ladder missed first at 8 Gb/s at tt and at 5 Gb/s at ss, both times
+on bit 1 at an isolated one after a run of zeros, 00100[1]01100. A scratch
+deck of the same rungs with every stage of bit 1 probed, run outside CI,
+showed each of the four CML stages carrying all 31 bits at full swing (about
+400 mV at tt and 350 mV at ss at the cml2cmos input during the isolated
+one), while Q[1] missed that bit and the isolated one of 10000[1]00101. So
+bislice_cml2cmos_1 sets the lane's rate, as the plan expects of the CMOS
+ends. The bench's own message names no slice for a wrong bit, since it
+samples every check at one phase for all bits.
+
+The D to Q delays at a D slew of 0.04 ns into 5 fF are 239.8 to 240.3 ps
+rising and 251.4 to 252.7 ps falling at tt, and 329.2 to 329.9 ps and 318.0
+to 319.5 ps at ss. The sums of the slices' Liberty delays are 230.1 and
+249.3 ps at tt and 309.6 and 312.8 ps at ss, so the lane is 1 to 7% slower
+than the sum. The datasheet is written only while every bit, edge and grid
+point lies within 15% of the sum.
+
+Under PRBS-5 data at 2.5 Gb/s on every bit, the lane on one supply drew
+4550 uA with 1707 uA peak to peak at tt and 3619 uA with 998 uA at ss. Its
+CML core drew 453 and 321 uA peak to peak, its converters 1712 and 987 uA,
+and a chain of five kit sg13g2_buf_1 a bit carrying the same data 598 and
+414 uA. The kit chain is the quieter, by 2.9 times at tt and 2.4 times at
+ss, and the converters, not the CML core, set the lane's supply noise
+(finding P1 of the shared design review).
+
 Limits
 ------
 

@@ -13,8 +13,8 @@ from the findings of the design review of the architecture. Where the plan
 states a figure we use it as it stands. Where it gives only a target, we chose
 a limit that a user of the library can rely on, and the last column says why.
 
-The rows of the bias slice, the buffer and the two converters are measured,
-and their figures are in the section Measured rows below. All pass but the
+The rows of the bias slice, the buffer, the two converters and the data
+lane are measured, and their figures are in the section Measured rows below. All pass but the
 buffer's gain at ss, which stands in ``signoff/pending`` with its reason.
 Every other row stands there until its bench exists, and its figures will be
 added as the benches are run.
@@ -696,6 +696,10 @@ buffers on VBN, the load of one data lane, and one more buffer whose supply
 current is the tail current. The CI budget repair shortened that bench to
 1.5 us with a largest step of 200 ps, and its rows come from the whole run of
 commit d47f30d instead. Only the settling at tt moved, from 0.92 to 0.91 ns.
+The data lane step moved the bias slice's interior 0.96 um to the right
+(design note of the data lane, section Bias slice and the D pins). The whole
+CI run of commit 86bd7f2 on a fresh clone gave every row below and every
+converter row to the digits given, but the settling at tt, 0.90 ns.
 
 .. list-table::
    :header-rows: 1
@@ -825,6 +829,35 @@ The same run gave 0 nA for the library's own rows ``tap_supply_current`` and
 the converter review's finding D1 widened it to 1.92 um, and the figure holds
 at either width, since the lone slice's netlist holds capacitors only (finding
 D6).
+
+The data lane's rows come from the spec check of the same run of commit
+86bd7f2, on the netlist that ``signoff extract`` wrote for the 88.8 um lane.
+The held current is printed with every D low and with every D high, and both
+values are given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - Limit
+   * - data_lane_supply_current
+     - 4.339 and 4.448 mA
+     - 3.427 and 3.548 mA
+     - 3.2 to 5.0 mA
+   * - lane_rate_tt
+     - 6 Gb/s
+     -
+     - at least 4 Gb/s, tt
+   * - lane_rate_ss
+     -
+     - 4 Gb/s
+     - at least 2.5 Gb/s, ss
+
+The ladder missed first at 8 Gb/s at tt and 5 Gb/s at ss, where the
+cml2cmos lost an isolated one after a run of zeros (design note of the data
+lane, section Measured figures).
 
 The cml2cmos mismatch has the least margin. Its sizing splits the shift of
 the mirror node's edges between tt and ss, and the review measured 20.1% at

@@ -258,7 +258,7 @@ Runs
      - What was run
    * - sign-off
      - The spec check of the whole run of ``signoff run signoff/bislice.toml``
-       (signoff 1.6c). The run's verdict was FAIL, and its spec check's status
+       (signoff 1.6c). The run's verdict was OPEN, and its spec check's status
        was open. A bench that prints a row twice at a corner, once for each
        output, has the value nearer the limit given here. The values are in
        ``build/signoff/bislice/spec/values.csv``.
