@@ -34,7 +34,7 @@ export UV_CACHE_DIR ?= $(CURDIR)/.cache/uv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup cells views layout-views model-views extract kpex crosscheck lib verilog splice datasheets test unit signoff clean
+.PHONY: all setup cells views layout-views model-views extract kpex crosscheck lib verilog splice datasheets test unit signoff block block-flow block-floorplan block-checks block-signoff clean
 
 all: cells layout-views
 
@@ -118,13 +118,50 @@ kpex: cells
 crosscheck: extract kpex
 	$(call timed,crosscheck) $(PYTHON) -m bislice.crosscheck $(CONVERTERS) $(KIT_BUFFER)
 
-unit: extract kpex verilog crosscheck
+unit: extract kpex verilog crosscheck block
 	$(call timed,unit) $(PYTHON) -m pytest -q -n $(JOBS) tests
 
 signoff: cells verilog
 	$(call timed,signoff) signoff run signoff/bislice.toml
 
-test: unit signoff datasheets
+# The block flow: OpenROAD places and routes the lane as a hard macro
+# between two register stages of kit flip-flops (doc/block.rst). The flow
+# gets a make of its own, without this one's flags, since its synthesis
+# fails with two jobs (design review, finding K5).
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/bislice_block/base
+BLOCK_LOGS := $(BLOCK)/logs/ihp-sg13g2/bislice_block/base
+BLOCK_SOURCES := $(wildcard flow/block/*) cells/bislice_lane3/bislice_lane3.lef $(LIBS:build/%=%)
+ORFS = env -u MAKEFLAGS -u MFLAGS make -f $(FLOW_HOME)/Makefile \
+  DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(JOBS)
+
+block: $(BLOCK_RESULTS)/6_final.odb
+
+$(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(BUILT)
+	$(MAKE) block-flow
+
+# These two name no prerequisite, so that a fault's build in signoff's copy
+# of the project remakes the block alone.
+block-flow:
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	$(call timed,block) $(ORFS) > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; exit 1; }
+
+# Synthesis is read into a new database too, since that is where the
+# macro's LEF is loaded.
+block-floorplan:
+	$(ORFS) do-1_synth do-floorplan > $(BLOCK)/floorplan.log 2>&1 || { tail -40 $(BLOCK)/floorplan.log; exit 1; }
+
+# Our own checks of the routed block, of what signoff does not judge
+block-checks: block setup
+	$(call timed,block-checks) $(PYTHON) -m bislice.block_checks --results $(BLOCK_RESULTS) \
+	  --logs $(BLOCK_LOGS) --lef cells/bislice_lane3/bislice_lane3.lef --report $(BLOCK)/checks.txt
+
+# After the library's run, whose report the block's LVS takes the lane from
+block-signoff: block
+	$(call timed,block-signoff) signoff run signoff/bislice_block.toml
+
+test: unit signoff block-checks block-signoff datasheets
 
 clean:
 	rm -rf build

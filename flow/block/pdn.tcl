@@ -1,0 +1,35 @@
+# Global connections
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+
+# global_connect skips an instance marked do-not-touch, so the lane's mark
+# is lifted while its supply pins are joined.
+unset_dont_touch [get_cells u_lane]
+global_connect
+set_dont_touch [get_cells u_lane]
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# Standard cell grid, as the platform draws it, but with TopMetal2 stripes
+# on a pitch that puts one VDD and one VSS stripe across the lane
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
+add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
+    -core_offsets {4.5} -connect_to_pads
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
+    -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -offset {13.600} \
+    -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -spacing {8.0} -pitch {37.8} \
+    -offset {3.0} -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
+
+# TopMetal1 stripes across the lane, landing on its Metal5 VDD and VSS
+# straps and on the core grid's TopMetal2 stripes. The halo takes in the
+# halves of the edge straps that lie past the lane's outline.
+define_pdn_grid -macro -name {lane} -instances {u_lane} -voltage_domains {CORE} \
+    -halo {0 0.6 0 0.6} -starts_with POWER
+add_pdn_stripe -grid {lane} -layer {TopMetal1} -width {2.200} -spacing {2.360} \
+    -pitch {22.2} -offset {5.0}
+add_pdn_connect -grid {lane} -layers {Metal5 TopMetal1}
+add_pdn_connect -grid {lane} -layers {TopMetal1 TopMetal2}
