@@ -657,9 +657,9 @@ Block around the macro
 
 The block in which OpenROAD places the macro between two register stages of
 kit flip-flops has a specification of its own, ``signoff/bislice_block.limits.toml``,
-which the block's configuration will include once the block flow step of the
-plan's order of work is built. Until then no configuration includes it, and
-``signoff/pending`` holds the block with its flow and checks.
+which the block's configuration ``signoff/bislice_block.toml`` includes. The
+block holds the data lane until the clock lane and macro step brings the
+macro. Its design and figures are in the design note of the block.
 
 .. list-table::
    :header-rows: 1
@@ -682,6 +682,10 @@ plan's order of work is built. Until then no configuration includes it, and
      - a minimum of at most 0.0 ns and a maximum of at least 0.8 ns
    * - Driver and load of every port
      - sg13g2_buf_4 and 10 fF
+
+The block met every limit in its sign-off run of commit aac20e4, at the
+kit's three corners. The worst setup slack was 0.678 ns at the slow corner and
+the worst hold slack 0.094 ns at the fast one, and synthesis gave 7 cells.
 
 Measured rows
 -------------

@@ -18,7 +18,7 @@ abstract is written from the layout.
 On a fresh machine of this project's kind, two commands do all the set-up:
 
     make          # venv, then every cell's GDS, CDL and LEF under build/, copied to cells/
-    make test     # characterisation, unit tests on every core, signoff run signoff/bislice.toml, datasheets
+    make test     # characterisation, the block flow, unit tests on every core, both sign-off runs, datasheets
 
 `make cells` builds under `build/` only, and again only when a generator
 source is newer than its last build. The other build steps write under
@@ -32,6 +32,9 @@ source is newer than its last build. The other build steps write under
 | `make verilog` | `build/verilog/CELL.v`, models whose delays come from the Liberty |
 | `make crosscheck` | `build/crosscheck/CELL.csv`, the converters' benches run on both extractions, and the kit's sg13g2_buf_1 on the same loads |
 | `make datasheets` | `build/datasheet/CELL.rst` and its plots, from the Liberty, our own rate, transfer and cross-check runs and the last whole sign-off run |
+| `make block` | `build/block/`, the ORFS block flow that places and routes the data lane between two register stages of kit flip-flops (`doc/block.rst`) |
+| `make block-checks` | `build/block/checks.txt`, our own checks of the routed block: Metal2 track step, pins on tracks, global route overflow and pin access |
+| `make block-signoff` | `signoff run signoff/bislice_block.toml`, the block's sign-off, after the library's |
 | `make splice SPLICED=CELL` | `build/splice/`, the cell characterised alone, spliced into `build/lib/` in place of its clean group, and the models written again. It is the build of a planted characteriser fault, which signoff runs in a copy of the project |
 
 `make layout-views` copies CDL and LEF into `cells/CELL/`, and `make views`
@@ -65,7 +68,9 @@ filler have no logic, and their bench rows stand in for logic and arcs. Each
 cell has a datasheet in `doc/datasheet/`, and `doc/spec.rst` gives the bench
 rows and which of them are still open. The lane is built by the tiler,
 `bislice/tiler.py`, from the slices and the template alone, and signoff checks
-the slices' junctions in it (`doc/lane.rst`). Every other cell of the plan is
+the slices' junctions in it (`doc/lane.rst`). The lane is placed and routed
+as a hard macro in a block of kit flip-flops, which passes its own sign-off
+(`doc/block.rst`). Every other cell of the plan is
 listed in `signoff/pending` until it is built.
 
 The lane's pins, for a block that places it as a hard macro:
@@ -121,10 +126,11 @@ bias slice's design and sizing are in `doc/bias.rst`.
 | Icarus Verilog 13, Verilator 5 | the transport test of the Verilog models |
 | OpenSTA (sta) | the power test of the Liberty; signoff also reads the Liberty with it and with Yosys |
 | Magic, Netgen, KLayout | run by signoff |
+| OpenROAD and OpenROAD-flow-scripts (FLOW_HOME, /opt/orfs/flow) | the block flow, and the database reader of our block checks |
 | the IHP SG13G2 kit under PDK_ROOT | devices, rules and models |
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/bislice.toml` is
-signed off. `SIGNOFF OPEN` means that every failing item stands in
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/bislice.toml`,
+and from `signoff run signoff/bislice_block.toml` for the block, is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason, and no release is cut while that list holds
 a row.
 
@@ -136,7 +142,9 @@ a row.
 | bislice/ | template loader, slice frame, generators, tiler, schematic and LEF writers, characteriser, Liberty, model and datasheet generators, rate ladder, lane benches, klayout-pex run |
 | cells/CELL/ | committed CDL, LEF and Verilog model of each cell |
 | lib/ | committed Liberty at tt and ss |
-| signoff/ | sign-off configuration, the specification's limits and the pending list |
+| signoff/ | sign-off configurations of the library and the block, the specification's limits and the pending list |
+| flow/block/, designs/ | the block's ORFS design (RTL, SDC, config.mk, tracks, power grid, bench) and its design description |
+| runs/signoff.csv | the block's recorded sign-off figures, which its record check compares |
 | benches/ | sign-off benches, plain ngspice decks run by `signoff run` at each corner |
 | doc/ | specification, design review, sizing notes, the design notes of the bias slice, the converters, the data lane and the characterisation, and the datasheets in doc/datasheet |
 | sim/ | schematic-level sizing runs of the buffer and the bias slice, and the second review's cases |
