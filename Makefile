@@ -150,6 +150,7 @@ block-flow:
 # Synthesis is read into a new database too, since that is where the
 # macro's LEF is loaded.
 block-floorplan:
+	mkdir -p $(BLOCK)
 	$(ORFS) do-1_synth do-floorplan > $(BLOCK)/floorplan.log 2>&1 || { tail -40 $(BLOCK)/floorplan.log; exit 1; }
 
 # Our own checks of the routed block, of what signoff does not judge

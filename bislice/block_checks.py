@@ -105,6 +105,22 @@ def check_track_step(facts, template, layer="Metal2"):
 
 # Pins on tracks
 
+def unlisted_pins(facts, lef_pins):
+    """Faults for each LEF pin that is not a supply and that the database dump lacks, and the reverse."""
+    faults = []
+    for macro in facts["macros"]:
+        expected = lef_pins.get(macro["master"])
+        if expected is None:
+            faults.append(f"{macro['name']}: no LEF given for {macro['master']}")
+            continue
+        found = {pin["name"] for pin in macro["pins"]}
+        for name in sorted(set(expected) - found):
+            faults.append(f"{macro['name']}/{name} is in the LEF but not in the database dump")
+        for name in sorted(found - set(expected)):
+            faults.append(f"{macro['name']}/{name} is in the database dump but not a LEF signal pin")
+    return faults
+
+
 def signal_pin_shapes(facts):
     for macro in facts["macros"]:
         for pin in macro["pins"]:
@@ -114,7 +130,7 @@ def signal_pin_shapes(facts):
                 yield macro, pin, shape
 
 
-def check_pins_on_track(facts, template, layer="Metal2"):
+def check_pins_on_track(facts, template, lef_pins, layer="Metal2"):
     dbu = facts["dbu_per_micron"]
     origin, count, step = vertical_tracks(facts, layer)
     pin_layer = template["pin_tracks.layer"]
@@ -143,6 +159,7 @@ def check_pins_on_track(facts, template, layer="Metal2"):
         if (m0 + m1 - 2 * pin_offset) % (2 * pin_pitch):
             faults.append(f"{label} centre x {(m0 + m1) / 2 / dbu:g} um in {macro['master']} is off the "
                           f"template's pin tracks ({pin_offset / dbu:g} + n * {pin_pitch / dbu:g} um)")
+    faults += unlisted_pins(facts, lef_pins)
     if not checked and not faults:
         faults.append("no macro signal pin was found")
     text = f"{checked} pin shapes checked" + ("" if not faults else "; " + "; ".join(faults))
@@ -223,17 +240,11 @@ def check_pin_access(facts, route_text, lef_pins, where="detailed route log"):
     if not counters["macroValidPlanarAp"] + counters["macroValidViaAp"]:
         faults.append("the router found no valid access point on any macro pin")
 
+    faults += unlisted_pins(facts, lef_pins)
     reached = 0
     for macro in facts["macros"]:
-        expected = lef_pins.get(macro["master"])
-        if expected is None:
-            faults.append(f"{macro['name']}: no LEF given for {macro['master']}")
-            continue
+        expected = lef_pins.get(macro["master"], {})
         found = {pin["name"]: pin for pin in macro["pins"]}
-        for name in sorted(set(expected) - set(found)):
-            faults.append(f"{macro['name']}/{name} is in the LEF but not in the access report")
-        for name in sorted(set(found) - set(expected)):
-            faults.append(f"{macro['name']}/{name} is in the access report but not a LEF signal pin")
         for name in sorted(set(found) & set(expected)):
             pin = found[name]
             contacts = [wire for wire in pin["wires"] for shape in pin["shapes"]
@@ -311,7 +322,7 @@ def run_checks(facts, template, grt_text, route_text, lef_pins, only=CHECKS):
             if name == "track_step":
                 outcomes.append(check_track_step(facts, template))
             elif name == "pins_on_track":
-                outcomes.append(check_pins_on_track(facts, template))
+                outcomes.append(check_pins_on_track(facts, template, lef_pins))
             elif name == "route_overflow":
                 outcomes.append(check_route_overflow(grt_text))
             elif name == "pin_access":

@@ -71,7 +71,7 @@ def macro_record(instance):
     pins = []
     for term in instance.getITerms():
         mterm = term.getMTerm()
-        if mterm.getSigType() != "SIGNAL":
+        if mterm.getSigType() in ("POWER", "GROUND"):
             continue
         net = term.getNet()
         shapes = []
@@ -86,6 +86,7 @@ def macro_record(instance):
         pins.append({
             "name": mterm.getName(),
             "direction": mterm.getIoType(),
+            "use": mterm.getSigType(),
             "net": net.getName() if net else None,
             "shapes": shapes,
             "wires": wire_shapes(net),

@@ -43,7 +43,7 @@ rail lies on a VSS rail of the rows.
    Item                Block
    ==================  =============================================================
    MAKE_TRACKS         Metal1 to Metal5 on 0.48 um in x from 0.24 um and 0.42 um in y
-   PDN_TCL             platform grid, TopMetal2 stripes on 37.8 um, lane macro grid
+   PDN_TCL             platform grid, TopMetal2 stripes on 18.9 um, lane macro grid
    TAPCELL_TCL         rows cut 4.8 um beside the lane and one row above and below
    PRE_FLOORPLAN_TCL   the lane marked do-not-touch
    POST_CTS_TCL        the SDC read again once the tree is built, then repair
@@ -77,10 +77,13 @@ Power grid
 
 The platform's grid never reaches the lane's Metal5 straps (finding K1). The
 block's PDN script keeps the platform's ring, Metal1 rails and TopMetal1
-stripes, and puts the TopMetal2 stripes on a 37.8 um pitch with 8 um between
-VDD and VSS, so that one VDD and one VSS stripe cross the lane. A macro grid
-over the lane adds TopMetal1 stripes, 2.2 um wide on a 22.2 um pitch, which
-land on the lane's two inner Metal5 straps and on the two TopMetal2 stripes.
+stripes, and puts the TopMetal2 stripes on an 18.9 um pitch with VDD and VSS
+half a pitch apart. The lane is 22.68 um high, so a whole stripe of each net
+crosses it wherever it is placed, and the offset keeps every stripe clear of
+its edges where it is now. A macro grid over the lane adds TopMetal1 stripes,
+2.2 um wide on a 22.2 um pitch, which land on the lane's two inner Metal5
+straps and on the two TopMetal2 stripes across it. pdngen trims each of them
+to the span between its lowest and highest connection.
 The probe in finding K1 needed ``pdngen -skip_trim``, since its macro grid fed
 only the macro's pins. Here the stripes also land on the core grid, pdngen
 keeps them, and the plain ``pdngen`` of the flow serves (the TopMetal1 shape
@@ -174,8 +177,8 @@ Results
 -------
 
 The figures come from ``signoff run signoff/bislice_block.toml --record`` on
-the development tree of commit aac20e4, whose flow files and lane views are
-those of the final commit. The flow's result did not depend on the number
+the development tree just before the commit that added this note, with the
+flow files and lane views of the final commit. The flow's result did not depend on the number
 of cores: the final DEF of a run on two cores equalled that of a run on
 eight.
 
@@ -198,7 +201,7 @@ eight.
    Hold slack at slow, typ, fast               0.149, 0.117, 0.094 ns
    Clock latency (slow) and skew               0.297 ns, 0.2 ps
    Power at typ, of which the lane             5.66 mW, 5.32 mW
-   Static IR drop                              7.8 mV (0.65%)
+   Static IR drop                              7.7 mV (0.64%)
    ==========================================  ==============================
 
 The worst setup paths end at the q ports, whose budget leaves 0.8 ns of the

@@ -727,3 +727,94 @@ rows are the step's own and not a review.
      - low
      - Swapped edges are caught on synthetic tables only.
      - listed weakness, ``tests/test_supply.py``
+
+Review of the block flow step
+-----------------------------
+
+The block flow took in findings K1 to K5 of the probe and W4 and W5 of the
+third review, all in the shared design review. A reviewer who took no part in
+the work then read the plan, the issue and the change, ran the flow in a
+scratch copy with the lane moved and with a pin of another use, and filed F1
+to F3. All three were fixed before the step closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - K1
+     - The stock grid never reaches the lane's Metal5 straps, and the
+       probe's macro grid, which fed only the macro's pins, was trimmed away
+       unless pdngen ran with -skip_trim.
+     - high
+     - The block's PDN script adds a macro grid of TopMetal1 stripes over
+       the lane and puts the core grid's TopMetal2 stripes on 18.9 um, so
+       they cross the lane. The macro grid lands on both, pdngen keeps it,
+       and the flow's one plain pdngen call serves, with no -skip_trim and
+       no second call.
+     - fixed, signoff's grid and macros checks and the macro_grid_dropped
+       fault
+   * - K2
+     - A row that abuts the lane puts a cell rail of the other net against
+       the lane's rail.
+     - high
+     - The rows are cut 4.8 um beside the lane and one row above and below.
+     - fixed, the block's drc and lvs
+   * - K3
+     - The resizer could take the lane for a buffer.
+     - medium
+     - The lane is do-not-touch from the floorplan on, every bislice cell is
+       don't-use, and the PDN script lifts the mark while global_connect
+       joins the lane's supply pins, which it would otherwise skip.
+     - fixed, the block's equiv, rtl and lvs
+   * - K4
+     - Without ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS the lane had no
+       timing.
+     - medium
+     - Both carry the lane's Liberty, and ADDITIONAL_FAST_LIBS its typical
+       view for the flow's fast corner.
+     - fixed, the block's slack items
+   * - K5
+     - Synthesis failed with two jobs.
+     - low
+     - The flow runs in a make of its own without the caller's flags.
+     - fixed, the block flow in CI
+   * - W4
+     - An own power-grid check would repeat signoff's.
+     - medium
+     - There is none, and macro_grid_dropped names signoff's grid check.
+     - fixed, the fault is caught by grid:connected/VDD
+   * - W5
+     - The block needs a fast corner with minimum RC, where the lane has no
+       view.
+     - medium
+     - The lane is timed at fast on its typical view, and the SDC derates
+       it 10% when the session's role is fast. signoff accepted it.
+     - fixed, the block's corners and sdc items; the ff view waits for the
+       step of the ff corner
+   * - F1
+     - The database dump kept only pins of USE SIGNAL, and the pin check
+       did not compare what it checked with the LEF. A copy of the lane LEF
+       with D[1] of USE CLOCK, moved off its track, passed the pin check.
+     - low
+     - The dump keeps every pin that is not a supply, and both pin checks
+       fail each LEF pin that the dump lacks.
+     - fixed, ``tests/test_block_checks.py``
+   * - F2
+     - With TopMetal2 stripes on 37.8 um, the lane moved one bit row up
+       left its VSS stripes floating (PSM-0069), so the grid fed both nets
+       only at the lane's first place.
+     - low
+     - The TopMetal2 pitch became 18.9 um with the nets half a pitch apart.
+     - fixed, check_power_grid clean on VDD and VSS with the lane at five
+       heights from 56.7 to 90.72 um in a scratch copy
+   * - F3
+     - ``make block-floorplan`` wrote its log into a folder that it did not
+       make, so the pin_off_track fault's build needed a built block.
+     - low
+     - The target makes the folder first.
+     - fixed

@@ -683,9 +683,10 @@ macro. Its design and figures are in the design note of the block.
    * - Driver and load of every port
      - sg13g2_buf_4 and 10 fF
 
-The block met every limit in its sign-off run of commit aac20e4, at the
-kit's three corners. The worst setup slack was 0.678 ns at the slow corner and
-the worst hold slack 0.094 ns at the fast one, and synthesis gave 7 cells.
+The block met every limit in the sign-off run that the design note of the
+block reports, at the kit's three corners. The worst setup slack was 0.678 ns
+at the slow corner and the worst hold slack 0.094 ns at the fast one, and
+synthesis gave 7 cells.
 
 Measured rows
 -------------

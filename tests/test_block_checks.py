@@ -70,7 +70,7 @@ def test_two_track_patterns_cannot_be_judged(template):
 # Pins on tracks
 
 def test_pins_on_track(template):
-    outcome = block_checks.check_pins_on_track(facts(), template)
+    outcome = block_checks.check_pins_on_track(facts(), template, LEF_PINS)
     assert outcome.passed, outcome.text
 
 
@@ -78,7 +78,7 @@ def test_pin_one_unit_off_its_track_fails(template):
     origin = (42240, 56700)
     moved = facts(pins=[pin("D[0]", (1, 680, 481, 1000), origin),
                         pin("Q[0]", (88320, 680, 88800, 1000), origin)])
-    outcome = block_checks.check_pins_on_track(moved, template)
+    outcome = block_checks.check_pins_on_track(moved, template, LEF_PINS)
     assert not outcome.passed
     assert "u_lane/D[0]" in outcome.text and "Q[0]" not in outcome.text
 
@@ -87,32 +87,50 @@ def test_pin_one_unit_off_after_a_good_one_fails_in_either_order(template):
     origin = (42240, 56700)
     for order in ((0, 1), (1, 0)):
         pins = [pin("D[0]", (0, 680, 480, 1000), origin), pin("Q[0]", (88321, 680, 88801, 1000), origin)]
-        outcome = block_checks.check_pins_on_track(facts(pins=[pins[i] for i in order]), template)
+        outcome = block_checks.check_pins_on_track(facts(pins=[pins[i] for i in order]), template, LEF_PINS)
         assert not outcome.passed and "u_lane/Q[0]" in outcome.text
 
 
 def test_macro_off_the_width_grid_misses_the_die_tracks(template):
     # Pins on the template's tracks, macro half a pitch off
-    outcome = block_checks.check_pins_on_track(facts(origin=(42240 + 240, 56700)), template)
+    outcome = block_checks.check_pins_on_track(facts(origin=(42240 + 240, 56700)), template, LEF_PINS)
     assert not outcome.passed and "off the Metal2 tracks" in outcome.text
 
 
 def test_pin_off_the_template_track_but_on_a_die_track_fails(template):
     # Die tracks shifted with the macro, so only the template's pin track is missed
     shifted = facts(track_origin=0, pins=[pin("D[0]", (240, 680, 720, 1000), (42240, 56700))])
-    outcome = block_checks.check_pins_on_track(shifted, template)
+    outcome = block_checks.check_pins_on_track(shifted, template, {'bislice_lane3': {'D[0]': []}})
     assert not outcome.passed
     assert "template's pin tracks" in outcome.text and "off the Metal2 tracks" not in outcome.text
 
 
 def test_pin_on_another_layer_fails(template):
     outcome = block_checks.check_pins_on_track(
-        facts(pins=[pin("D[0]", (0, 680, 480, 1000), (42240, 56700), layer="Metal3")]), template)
+        facts(pins=[pin("D[0]", (0, 680, 480, 1000), (42240, 56700), layer="Metal3")]), template,
+        {"bislice_lane3": {"D[0]": []}})
     assert not outcome.passed and "Metal3" in outcome.text
 
 
 def test_macro_without_pins_fails(template):
-    assert not block_checks.check_pins_on_track(facts(pins=[]), template).passed
+    assert not block_checks.check_pins_on_track(facts(pins=[]), template, LEF_PINS).passed
+
+
+def test_lef_pin_missing_from_the_dump_fails(template):
+    origin = (42240, 56700)
+    outcome = block_checks.check_pins_on_track(facts(pins=[pin("D[0]", (0, 680, 480, 1000), origin)]),
+                                               template, LEF_PINS)
+    assert not outcome.passed and "Q[0] is in the LEF but not in the database dump" in outcome.text
+
+
+def test_clock_pin_off_its_track_fails(template):
+    # A pin of USE CLOCK is judged like any other signal pin
+    origin = (42240, 56700)
+    clock = pin("D[0]", (120, 680, 600, 1000), origin)
+    clock["use"] = "CLOCK"
+    outcome = block_checks.check_pins_on_track(
+        facts(pins=[clock, pin("Q[0]", (88320, 680, 88800, 1000), origin)]), template, LEF_PINS)
+    assert not outcome.passed and "u_lane/D[0]" in outcome.text
 
 
 # Global route overflow
@@ -185,7 +203,7 @@ def test_pin_missing_from_the_access_report_fails():
     short = facts()
     del short["macros"][0]["pins"][1]
     outcome = block_checks.check_pin_access(short, ROUTE_TEXT, LEF_PINS)
-    assert not outcome.passed and "Q[0] is in the LEF but not in the access report" in outcome.text
+    assert not outcome.passed and "Q[0] is in the LEF but not in the database dump" in outcome.text
 
 
 def test_pin_that_no_wire_reaches_fails():
