@@ -176,11 +176,12 @@ nothing else.
 Results
 -------
 
-The figures come from ``signoff run signoff/bislice_block.toml --record`` on
-the development tree just before the commit that added this note, with the
-flow files and lane views of the final commit. The flow's result did not depend on the number
-of cores: the final DEF of a run on two cores equalled that of a run on
-eight.
+The figures come from the block's sign-off in a whole run of ``bash
+.ci/run`` on a clean clone of commit bd10e3d, on eight cores. The record in
+``runs/signoff.csv`` was written by ``signoff run signoff/bislice_block.toml
+--record`` on the development tree of the same commit, which gave the same
+figures. The flow's result did not depend on the number of cores: the final
+DEF of a run on two cores equalled that of a run on eight.
 
 .. table:: Block figures
 
@@ -221,7 +222,7 @@ estimates.
    :width: 100%
 
    The routed block, as the flow's own image writer drew it in the run
-   above. The lane is the green box in the middle, with its four TopMetal1
+   above (the same image, byte for byte, as the development tree's). The lane is the green box in the middle, with its four TopMetal1
    stripe pairs, the register stages sit in the cut rows to its left and
    right, and the TopMetal2 stripes cross it twice.
 

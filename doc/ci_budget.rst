@@ -288,10 +288,104 @@ items grow the sign-off's logic and arcs checks to 87 s and 82 s of wall on
 eight cores. The supply study adds six transients to the datasheets, about
 130 s of CPU.
 
+The block flow step
+-------------------
+
+The block flow added the ORFS run of the block, our own checks of it, about
+80 tests and the block's whole sign-off with its two faults, after the
+library's. Two whole runs of ``bash .ci/run`` on fresh clones of commit
+bd10e3d give the figures, timed as above. Both passed, the library's
+sign-off with SIGNOFF OPEN and the block's with SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - Step
+     - Wall, 8 cores
+     - CPU, 8 cores
+     - Wall, 2 cores
+     - CPU, 2 cores
+   * - setup
+     - 11 s
+     - not timed
+     - 12 s
+     - not timed
+   * - cells
+     - 24 s
+     - 26 s
+     - 19 s
+     - 20 s
+   * - extract
+     - 2 s
+     - 6 s
+     - 2 s
+     - 4 s
+   * - kpex
+     - 28 s
+     - 30 s
+     - 22 s
+     - 23 s
+   * - lib
+     - 74 s
+     - 444 s
+     - 205 s
+     - 398 s
+   * - crosscheck
+     - 20 s
+     - 40 s
+     - 21 s
+     - 41 s
+   * - block
+     - 44 s
+     - 54 s
+     - 42 s
+     - 46 s
+   * - unit
+     - 63 s
+     - 292 s
+     - 148 s
+     - 237 s
+   * - signoff
+     - 333 s
+     - 1153 s
+     - 488 s
+     - 908 s
+   * - block-checks
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+   * - block-signoff
+     - 94 s
+     - 223 s
+     - 106 s
+     - 167 s
+   * - datasheets
+     - 108 s
+     - 224 s
+     - 107 s
+     - 204 s
+   * - whole run
+     - 13 min 23 s
+     - 41.8 min
+     - 19 min 34 s
+     - 34.4 min
+
+The block's own steps, its flow, checks and sign-off, took 4.6 CPU minutes on
+eight cores and 3.6 on two, against the plan's 12. Its faults check took
+70 s of the sign-off's wall on eight cores and 53 s on two, most of it the
+second flow run of macro_grid_dropped. Against the data lane step's runs,
+the whole run grew by 1.1 CPU minutes and 80 s of wall on two cores and by
+2.8 CPU minutes on eight, less than the block's own steps add. The library's
+steps are unchanged and took less CPU in these runs (its sign-off 908
+against 1002 CPU s on two cores), so the difference is the machine's spread
+from run to run.
+
 Budget ahead
 ------------
 
-The plan gives the block flow 12 CPU minutes, the sequential cells 14 and
-the clock lane with the macro 20. On top of the 33.3 to 35.6 CPU minutes
-measured with the data lane, that makes 79 to 82 CPU minutes, or about 40 to
-41 minutes of wall on two cores, inside the plan's 50.
+The plan gives the sequential cells 14 CPU minutes and the clock lane with
+the macro 20. On top of the 34.4 CPU minutes measured on two cores with the
+block, that makes about 68 CPU minutes, or about 34 minutes of wall on two
+cores, inside the plan's 50.

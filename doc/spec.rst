@@ -683,8 +683,8 @@ macro. Its design and figures are in the design note of the block.
    * - Driver and load of every port
      - sg13g2_buf_4 and 10 fF
 
-The block met every limit in the sign-off run that the design note of the
-block reports, at the kit's three corners. The worst setup slack was 0.678 ns
+The block met every limit at the kit's three corners in its sign-off of the
+whole CI run of commit bd10e3d (design note of the block). The worst setup slack was 0.678 ns
 at the slow corner and the worst hold slack 0.094 ns at the fast one, and
 synthesis gave 7 cells.
 
