@@ -590,6 +590,13 @@ CLK stays inside the measured path.
      - tt, ss
      - The same over the falling edges, kept apart from the rising ones since
        the converters may differ between edges by more than 3 ps.
+   * - lane_coupling_shift
+     - lane.coupling_shift_ps
+     - at most 1 ps
+     - tt, ss
+     - The largest change of any of the thirteen path delays, rising or
+       falling, between its neighbouring rows switching with it and against
+       it, each pin driven by the same kit buffer.
    * - data_lane_supply_current
      - data_lane.supply_current_ma
      - 3.2 to 5.0 mA
