@@ -4,14 +4,16 @@ TOOLS := .tools
 UV := $(TOOLS)/bin/uv
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := bislice_cmlbuf_1 bislice_bias bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_tap bislice_fill bislice_lane3
+# The clock buffer, latch and divide-by-2
+CLOCK_CELLS := bislice_cmlclk_1 bislice_cmllatch_1 bislice_cmldiv2_1
+CELLS := bislice_cmlbuf_1 bislice_bias bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_tap bislice_fill bislice_lane3 $(CLOCK_CELLS)
 # Cells with logic, which the characteriser times and the model generator covers
-TIMED := bislice_cmlbuf_1 bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_lane3
+TIMED := bislice_cmlbuf_1 bislice_cmos2cml_1 bislice_cml2cmos_1 bislice_lane3 $(CLOCK_CELLS)
 # Cells without signal pins, whose Liberty and models hold the area and supplies alone
 PHYSICAL := bislice_tap bislice_fill
 CONVERTERS := bislice_cmos2cml_1 bislice_cml2cmos_1
 # Cells that klayout-pex extracts a second time
-SECOND := bislice_cmlbuf_1 $(CONVERTERS)
+SECOND := bislice_cmlbuf_1 $(CONVERTERS) bislice_cmllatch_1
 DATASHEETS := bislice_cmlbuf_1 bislice_bias $(CONVERTERS) $(PHYSICAL) bislice_lane3
 # The kit cell that the converters' delays are set beside
 KIT_BUFFER := sg13g2_buf_1
@@ -34,7 +36,7 @@ export UV_CACHE_DIR ?= $(CURDIR)/.cache/uv
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup cells views layout-views model-views extract kpex crosscheck lib verilog splice datasheets test unit signoff block block-flow block-floorplan block-checks block-signoff clean
+.PHONY: all setup cells views layout-views model-views extract kpex crosscheck lib verilog splice datasheets div2-rate test unit signoff block block-flow block-floorplan block-checks block-signoff clean
 
 all: cells layout-views
 
@@ -85,7 +87,7 @@ extract: cells
 # Liberty at tt and ss from our own ngspice runs on the extracted netlists.
 # Everything is written or nothing: a failed point leaves the old files.
 lib: extract
-	$(call timed,lib) $(PYTHON) -m bislice.characterise $(TIMED) --physical $(PHYSICAL)
+	$(call timed,lib) $(PYTHON) -m bislice.library $(TIMED) --physical $(PHYSICAL)
 
 MODELS = $(PYTHON) -m bislice.verilog --lib $(word 1,$(LIBS)) --other-corner $(word 2,$(LIBS)) --out build/verilog $(TIMED) $(PHYSICAL)
 
@@ -97,18 +99,25 @@ verilog: lib
 # copy holds, and writes the models again, so the library keeps every cell.
 # It names no prerequisite, since the patched characteriser would otherwise
 # rebuild and extract every cell.
+# A fault whose failing item lies at one corner characterises that corner alone.
 SPLICED ?= bislice_cmlbuf_1
+SPLICE_CORNERS ?= tt ss
 
 splice:
 	rm -rf build/splice
-	$(PYTHON) -m bislice.characterise $(SPLICED) --lib-out build/splice/lib --runs build/splice/runs
-	$(PYTHON) -m bislice.splice $(SPLICED) --new build/splice/lib --clean build/lib
+	$(PYTHON) -m bislice.library $(SPLICED) --corners $(SPLICE_CORNERS) --lib-out build/splice/lib --runs build/splice/runs
+	$(PYTHON) -m bislice.splice $(SPLICED) --corners $(SPLICE_CORNERS) --new build/splice/lib --clean build/lib
 	$(MODELS)
 
 # The datasheets take the specification's figures from the last whole
 # sign-off run, so make signoff comes first.
-datasheets: lib crosscheck
+datasheets: lib crosscheck div2-rate
 	$(call timed,datasheets) $(PYTHON) -m bislice.datasheet --out build/datasheet $(DATASHEETS)
+	$(call timed,clock-sheets) $(PYTHON) -m bislice.clock_sheets --out build/datasheet $(CLOCK_CELLS)
+
+# The divider's highest toggle rate at each corner, for its datasheet
+div2-rate: extract
+	$(call timed,div2-rate) $(PYTHON) -m bislice.div2_rate
 
 # A second extraction, by klayout-pex's 2.5D engine, for the cross-check of the characterisation
 kpex: cells
@@ -118,7 +127,7 @@ kpex: cells
 crosscheck: extract kpex
 	$(call timed,crosscheck) $(PYTHON) -m bislice.crosscheck $(CONVERTERS) $(KIT_BUFFER)
 
-unit: extract kpex verilog crosscheck block
+unit: extract kpex verilog crosscheck div2-rate block
 	$(call timed,unit) $(PYTHON) -m pytest -q -n $(JOBS) tests
 
 signoff: cells verilog

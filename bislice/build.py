@@ -15,6 +15,9 @@ GENERATORS = {
     "bislice_tap": "tap",
     "bislice_fill": "fill",
     "bislice_lane3": "lane3",
+    "bislice_cmlclk_1": "cmlclk",
+    "bislice_cmllatch_1": "cmllatch",
+    "bislice_cmldiv2_1": "cmldiv2",
 }
 
 

@@ -1,17 +1,13 @@
 """Timing, capacitance, leakage and energy of the cells with logic from ngspice runs on their extracted netlists."""
 
-import argparse
 import ast
 import itertools
 import operator
 import os
 import re
-import resource
-import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -167,6 +163,8 @@ LANE_OUTPUTS = tuple(f"Q[{bit}]" for bit in range(LANE_BITS))
 CELLS = {
     "bislice_cmlbuf_1": CellSpec("bislice_cmlbuf_1", pairs=(("INP", "INN"),), follows={"OUTP": "INP", "OUTN": "INN"},
                                  bias_pins=("VBN",)),
+    "bislice_cmlclk_1": CellSpec("bislice_cmlclk_1", pairs=(("INP", "INN"),), follows={"OUTP": "INP", "OUTN": "INN"},
+                                 bias_pins=("VBN",), refinements=0),
     "bislice_cmos2cml_1": CellSpec("bislice_cmos2cml_1", singles=("A",), follows={"OUTP": "A", "OUTN": "A"},
                                    against=("OUTN",), bias_pins=("VBN",)),
     "bislice_cml2cmos_1": CellSpec("bislice_cml2cmos_1", pairs=(("INP", "INN"),), follows={"Y": "INP"},
@@ -650,64 +648,10 @@ def write_libraries(cells_by_corner, corners, sources):
     staged = []
     for corner in corners:
         text = liberty.render(library_name(corner), corner.vdd, corner.temp, cells_by_corner[corner.name],
-                              generator="bislice.characterise", sources=sources, corner=corner.name)
+                              generator="bislice.library", sources=sources, corner=corner.name)
         corner.lib.parent.mkdir(parents=True, exist_ok=True)
         temporary = corner.lib.with_suffix(".lib.partial")
         temporary.write_text(text)
         staged.append((temporary, corner.lib))
     for temporary, final in staged:
         os.replace(temporary, final)
-
-
-def simulator_seconds():
-    """CPU time of the finished ngspice runs of this process."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m bislice.characterise")
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "bislice.toml")
-    parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "bislice.limits.toml")
-    parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted")
-    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef")
-    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "characterise")
-    parser.add_argument("--lib-out", type=Path, help="folder for the Liberty files, instead of the limits' paths")
-    parser.add_argument("--physical", nargs="*", default=[],
-                        help="cells without signal pins, such as tap and fill, written with their area alone")
-    args = parser.parse_args(argv)
-
-    try:
-        corners = read_corners(args.limits)
-        if args.lib_out:
-            corners = [replace(corner, lib=args.lib_out / corner.lib.name) for corner in corners]
-        setups = [read_setup(args.config, name, args.extracted, args.lef) for name in args.cells]
-        jobs = workers()
-        cells_by_corner = {}
-        for corner in corners:
-            cells_by_corner[corner.name] = []
-            for setup in setups:
-                started, spent = time.monotonic(), simulator_seconds()
-                slews, loads, found = characterise_corner(setup, corner, args.runs, jobs)
-                cells_by_corner[corner.name].append(liberty_cell(setup, corner, slews, loads, found))
-                print(f"characterised {setup.spec.name} at {corner.name}: {len(slews)} x {len(loads)} points, "
-                      f"{len(found)} runs on {jobs} threads in {time.monotonic() - started:.0f} s, "
-                      f"{simulator_seconds() - spent:.0f} s of ngspice CPU")
-
-            # Tap and fill hold no device, so they have no leakage to state
-            for name in args.physical:
-                cells_by_corner[corner.name].append(liberty.Cell(name, lef_area(args.lef, name), []))
-        sources = sorted({str(path.resolve().relative_to(ROOT)) if path.resolve().is_relative_to(ROOT) else str(path)
-                          for setup in setups for path in setup.netlists})
-        write_libraries(cells_by_corner, corners, sources)
-    except CharacterisationError as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        return 1
-    for corner in corners:
-        print(f"wrote {corner.lib}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -246,5 +246,75 @@ LANE3 = Circuit(
     ),
 )
 
+# CML clock buffer of the architecture plan (section CML latch and
+# divide-by-2): the buffer with RCM between its loads and VDD. RCM is one
+# rppd of R_L's length at 7/3 of its width (1.165 um on the 5 nm grid), so
+# the shift I_T RCM is VDD / 7 at every corner and the clock's high level is
+# the bias slice's VCKH.
+CMLCLK_1 = Circuit(
+    name="bislice_cmlclk_1",
+    ports=("INP", "INN", "OUTP", "OUTN", "VBN", "VDD", "VSS"),
+    directions={"INP": "input", "INN": "input", "OUTP": "output", "OUTN": "output",
+                "VBN": "input", "VDD": "power", "VSS": "ground"},
+    devices=(
+        Mos("pair_p", "sg13_lv_nmos", "OUTN", "INP", "TAIL", "VSS", 6.0, 0.13, 2),
+        Mos("pair_n", "sg13_lv_nmos", "OUTP", "INN", "TAIL", "VSS", 6.0, 0.13, 2),
+        *_tail(),
+        Resistor("load_p", "rppd", "CM", "OUTP", "VDD", 0.5, 2.65),
+        Resistor("load_n", "rppd", "CM", "OUTN", "VDD", 0.5, 2.65),
+        Resistor("load_cm", "rppd", "VDD", "CM", "VDD", 1.165, 2.65),
+    ),
+)
+
+
+def _latch(prefix, data_p, data_n, clock_p, clock_n, out_p, out_n):
+    """The thesis latch: track and hold pairs over a clock pair over one tail on VBNL.
+
+    The track pair follows DP while CKP is high, and the cross-coupled hold
+    pair keeps the state while CKN is high. The clock pair and tail are the
+    buffer's, at the current density of the bias slice's VBNL replica, so
+    the tail node sits where the replica's does. The track pair is 5 um,
+    the narrowest that keeps the static swing at ss above 90% of VSW, and
+    the hold pair 6 um, since a hold pair narrower than the track pair let
+    the data overturn the held state (the latch's design note gives the sweep).
+    """
+    track, hold, tail = f"{prefix}TRACK", f"{prefix}HOLD", f"{prefix}TAIL"
+    name = prefix.lower()
+    return (
+        Mos(f"{name}track_p", "sg13_lv_nmos", out_n, data_p, track, "VSS", 5.0, 0.13, 2),
+        Mos(f"{name}track_n", "sg13_lv_nmos", out_p, data_n, track, "VSS", 5.0, 0.13, 2),
+        Mos(f"{name}hold_p", "sg13_lv_nmos", out_n, out_p, hold, "VSS", 6.0, 0.13, 2),
+        Mos(f"{name}hold_n", "sg13_lv_nmos", out_p, out_n, hold, "VSS", 6.0, 0.13, 2),
+        Mos(f"{name}clock_p", "sg13_lv_nmos", track, clock_p, tail, "VSS", 6.0, 0.13, 2),
+        Mos(f"{name}clock_n", "sg13_lv_nmos", hold, clock_n, tail, "VSS", 6.0, 0.13, 2),
+        Mos(f"{name}tail_a", "sg13_lv_nmos", tail, "VBNL", "VSS", "VSS", 6.0, 0.26, 3),
+        Mos(f"{name}tail_b", "sg13_lv_nmos", tail, "VBNL", "VSS", "VSS", 6.0, 0.26, 3),
+        Resistor(f"{name}load_p", "rppd", "VDD", out_p, "VDD", 0.5, 2.65),
+        Resistor(f"{name}load_n", "rppd", "VDD", out_n, "VDD", 0.5, 2.65),
+    )
+
+
+CMLLATCH_1 = Circuit(
+    name="bislice_cmllatch_1",
+    ports=("DP", "DN", "CKP", "CKN", "QP", "QN", "VBNL", "VDD", "VSS"),
+    directions={"DP": "input", "DN": "input", "CKP": "input", "CKN": "input",
+                "QP": "output", "QN": "output", "VBNL": "input", "VDD": "power", "VSS": "ground"},
+    devices=_latch("", "DP", "DN", "CKP", "CKN", "QP", "QN"),
+)
+
+# Divide-by-2 of the thesis (fig. 4.8): the master tracks while CKP is low
+# and takes the slave's output crossed, the slave tracks while CKP is high,
+# so QP toggles on each rising edge of CKP.
+CMLDIV2_1 = Circuit(
+    name="bislice_cmldiv2_1",
+    ports=("CKP", "CKN", "QP", "QN", "VBNL", "VDD", "VSS"),
+    directions={"CKP": "input", "CKN": "input", "QP": "output", "QN": "output",
+                "VBNL": "input", "VDD": "power", "VSS": "ground"},
+    devices=(
+        *_latch("MASTER_", "QN", "QP", "CKN", "CKP", "MP", "MN"),
+        *_latch("SLAVE_", "MP", "MN", "CKP", "CKN", "QP", "QN"),
+    ),
+)
+
 CIRCUITS = {circuit.name: circuit for circuit in
-            (CMLBUF_1, BIAS, CMOS2CML_1, CML2CMOS_1, TAP, FILL, LANE3)}
+            (CMLBUF_1, BIAS, CMOS2CML_1, CML2CMOS_1, TAP, FILL, LANE3, CMLCLK_1, CMLLATCH_1, CMLDIV2_1)}

@@ -1,10 +1,10 @@
 """A small reader of Liberty files as our characterisation writes them.
 
 It knows groups, simple and complex attributes and comments, and turns the
-library, cell, pin, bus, timing and table groups into plain objects. Any
-other group is kept as a Group, so nothing in the file is dropped unread.
-A bus gives a pin for each of its bits, named as D[0], which inherits the
-bus's attributes.
+library, cell, pin, bus, latch, ff, timing and table groups into plain
+objects. Any other group is kept as a Group, so nothing in the file is
+dropped unread. A bus gives a pin for each of its bits, named as D[0], which
+inherits the bus's attributes.
 """
 import math
 import re
@@ -85,6 +85,16 @@ class Bus:
 
 
 @dataclass
+class Storage:
+    """A latch or ff group: its two state variables and its functions by attribute."""
+    kind: str
+    state: tuple
+    functions: dict
+    line: int
+    lines: dict = field(default_factory=dict)
+
+
+@dataclass
 class Cell:
     name: str
     area: float
@@ -94,6 +104,7 @@ class Cell:
     line: int
     buses: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
+    storage: Storage = None
 
 
 @dataclass
@@ -427,6 +438,67 @@ def read_bus(group, types, templates, path, cell):
     return bus, pins
 
 
+# Attributes of a latch or ff group, each a function, and whether it is
+# needed. Clocks, enables, clears and presets name inputs; the data and the
+# next state may also name the state variables.
+STORAGE_FUNCTIONS = {
+    "latch": {"enable": True, "data_in": True, "clear": False, "preset": False,
+              "enable_also": False, "data_in_also": False},
+    "ff": {"clocked_on": True, "next_state": True, "clear": False, "preset": False,
+           "clocked_on_also": False},
+}
+STORAGE_DATA = ("data_in", "data_in_also", "next_state")
+CLEAR_PRESET = {"clear_preset_var1": ("L", "H", "N", "T", "X"), "clear_preset_var2": ("L", "H", "N", "T", "X")}
+
+
+def read_storage(group, path, cell):
+    where = f"{path}:{group.line}: {group.kind} group of cell {cell}"
+    if len(group.names) != 2:
+        raise LibertyError(f"{where} needs two state variables, such as (IQ, IQN), found {len(group.names)}")
+    state = tuple(group.names)
+    if state[0] == state[1] or not all(re.fullmatch(r"[A-Za-z_]\w*", name) for name in state):
+        raise LibertyError(f"{where} has state variables {', '.join(state)}, not two distinct names")
+    inner = [child.kind for child in group.groups] + list(group.complex)
+    if inner:
+        raise LibertyError(f"{where} holds {inner[0]}, which a {group.kind} group does not")
+    allowed = STORAGE_FUNCTIONS[group.kind]
+    functions = {}
+    for key, text in group.attributes.items():
+        line = group.lines[key]
+        if key in CLEAR_PRESET:
+            if text not in CLEAR_PRESET[key]:
+                raise LibertyError(f"{path}:{line}: {key} of cell {cell} is {text!r}, not one of "
+                                   f"{', '.join(CLEAR_PRESET[key])}")
+            continue
+        if key not in allowed:
+            raise LibertyError(f"{path}:{line}: {key} is no attribute of a {group.kind} group (cell {cell})")
+        try:
+            functions[key] = Function(text)
+        except LibertyError as error:
+            raise LibertyError(f"{path}:{line}: {key} of cell {cell}: {error}") from None
+    missing = [key for key, needed in allowed.items() if needed and key not in functions]
+    if missing:
+        raise LibertyError(f"{where} has no {' and no '.join(missing)}")
+    return Storage(group.kind, state, functions, group.line, dict(group.lines))
+
+
+def check_storage(storage, pins, path, cell):
+    """Each function of the group names inputs of the cell, or the state where it may."""
+    for name in storage.state:
+        if name in pins:
+            raise LibertyError(f"{path}:{storage.line}: state variable {name} of cell {cell} is also a pin")
+    for key, function in storage.functions.items():
+        for name in function.pins:
+            if name in pins and pins[name].direction == "input":
+                continue
+            if name in storage.state and key in STORAGE_DATA:
+                continue
+            kind = (f"a pin of direction {pins[name].direction}" if name in pins
+                    else "a state variable" if name in storage.state else "no pin of the cell")
+            raise LibertyError(f"{path}:{storage.lines[key]}: {key} of the {storage.kind} group of cell {cell} "
+                               f"names {name}, which is {kind}, not an input")
+
+
 def read_cell(group, templates, path, types=None):
     area = None
     if "area" in group.attributes:
@@ -434,8 +506,15 @@ def read_cell(group, templates, path, types=None):
     types = dict(types or {})
     types.update({child.names[0]: read_type(child, path) for child in group.children("type")})
     pins, pg_pins, buses, leakage = {}, {}, {}, {}
+    storage = None
     for child in group.groups:
         if child.kind == "type":
+            continue
+        if child.kind in STORAGE_FUNCTIONS:
+            if storage is not None:
+                raise LibertyError(f"{path}:{child.line}: cell {group.names[0]} has a second latch or ff group "
+                                   f"(the first at line {storage.line})")
+            storage = read_storage(child, path, group.names[0])
             continue
         if child.kind == "leakage_power":
             when = child.attributes.get("when", "")
@@ -467,7 +546,9 @@ def read_cell(group, templates, path, types=None):
             pins[name] = read_pin(child, templates, path)
         else:
             pg_pins[name] = dict(child.attributes)
-    return Cell(group.names[0], area, dict(group.attributes), pins, pg_pins, group.line, buses, leakage)
+    if storage is not None:
+        check_storage(storage, pins, path, group.names[0])
+    return Cell(group.names[0], area, dict(group.attributes), pins, pg_pins, group.line, buses, leakage, storage)
 
 
 def read_units(group, path):

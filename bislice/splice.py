@@ -11,6 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty_reader
+from .characterise import CharacterisationError, read_corners
+from .library import select
 
 ROOT = Path(__file__).resolve().parent.parent
 # Library-level groups that a cell's group names: table templates and bus types
@@ -151,7 +153,6 @@ def check_spliced(path, cell):
 
 
 def main(argv=None):
-    from .characterise import CharacterisationError, read_corners
 
     parser = argparse.ArgumentParser(prog="python -m bislice.splice")
     parser.add_argument("cell")
@@ -159,10 +160,11 @@ def main(argv=None):
     parser.add_argument("--clean", type=Path, help="folder of the clean libraries (default: the limits' paths)")
     parser.add_argument("--out", type=Path, help="folder to write to (default: over the clean libraries)")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "bislice.limits.toml")
+    parser.add_argument("--corners", nargs="+", help="corners to splice; the others keep the clean cell")
     args = parser.parse_args(argv)
     try:
         corners = []
-        for corner in read_corners(args.limits):
+        for corner in select(read_corners(args.limits), args.corners):
             clean = args.clean / corner.lib.name if args.clean else corner.lib
             corners.append((clean, args.new / corner.lib.name, (args.out / corner.lib.name) if args.out else clean))
         written = splice(args.cell, corners)

@@ -30,6 +30,12 @@ SCHEMA = {
     "signal_tracks.OUTN": "length",
     "signal_tracks.A": "length",
     "signal_tracks.Y": "length",
+    "signal_tracks.CKP": "length",
+    "signal_tracks.CKN": "length",
+    "signal_tracks.QP": "length",
+    "signal_tracks.QN": "length",
+    "signal_tracks.DP": "length",
+    "signal_tracks.DN": "length",
     "bias_tracks.layer": "layer",
     "bias_tracks.width": "length",
     "bias_tracks.VBN": "length",
@@ -191,6 +197,19 @@ def parse(text, path=Path("<text>")):
                 raise TemplateError(f"{key}: outside the slice")
             if not _on_grid(flat[key], flat["track_pitch"]):
                 raise TemplateError(f"{key}: not on a {flat['track_pitch']} um track")
+    for clocked, buffer, neighbour in (("CKP", "OUTP", "a cmlclk on the left"), ("CKN", "OUTN", "a cmlclk on the left"),
+                                       ("QP", "INP", "a cmlbuf on the right"), ("QN", "INN", "a cmlbuf on the right")):
+        if abs(flat[f"signal_tracks.{clocked}"] - flat[f"signal_tracks.{buffer}"]) > 1e-6:
+            raise TemplateError(f"signal_tracks.{clocked}: differs from signal_tracks.{buffer}, so {neighbour} would not abut")
+    left_edge = {port: flat[f"signal_tracks.{port}"] for port in ("DP", "DN", "CKP", "CKN")}
+    # Stubs one track apart would leave 0.1 um of Metal2 between them, so
+    # the pins on one edge keep two tracks apart, as INP and INN do.
+    spacing = 2 * flat["track_pitch"]
+    for port, y in left_edge.items():
+        for other, other_y in left_edge.items():
+            if port < other and abs(y - other_y) < spacing - 1e-6:
+                raise TemplateError(f"signal_tracks.{port}: less than {spacing:g} um from signal_tracks.{other} "
+                                    "on the latch's left edge")
     return Template(values=flat, path=Path(path))
 
 

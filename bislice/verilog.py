@@ -16,6 +16,20 @@ sign-off reads the specify block with no defines.
 At time zero each output takes its function's value at once. Without that,
 an output whose input starts steady would stay unknown in Icarus, and in
 Verilator, which has no unknown, it would sit at 0 whatever its input.
+Verilator 5.046 runs that initial assignment before a bench's own initial
+block, though, and sees no edge at time zero, so there an input set high at
+time zero leaves its output at the value for a low input until it moves.
+
+A cell with a latch or ff group, the latch and the divider, keeps its state
+in a register named after Liberty's first state variable, and each output
+has one process for each cause and direction of its edges: a data edge while
+the latch is open, or a rise of the clock that brings new data or toggles.
+The state changes by non-blocking assignments, so every process that one
+clock edge wakes compares against the state before that edge. Both cells
+start in Liberty's state 0, which for the divider is the sign-off's start
+state. The latch's setup and hold stand in a $setuphold entry for each data
+edge; Icarus with -gspecify warns that it does not support timing checks,
+and Verilator ignores them with the rest of the specify block.
 
 A Liberty bus such as D[2:0] becomes a vector port, and each of its bits
 gets its own processes and delays. Icarus cannot give the bits of a vector
@@ -43,6 +57,11 @@ from .liberty_reader import Function, LibertyError, read
 TABLE_SLEW = 0.04e-9
 TABLE_LOAD = 16e-15
 TABLE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+# The table point of every setup and hold: the data and the clock each come
+# from a buffer, so both slews are the delays' input slew.
+CONSTRAINT_SLEW = TABLE_SLEW
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
 
 DEFAULT_CDL = "cells/{cell}/{cell}.cdl"
 PININFO = {"I": "input", "O": "output", "B": "inout"}
@@ -151,28 +170,35 @@ def nearest(index, target):
     return max(position for position, distance in enumerate(distances) if distance - least <= tolerance)
 
 
-def table_point(table, library, where):
+def grid_point(table, library, where, variables, targets):
+    """The table's entry at the indices nearest the targets (in seconds or farads) of its two variables."""
     template = library.templates.get(table.template)
-    variables = tuple(template["variables"].get(key) for key in ("variable_1", "variable_2")) if template else ()
-    if variables == TABLE_VARIABLES:
-        slew_index, load_index = table.index_1, table.index_2
-        swap = False
-    elif variables == TABLE_VARIABLES[::-1]:
-        slew_index, load_index = table.index_2, table.index_1
-        swap = True
+    found = tuple(template["variables"].get(key) for key in ("variable_1", "variable_2")) if template else ()
+    if found == variables:
+        indices, swap = (table.index_1, table.index_2), False
+    elif found == variables[::-1]:
+        indices, swap = (table.index_2, table.index_1), True
     else:
-        raise GeneratorError(f"{where}: table template {table.template!r} has variables {variables}, "
-                             f"not {' and '.join(TABLE_VARIABLES)}")
-    units = library.units
-    slew = nearest(slew_index, TABLE_SLEW / units["time"])
-    load = nearest(load_index, TABLE_LOAD / units["capacitance"])
-    row, column = (load, slew) if swap else (slew, load)
-    return table.entry(row, column), slew_index[slew] * units["time"], load_index[load] * units["capacitance"]
+        raise GeneratorError(f"{where}: table template {table.template!r} has variables {found}, "
+                             f"not {' and '.join(variables)}")
+    units = [library.units["capacitance" if "capacitance" in variable else "time"] for variable in variables]
+    positions = [nearest(index, target / unit) for index, target, unit in zip(indices, targets, units)]
+    row, column = positions[::-1] if swap else positions
+    return (table.entry(row, column),
+            *(index[position] * unit for index, position, unit in zip(indices, positions, units)))
 
 
-def femtoseconds(value, library, where):
-    """A delay in whole fs, halves up, from the decimal value as Liberty writes it."""
-    if value <= 0:
+def table_point(table, library, where):
+    return grid_point(table, library, where, TABLE_VARIABLES, (TABLE_SLEW, TABLE_LOAD))
+
+
+def constraint_point(table, library, where):
+    return grid_point(table, library, where, CONSTRAINT_VARIABLES, (CONSTRAINT_SLEW, CONSTRAINT_SLEW))
+
+
+def femtoseconds(value, library, where, positive=True):
+    """A time in whole fs, halves away from zero, from the decimal value as Liberty writes it."""
+    if positive and value <= 0:
         raise GeneratorError(f"{where}: delay {value} is not positive")
     exact = Decimal(repr(value)) * Decimal(repr(library.units["time"])) * Decimal("1e15")
     return int(exact.quantize(Decimal(1), rounding=ROUND_HALF_UP))
@@ -198,12 +224,36 @@ def sense(function, related):
     return {(1, 0): "positive_unate", (0, 1): "negative_unate"}.get((high, low), "non_unate")
 
 
+def arc_at_point(timing, output, library, where):
+    delays = {}
+    for table_name in ("cell_rise", "cell_fall"):
+        table = timing.tables.get(table_name)
+        arc_where = f"{where}: arc from {timing.related_pin}"
+        if table is None:
+            raise GeneratorError(f"{arc_where}: missing {table_name}")
+        value, slew, load = table_point(table, library, f"{arc_where}, {table_name}")
+        delays[table_name] = (femtoseconds(value, library, f"{arc_where}, {table_name}"), slew, load)
+    (rise, slew, load), (fall, fall_slew, fall_load) = delays["cell_rise"], delays["cell_fall"]
+    if (slew, load) != (fall_slew, fall_load):
+        raise GeneratorError(f"{where}: cell_rise and cell_fall from {timing.related_pin} "
+                             f"have different indices")
+    return Arc(timing.related_pin, output, rise, fall, slew, load)
+
+
 def cell_arcs(library, name):
     """The arcs of one cell at the table point, each output's at most one."""
     path = library.path
     cell = library.cells.get(name)
     if cell is None:
         raise GeneratorError(f"{path}: no cell {name}")
+    if cell.storage is not None:
+        raise GeneratorError(f"{path}: cell {name} has a {cell.storage.kind} group; "
+                             f"its arcs and checks are read by sequential_arcs")
+    for pin in cell.pins.values():
+        for timing in pin.timing:
+            if timing.timing_type != "combinational":
+                raise GeneratorError(f"{path}: cell {name} pin {pin.name}: timing_type {timing.timing_type} from "
+                                     f"{timing.related_pin}, but the cell has no latch or ff group")
     arcs = []
     for pin in cell.pins.values():
         where = f"{path}: cell {name} pin {pin.name}"
@@ -240,19 +290,7 @@ def cell_arcs(library, name):
         if timing.timing_sense and timing.timing_sense != expected:
             raise GeneratorError(f"{where}: timing_sense {timing.timing_sense} from {timing.related_pin}, "
                                  f"but the function {pin.function!r} is {expected}")
-        delays = {}
-        for table_name in ("cell_rise", "cell_fall"):
-            table = timing.tables.get(table_name)
-            arc_where = f"{where}: arc from {timing.related_pin}"
-            if table is None:
-                raise GeneratorError(f"{arc_where}: missing {table_name}")
-            value, slew, load = table_point(table, library, f"{arc_where}, {table_name}")
-            delays[table_name] = (femtoseconds(value, library, f"{arc_where}, {table_name}"), slew, load)
-        (rise, slew, load), (fall, fall_slew, fall_load) = delays["cell_rise"], delays["cell_fall"]
-        if (slew, load) != (fall_slew, fall_load):
-            raise GeneratorError(f"{where}: cell_rise and cell_fall from {timing.related_pin} "
-                                 f"have different indices")
-        arcs.append(Arc(timing.related_pin, pin.name, rise, fall, slew, load))
+        arcs.append(arc_at_point(timing, pin.name, library, where))
     names = {}
     for arc in arcs:
         if arc.rise_name in names:
@@ -262,21 +300,200 @@ def cell_arcs(library, name):
     return arcs
 
 
+# sequential cells
+
+@dataclass
+class Check:
+    """Setup and hold of one edge of a data input, around the edge of the clock that closes the latch."""
+    data: str
+    clock: str
+    clock_edge: str
+    data_edge: str
+    setup: int
+    hold: int
+    data_slew: float
+    clock_slew: float
+
+    @property
+    def setup_name(self):
+        return f"SETUP_{self.data_edge.upper()}_{identifier(self.data)}_{identifier(self.clock)}"
+
+    @property
+    def hold_name(self):
+        return f"HOLD_{self.data_edge.upper()}_{identifier(self.data)}_{identifier(self.clock)}"
+
+
+@dataclass
+class Sequential:
+    """A latch or a toggle flip-flop as the generator models it."""
+    kind: str
+    state: str
+    clock: str
+    data: str
+    polarity: dict
+    arcs: list
+    checks: list
+
+
+# The functions of a latch or ff group that the generator models
+MODELLED = {"latch": ("enable", "data_in"), "ff": ("clocked_on", "next_state")}
+
+
+def single_pin(function):
+    return function.tree[1] if function.tree[0] == "pin" else None
+
+
+def state_polarity(function, state):
+    """0 if the function is the state, 1 if its complement, None for anything else."""
+    tree = function.tree
+    inverted = 0
+    while tree[0] == "!":
+        inverted, tree = 1 - inverted, tree[1]
+    if tree[0] != "pin" or tree[1] not in state:
+        return None
+    return inverted ^ state.index(tree[1])
+
+
+def sequential_checks(pin, sequential, library, where):
+    """The setup and hold of the latch's data input against the fall of its enable, one for each data edge."""
+    found = {}
+    for timing in pin.timing:
+        if timing.related_pin != sequential.clock or timing.timing_type not in ("setup_falling", "hold_falling"):
+            raise GeneratorError(f"{where}: timing_type {timing.timing_type} from {timing.related_pin} is not "
+                                 f"modelled; the latch's data takes setup_falling and hold_falling from "
+                                 f"{sequential.clock}")
+        if timing.timing_type in found:
+            raise GeneratorError(f"{where}: more than one {timing.timing_type} check from {timing.related_pin}")
+        values = {}
+        for table_name in ("rise_constraint", "fall_constraint"):
+            check_where = f"{where}: {timing.timing_type} check from {timing.related_pin}"
+            table = timing.tables.get(table_name)
+            if table is None:
+                raise GeneratorError(f"{check_where}: missing {table_name}")
+            value, data_slew, clock_slew = constraint_point(table, library, f"{check_where}, {table_name}")
+            values[table_name] = (femtoseconds(value, library, check_where, positive=False), data_slew, clock_slew)
+        if values["rise_constraint"][1:] != values["fall_constraint"][1:]:
+            raise GeneratorError(f"{where}: rise_constraint and fall_constraint of {timing.timing_type} "
+                                 f"have different indices")
+        found[timing.timing_type] = values
+    for kind in ("setup_falling", "hold_falling"):
+        if kind not in found:
+            raise GeneratorError(f"{where}: missing {kind} check from {sequential.clock}")
+    checks = []
+    for edge, table_name in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+        setup, data_slew, clock_slew = found["setup_falling"][table_name]
+        hold, hold_data_slew, hold_clock_slew = found["hold_falling"][table_name]
+        if (data_slew, clock_slew) != (hold_data_slew, hold_clock_slew):
+            raise GeneratorError(f"{where}: setup_falling and hold_falling have different indices")
+        checks.append(Check(pin.name, sequential.clock, "negedge", edge, setup, hold, data_slew, clock_slew))
+    return checks
+
+
+def sequential_arcs(library, name):
+    """The latch or toggle flip-flop of a cell with its arcs and checks at the table points."""
+    path = library.path
+    cell = library.cells.get(name)
+    if cell is None:
+        raise GeneratorError(f"{path}: no cell {name}")
+    storage = cell.storage
+    if storage is None:
+        raise GeneratorError(f"{path}: cell {name} has no latch or ff group")
+    where = f"{path}: cell {name} {storage.kind} ({', '.join(storage.state)})"
+    for key, function in storage.functions.items():
+        if key not in MODELLED[storage.kind]:
+            raise GeneratorError(f"{where}: {key} is not modelled")
+    clock_key, data_key = MODELLED[storage.kind]
+    clock = single_pin(storage.functions[clock_key])
+    if clock is None:
+        raise GeneratorError(f"{where}: {clock_key} {storage.functions[clock_key].text!r} is not modelled; "
+                             f"the generator takes one input pin, active high")
+    data = None
+    if storage.kind == "latch":
+        data = single_pin(storage.functions[data_key])
+        if data is None:
+            raise GeneratorError(f"{where}: data_in {storage.functions[data_key].text!r} is not modelled; "
+                                 f"the generator takes one input pin")
+    elif state_polarity(storage.functions[data_key], storage.state) != 1:
+        raise GeneratorError(f"{where}: next_state {storage.functions[data_key].text!r} is not modelled; "
+                             f"the generator models a toggle, next_state {storage.state[1]}")
+    sequential = Sequential(storage.kind, storage.state[0], clock, data, {}, [], [])
+
+    for pin in cell.pins.values():
+        pin_where = f"{path}: cell {name} pin {pin.name}"
+        if pin.direction == "inout":
+            raise GeneratorError(f"{pin_where}: inout signal pins are not modelled")
+        if pin.direction == "input":
+            if pin.timing and pin.name == data:
+                sequential.checks = sequential_checks(pin, sequential, library, pin_where)
+            elif pin.timing:
+                raise GeneratorError(f"{pin_where}: timing on an input other than the latch's data is not modelled")
+            continue
+        if pin.direction != "output":
+            continue
+        if pin.function is None:
+            if pin.timing:
+                raise GeneratorError(f"{pin_where}: timing arcs but no function")
+            continue
+        try:
+            polarity = state_polarity(Function(pin.function), storage.state)
+        except LibertyError as error:
+            raise GeneratorError(f"{pin_where}: {error}") from None
+        if polarity is None:
+            raise GeneratorError(f"{pin_where}: function {pin.function!r} is not modelled; an output of a "
+                                 f"{storage.kind} is {storage.state[0]} or {storage.state[1]}")
+        sequential.polarity[pin.name] = polarity
+        expected = {clock: ("rising_edge", ("", "non_unate"))}
+        if data is not None:
+            expected[data] = ("combinational", ("", "negative_unate" if polarity else "positive_unate"))
+        related = [timing.related_pin for timing in pin.timing]
+        if len(related) != len(set(related)):
+            raise GeneratorError(f"{pin_where}: more than one timing group from one pin")
+        for timing in pin.timing:
+            if timing.related_pin not in expected:
+                raise GeneratorError(f"{pin_where}: arc from {timing.related_pin} is not modelled; a "
+                                     f"{storage.kind}'s outputs have arcs from {' and '.join(expected)}")
+            kind, senses = expected[timing.related_pin]
+            if timing.timing_type != kind:
+                raise GeneratorError(f"{pin_where}: arc from {timing.related_pin} has timing_type "
+                                     f"{timing.timing_type}, the {storage.kind} group {kind}")
+            if timing.timing_sense not in senses:
+                raise GeneratorError(f"{pin_where}: timing_sense {timing.timing_sense} from {timing.related_pin}, "
+                                     f"but the {storage.kind} makes it {senses[-1]}")
+            sequential.arcs.append(arc_at_point(timing, pin.name, library, pin_where))
+        missing = [pin_name for pin_name in expected if pin_name not in related]
+        if missing:
+            raise GeneratorError(f"{pin_where}: missing arc from {', '.join(missing)}")
+    if not sequential.polarity:
+        raise GeneratorError(f"{where}: no output follows the state")
+    if data is not None and not sequential.checks:
+        raise GeneratorError(f"{path}: cell {name} pin {data}: missing setup_falling and hold_falling checks "
+                             f"from {clock}")
+    return sequential
+
+
 def signature(library, name):
     cell = library.cells.get(name)
     if cell is None:
         raise GeneratorError(f"{library.path}: no cell {name}")
     pins = {pin.name: (pin.direction, pin.function,
-                       sorted((timing.related_pin, timing.timing_sense) for timing in pin.timing))
+                       sorted((timing.related_pin, timing.timing_sense, timing.timing_type) for timing in pin.timing))
             for pin in cell.pins.values()}
-    return pins, sorted(cell.pg_pins)
+    storage = cell.storage and (cell.storage.kind, cell.storage.state,
+                                {key: function.text for key, function in cell.storage.functions.items()})
+    return pins, sorted(cell.pg_pins), storage
 
 
 def check_corner(library, other, name):
-    cell_arcs(other, name)
+    if other.cells.get(name) is not None and other.cells[name].storage is not None:
+        sequential_arcs(other, name)
+    else:
+        cell_arcs(other, name)
     ours, theirs = signature(library, name), signature(other, name)
     if ours == theirs:
         return
+    if ours[2] != theirs[2]:
+        raise GeneratorError(f"{other.path}: cell {name} has the latch or ff group {theirs[2]}, "
+                             f"in {library.path} {ours[2]} (kind, state, functions)")
     for pin in sorted(set(ours[0]) | set(theirs[0])):
         if ours[0].get(pin) != theirs[0].get(pin):
             raise GeneratorError(f"{other.path}: cell {name} pin {pin} is {theirs[0].get(pin)}, "
@@ -356,25 +573,11 @@ def declarations(cell, signals, by_output):
     return found
 
 
-def model(name, library, cdl, others=()):
-    """Text of the cell's model."""
-    cell = library.cells.get(name)
-    if cell is None:
-        raise GeneratorError(f"{library.path}: no cell {name}")
-    ports, directions = read_ports(cdl, name)
-    check_ports(cell, ports, directions, cdl)
-    arcs = cell_arcs(library, name)
-    for other in others:
-        check_corner(library, other, name)
-    by_output = {arc.output: arc for arc in arcs}
-
-    paths, scalar = bus_paths(cell, arcs)
-    lines = header(name, library, others, arcs, paths)
-    lines += ["", "`timescale 1ns/1fs", "`celldefine", f"module {name} ("]
-
+def port_list(name, cell, ports, regs):
     signals = [port for port in ports if port not in cell.pg_pins]
     supplies = [port for port in ports if port in cell.pg_pins]
-    declared = declarations(cell, signals, by_output)
+    declared = declarations(cell, signals, regs)
+    lines = [f"module {name} ("]
     for position, (direction, kind, width, port) in enumerate(declared):
         comma = "," if position < len(declared) - 1 else ""
         lines.append(f"    {direction} {kind} {width}{port}{comma}")
@@ -385,20 +588,45 @@ def model(name, library, cdl, others=()):
                   for position, port in enumerate(supplies)]
         lines.append("`endif")
     lines.append(");")
+    return lines
+
+
+def delay_parameters(arcs):
+    lines = []
+    for arc in arcs:
+        lines.append(f"  // {arc.related} to {arc.output} at {arc.slew * 1e9:g} ns and {arc.load * 1e15:g} fF")
+        lines.append(f"  parameter real {arc.rise_name} = {nanoseconds(arc.rise)};")
+        lines.append(f"  parameter real {arc.fall_name} = {nanoseconds(arc.fall)};")
+    return lines
+
+
+def model(name, library, cdl, others=()):
+    """Text of the cell's model."""
+    cell = library.cells.get(name)
+    if cell is None:
+        raise GeneratorError(f"{library.path}: no cell {name}")
+    ports, directions = read_ports(cdl, name)
+    check_ports(cell, ports, directions, cdl)
+    if cell.storage is not None:
+        return sequential_model(name, library, cell, ports, others)
+    arcs = cell_arcs(library, name)
+    for other in others:
+        check_corner(library, other, name)
+    by_output = {arc.output: arc for arc in arcs}
+
+    paths, scalar = bus_paths(cell, arcs)
+    lines = header(name, library, others, arcs, paths)
+    lines += ["", "`timescale 1ns/1fs", "`celldefine", *port_list(name, cell, ports, by_output)]
 
     if arcs:
-        lines.append("")
-        for arc in arcs:
-            lines.append(f"  // {arc.related} to {arc.output} at {arc.slew * 1e9:g} ns and {arc.load * 1e15:g} fF")
-            lines.append(f"  parameter real {arc.rise_name} = {nanoseconds(arc.rise)};")
-            lines.append(f"  parameter real {arc.fall_name} = {nanoseconds(arc.fall)};")
+        lines += ["", *delay_parameters(arcs)]
         for path in paths:
             lines.append(f"  // {path.related} to {path.output} in the specify block, the least of its bits' delays")
             lines.append(f"  parameter real {path.name} = {nanoseconds(path.delay)};")
 
-    for port in signals:
-        pin = cell.pins[port]
-        if pin.direction != "output":
+    for port in ports:
+        pin = cell.pins.get(port)
+        if pin is None or pin.direction != "output":
             continue
         lines.append("")
         if pin.function is None:
@@ -426,6 +654,135 @@ def model(name, library, cdl, others=()):
         lines += [f"    ({path.related} => {path.output}) = {path.name};" for path in paths]
         lines += ["  endspecify", "  // verilator lint_on SPECIFYIGN"]
     lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def signed_nanoseconds(femto):
+    return f"-{nanoseconds(-femto)}" if femto < 0 else nanoseconds(femto)
+
+
+def sequential_header(sequential, outputs):
+    start = " and ".join(f"{output} {'high' if polarity else 'low'}" for output, polarity in outputs.items())
+    clock, data = sequential.clock, sequential.data
+    if sequential.kind == "ff":
+        return [
+            f"// The flip-flop toggles on each rise of {clock}, and the outputs follow after the {clock} delays.",
+            f"// It has no reset and starts in state 0 ({start}), the sign-off's start state, which",
+            f"// Liberty takes as state 0. A rise of {clock} at time zero, where the clock only takes its",
+            "// first level, is no edge.",
+        ]
+    return [
+        f"// Each setup and hold is that library's rise_constraint ({data} rising) or fall_constraint",
+        f"// ({data} falling) at the constrained_pin_transition and related_pin_transition indices",
+        f"// nearest {CONSTRAINT_SLEW * 1e9:g} ns, since data and clock each come from a buffer, the larger index",
+        "// on a tie.",
+        f"// The latch passes {data} while {clock} is high and holds while it is low. A {data} edge while",
+        f"// {clock} is high moves the outputs after the {data} delays, and a rise of {clock} with {data}",
+        f"// unlike the state moves them after the {clock} delays. A {data} edge sooner after a rise of",
+        f"// {clock} than the difference of the two delays lands first, as a pulse narrower than the",
+        "// difference of a rise and a fall delay does.",
+        f"// The state starts at 0 ({start}), as Liberty's state 0. Icarus takes an input leaving x",
+        f"// at time zero as an edge, so there a latch whose {clock} starts high passes {data}; Verilator",
+        f"// sees no edge then and keeps state 0 until {data} or {clock} next moves. The sign-off starts",
+        "// its inputs low.",
+    ]
+
+
+def latch_processes(sequential, output, polarity):
+    """One process for each cause and edge of the output, which follows the data, or its complement."""
+    clock, data, state = sequential.clock, sequential.data, sequential.state
+    rise, fall = f"RISE_{identifier(data)}_{identifier(output)}", f"FALL_{identifier(data)}_{identifier(output)}"
+    clock_rise = f"RISE_{identifier(clock)}_{identifier(output)}"
+    clock_fall = f"FALL_{identifier(clock)}_{identifier(output)}"
+    high, low = ("negedge", "posedge") if polarity else ("posedge", "negedge")
+    rising_data, falling_data = ("1'b0", "1'b1") if polarity else ("1'b1", "1'b0")
+    return [
+        f"  always @({high} {data}) if ({clock} === 1'b1) {output} <= #({rise}) 1'b1;",
+        f"  always @({low} {data}) if ({clock} === 1'b1) {output} <= #({fall}) 1'b0;",
+        f"  always @(posedge {clock}) if ({data} === {rising_data} && {state} !== {rising_data}) "
+        f"{output} <= #({clock_rise}) 1'b1;",
+        f"  always @(posedge {clock}) if ({data} === {falling_data} && {state} !== {falling_data}) "
+        f"{output} <= #({clock_fall}) 1'b0;",
+    ]
+
+
+def toggle_processes(sequential, output, polarity):
+    clock, state = sequential.clock, sequential.state
+    rise = f"RISE_{identifier(clock)}_{identifier(output)}"
+    fall = f"FALL_{identifier(clock)}_{identifier(output)}"
+    before_rise, before_fall = ("1'b1", "1'b0") if polarity else ("1'b0", "1'b1")
+    return [
+        f"  always @(posedge {clock}) if ($realtime > 0 && {state} === {before_rise}) {output} <= #({rise}) 1'b1;",
+        f"  always @(posedge {clock}) if ($realtime > 0 && {state} === {before_fall}) {output} <= #({fall}) 1'b0;",
+    ]
+
+
+def sequential_model(name, library, cell, ports, others):
+    sequential = sequential_arcs(library, name)
+    for other in others:
+        check_corner(library, other, name)
+    storage = cell.storage
+    clock, data, state = sequential.clock, sequential.data, sequential.state
+    outputs = {port: sequential.polarity[port] for port in ports if port in sequential.polarity}
+    lines = header(name, library, others, sequential.arcs) + sequential_header(sequential, outputs)
+
+    unread = [port for port in ports if port not in cell.pg_pins and cell.pins[port].direction == "input"
+              and port not in (clock, data)]
+    lines += ["", "`timescale 1ns/1fs", "`celldefine"]
+    if unread:
+        names = f"{', '.join(unread[:-1])} and {unread[-1]}" if len(unread) > 1 else unread[0]
+        lines += [f"// {names} {'are' if len(unread) > 1 else 'is'} not read: a complement follows its true input, "
+                  f"a bias no logic",
+                  "// verilator lint_off UNUSEDSIGNAL"]
+    lines += port_list(name, cell, ports, outputs)
+    if unread:
+        lines.append("// verilator lint_on UNUSEDSIGNAL")
+
+    lines += ["", *delay_parameters(sequential.arcs)]
+    if sequential.checks:
+        lines.append("  // verilator lint_off UNUSEDPARAM")
+        for check in sequential.checks:
+            lines += [f"  // {check.data} {check.data_edge} around the fall of {check.clock}, at "
+                      f"{check.data_slew * 1e9:g} ns and {check.clock_slew * 1e9:g} ns",
+                      f"  parameter real {check.setup_name} = {signed_nanoseconds(check.setup)};",
+                      f"  parameter real {check.hold_name} = {signed_nanoseconds(check.hold)};"]
+        lines.append("  // verilator lint_on UNUSEDPARAM")
+
+    lines += ["", f"  // {state}, {storage.state[1]} = ~{state}"]
+    if sequential.kind == "latch":
+        lines += [f"  // {state} is the state as {clock} last fell, against which a rise of {clock} finds new data.",
+                  f"  // A fall at time zero, where {clock} only takes its first level, keeps state 0.",
+                  f"  reg {state};",
+                  f"  initial {state} = 1'b0;",
+                  f"  always @(negedge {clock}) if ($realtime > 0) {state} <= {data};"]
+    else:
+        lines += [f"  reg {state};",
+                  f"  initial {state} = 1'b0;",
+                  f"  always @(posedge {clock}) if ($realtime > 0) {state} <= ~{state};"]
+    processes = latch_processes if sequential.kind == "latch" else toggle_processes
+    for output, polarity in outputs.items():
+        lines += ["", f"  // {output} = {cell.pins[output].function}",
+                  f"  initial {output} = 1'b{polarity};", *processes(sequential, output, polarity)]
+    for port in ports:
+        pin = cell.pins.get(port)
+        if pin is not None and pin.direction == "output" and port not in outputs:
+            lines += ["", f"  // {port} has no logic function in Liberty and is left undriven"]
+
+    lines += ["", "  // verilator lint_off SPECIFYIGN", "  specify"]
+    for arc in sequential.arcs:
+        delays = f"({arc.rise_name}, {arc.fall_name})"
+        polarity = "-" if sequential.polarity[arc.output] else "+"
+        if arc.related == data:
+            lines.append(f"    ({arc.related} => {arc.output}) = {delays};")
+        elif sequential.kind == "latch":
+            lines.append(f"    (posedge {arc.related} => ({arc.output} {polarity}: {data})) = {delays};")
+        else:
+            lines.append(f"    (posedge {arc.related} => ({arc.output} -: {arc.output})) = {delays};")
+    for check in sequential.checks:
+        edge = "posedge" if check.data_edge == "rise" else "negedge"
+        lines.append(f"    $setuphold({check.clock_edge} {check.clock}, {edge} {check.data}, "
+                     f"{check.setup_name}, {check.hold_name});")
+    lines += ["  endspecify", "  // verilator lint_on SPECIFYIGN", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 
 

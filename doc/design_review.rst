@@ -818,3 +818,63 @@ to F3. All three were fixed before the step closed.
      - low
      - The target makes the folder first.
      - fixed
+
+Review of the sequential step
+-----------------------------
+
+The clock buffer, the latch and the divider brought the template's clock,
+data and output tracks, a sequential characteriser and three benches. A
+reviewer who took no part in the work read the plan, the issue and the change,
+ran the constraint decks on the extracted latch and the divider judge on test
+waveforms in a scratch folder, and filed Q1 to Q5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - Q1
+     - Set-up and hold were judged on QP alone. With a 0.08 ns clock edge the
+       outputs' common mode moves and delays only the falling side, so at
+       60 ps of set-up for a rising DP QN was pushed out by 35% while QP was
+       not, and the Liberty gave 17.9 ps where the falling DP gave 73 ps.
+     - high
+     - The judge takes the stored value, the push-out and the glitch of both
+       outputs, each against its own delay at the top of the search. The
+       rising entry at that point is now 76 ps, as the falling one.
+     - fixed, tests/test_sequential.py with one output pushed out in either
+       order, and signoff's arcs check
+   * - Q2
+     - The divider judge took the swing from QP alone, so a divider whose QN
+       stands still passed, since QP - QN still crosses the judge's band.
+     - medium
+     - The judge prints QN's swing as well, and the project's own row
+       div2_complement_swing holds it to the same 70% as div2_swing.
+     - fixed, tests/test_toggle.py with a dead QN
+   * - Q3
+     - With a cmlclk abutted on its left, the latch's DP and DN are reached
+       neither on Metal2, which both cells obstruct up to the edge, nor on
+       Metal3, where DN's track lies under the VBNL strap.
+     - medium
+     - None yet. DN needs a track off the VBNL band and the latch a Metal3
+       opening over its data stubs, or the template must state that a
+       latch takes its data from a routed gap on its left.
+     - open, pending row plan:check:latch_data_access
+   * - Q4
+     - The top of each set-up search was simulated twice, once for the
+       push-out reference and once as the search's top.
+     - low
+     - The search takes the verdicts it already holds.
+     - fixed, tests/test_sequential.py counts the trials
+   * - Q5
+     - The Verilog model takes set-up and hold at the 0.01 ns column of the
+       0.01 and 0.08 ns grid, while a cmlclk's edges into one latch are 39 to
+       66 ps from 10% to 90%, where set-up is near 76 ps.
+     - low
+     - None yet. The model's constraint point follows its delay point of
+       0.04 ns, which the constraint grid lacks.
+     - open, pending row plan:check:latch_model_constraint_point

@@ -13,9 +13,11 @@ from the findings of the design review of the architecture. Where the plan
 states a figure we use it as it stands. Where it gives only a target, we chose
 a limit that a user of the library can rely on, and the last column says why.
 
-The rows of the bias slice, the buffer, the two converters and the data
-lane are measured, and their figures are in the section Measured rows below. All pass but the
-buffer's gain at ss, which stands in ``signoff/pending`` with its reason.
+The rows of the bias slice, the buffer, the two converters, the data lane,
+the clock buffer, the latch and the divider are measured, and their figures
+are in the section Measured rows below. All pass but the buffer's gain at ss
+and the three rows at 10 GHz at tt of the latch and the divider, which stand
+in ``signoff/pending`` with their reasons.
 Every other row stands there until its bench exists, and its figures will be
 added as the benches are run.
 
@@ -874,3 +876,96 @@ lane, section Measured figures).
 The cml2cmos mismatch has the least margin. Its sizing splits the shift of
 the mirror node's edges between tt and ss, and the review measured 20.1% at
 ff, which the specification does not judge (finding D5).
+
+The rows of the clock buffer, the latch and the divider come from the spec
+check of the whole sign-off run of the sequential step in its work tree, on
+the netlists that ``signoff extract`` wrote for the 8.16 um clock buffer, the
+12.48 um latch and the 24.48 um divider. The row cmlclk_high_level is the
+project's own, in ``signoff/bislice.toml``, for review finding B6. The
+divider's figures hold from both start states, and the value nearer the limit
+is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - Limit
+   * - cmlclk_shift
+     - 171.59 mV
+     - 152.47 mV
+     - 150 to 200 mV
+   * - cmlclk_swing
+     - 99.20 %
+     - 96.11 %
+     - 95 to 105 %
+   * - cmlclk_high_level
+     - -3.28 mV
+     - -4.18 mV
+     - -10 to 10 mV
+   * - latch_track_current
+     - 99.61 %
+     - 99.28 %
+     - 95 to 105 %
+   * - latch_hold_current
+     - 100.12 %
+     - 100.09 %
+     - 95 to 105 %
+   * - latch_track_tail_vds
+     - 270.1 mV
+     - 181.5 mV
+     - at least 150 mV
+   * - latch_hold_tail_vds
+     - 275.1 mV
+     - 185.2 mV
+     - at least 150 mV
+   * - latch_track_swing
+     - 99.44 %
+     - 95.44 %
+     - 90 to 105 %
+   * - latch_hold_swing
+     - 99.20 %
+     - 92.56 %
+     - 90 to 105 %
+   * - latch_rate, 0.5 GHz
+     - 99.13 %
+     - 92.53 %
+     - at least 70 %
+   * - latch_rate, 4 GHz
+     - 99.41 %
+     - 90.29 %
+     - at least 70 %
+   * - latch_rate_tt, 10 GHz
+     - 48.76 %, missed
+     - not run
+     - at least 70 %
+   * - div2_rate, 0.5 and 4 GHz
+     - 1
+     - 1
+     - at least 1
+   * - div2_rate_tt, 10 GHz
+     - 0, missed
+     - not run
+     - at least 1
+   * - div2_swing, 0.5 GHz
+     - 98.71 %
+     - 92.49 %
+     - at least 70 %
+   * - div2_swing, 4 GHz
+     - 87.60 %
+     - 72.16 %
+     - at least 70 %
+   * - div2_swing_tt, 10 GHz
+     - 2.70 %, missed
+     - not run
+     - at least 70 %
+   * - div2_start, 4 GHz
+     - 1 cycle
+     - 1 cycle
+     - exactly 1 cycle
+
+At 10 GHz at tt the extracted divider no longer divides and the latch swings
+less than half of VSW. The divider's highest passing rung of the rate study,
+``python -m bislice.div2_rate``, is 5 GHz at tt and 4 GHz at ss (design note
+of the latch and divider, section Rate).

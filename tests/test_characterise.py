@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bislice import characterise, liberty, liberty_reader, ngspice, waveforms
+from bislice import characterise, liberty, liberty_reader, library, ngspice, waveforms
 from bislice.characterise import CharacterisationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -658,11 +658,11 @@ def test_the_lane_runs_its_four_points_and_no_more(monkeypatch, tmp_path, point)
 
 def test_the_lane_liberty_reads_back_with_its_buses(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: lane_point(slew, load))
-    assert characterise.main(["bislice_lane3", "--config", str(LANE_CASES / "lane.toml"), "--extracted", str(LANE_CASES),
+    assert library.main(["bislice_lane3", "--config", str(LANE_CASES / "lane.toml"), "--extracted", str(LANE_CASES),
                               "--lef", str(LANE_CASES), "--runs", str(tmp_path / "runs"),
                               "--lib-out", str(tmp_path / "lib")]) == 0
-    library = liberty_reader.read(tmp_path / "lib" / "bislice_tt_1p20V_25C.lib")
-    cell = library.cells["bislice_lane3"]
+    written = liberty_reader.read(tmp_path / "lib" / "bislice_tt_1p20V_25C.lib")
+    cell = written.cells["bislice_lane3"]
     assert sorted(cell.buses) == ["D", "Q"] and list(cell.pins) == ["D[0]", "D[1]", "D[2]", "Q[0]", "Q[1]", "Q[2]"]
     assert cell.pins["Q[1]"].timing[0].related_pin == "D[1]"
 
@@ -670,7 +670,7 @@ def test_the_lane_liberty_reads_back_with_its_buses(monkeypatch, tmp_path):
 def test_liberty_goes_to_the_folder_given(monkeypatch, tmp_path):
     netlists = hierarchy_netlists(tmp_path / "netlists")
     monkeypatch.setattr(characterise, "simulate", lambda setup, corner, slew, load, runs: lane_point(slew, load))
-    assert characterise.main(["bislice_lane3", "--config", str(LANE_CASES / "lane.toml"), "--extracted", str(netlists),
+    assert library.main(["bislice_lane3", "--config", str(LANE_CASES / "lane.toml"), "--extracted", str(netlists),
                               "--lef", str(netlists), "--runs", str(tmp_path / "runs"), "--lib-out", str(tmp_path / "lib")]) == 0
     written = sorted(path.name for path in (tmp_path / "lib").iterdir())
     assert written == ["bislice_ss_1p08V_125C.lib", "bislice_tt_1p20V_25C.lib"]

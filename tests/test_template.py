@@ -101,3 +101,17 @@ def test_a_track_on_a_moved_head_feed_is_taken(template):
     text = edited("A", "1.26").replace("[head_feed]\nlayer = \"Metal3\"\nwidth = 0.3\ny = 0.84",
                                        "[head_feed]\nlayer = \"Metal3\"\nwidth = 0.3\ny = 1.26")
     assert template_module.parse(text)["head_feed.y"] == 1.26
+
+
+# Tracks of the latch and divider
+
+@pytest.mark.parametrize("port, partner", [("CKP", "OUTP"), ("CKN", "OUTN"), ("QP", "INP"), ("QN", "INN")])
+def test_clock_and_output_tracks_that_stop_an_abutment_are_refused(template, port, partner):
+    moved = f"{template.signal_y(port) - 2 * template['track_pitch']:.2f}"
+    refused(edited(port, moved), f"signal_tracks.{port}: differs from signal_tracks.{partner}")
+
+
+def test_data_tracks_one_track_apart_are_refused_and_two_pass(template):
+    pitch = template["track_pitch"]
+    refused(edited("DN", f"{template.signal_y('DP') + pitch:.2f}"), "signal_tracks.DN: less than")
+    template_module.parse(edited("DN", f"{template.signal_y('DP') + 2 * pitch:.2f}"))

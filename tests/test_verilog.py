@@ -883,7 +883,8 @@ def test_built_models_are_current(tmp_path, monkeypatch):
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_built_models_pass_every_edge(tmp_path, corner, simulator):
     tt, ss = built_library()
-    names = [name for name in tt.cells if verilog.cell_arcs(tt, name)]
+    # The latch and the divider store a state, so their benches are in test_verilog_sequential.py
+    names = [name for name, cell in tt.cells.items() if not cell.storage and verilog.cell_arcs(tt, name)]
     assert names, f"{BUILT_TT} has no cell with an arc"
     sources = {name: BUILT_MODELS / f"{name}.v" for name in names}
     missing = [path for path in sources.values() if not path.is_file()]

@@ -1,4 +1,7 @@
+from dataclasses import dataclass
+
 from .. import devices, rules
+from ..canvas import Canvas
 from ..circuits import CMLBUF_1
 from ..frame import Frame
 
@@ -32,8 +35,25 @@ def extent(device):
     return devices.column_x(device)[-1] + devices.COLUMN_INSET
 
 
+@dataclass(frozen=True)
+class Buffer:
+    """A drawn buffer and the places that a cell built on it connects to."""
+    frame: Frame
+    canvas: Canvas
+    centre: float
+    outer_heads: tuple
+
+
 def build(template):
-    circuit = CMLBUF_1
+    return draw(template, CMLBUF_1, template.height).canvas
+
+
+def draw(template, circuit, outer_head_top):
+    """Pair, tail and loads of `circuit` on the buffer's floor plan.
+
+    The loads' outer heads run up on Metal1 to outer_head_top, which is the
+    VDD rail in the buffer itself.
+    """
     tails = [circuit.device("tail_a"), circuit.device("tail_b")]
     pair_p = circuit.device("pair_p")
     pair_n = circuit.device("pair_n")
@@ -119,8 +139,9 @@ def build(template):
                  LOAD_HEAD_Y - load.width / 2, rotation=90)
     inner_head = devices.RPPD_EXTENT - devices.RPPD_HEAD
     along, across = devices.RPPD_HEAD_PAD
-    for x in (centre - reach - devices.RPPD_HEAD, centre + reach + devices.RPPD_HEAD):
-        canvas.box("Metal1", x - along / 2, LOAD_HEAD_Y - across / 2, x + along / 2, template.height)
+    outer_heads = (centre - reach - devices.RPPD_HEAD, centre + reach + devices.RPPD_HEAD)
+    for x in outer_heads:
+        canvas.box("Metal1", x - along / 2, LOAD_HEAD_Y - across / 2, x + along / 2, outer_head_top)
 
     # drains to the loads and outputs
     drain_n = left_columns[1]
@@ -143,4 +164,4 @@ def build(template):
     canvas.wire("Metal3", drain_n, outn_y, drop_x, outn_y)
     canvas.via("Metal2", drop_x, outn_y)
     frame.stub("OUTN", "right", drop_x)
-    return canvas
+    return Buffer(frame, canvas, centre, outer_heads)

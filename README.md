@@ -27,15 +27,16 @@ source is newer than its last build. The other build steps write under
 | target | what it writes |
 |---|---|
 | `make extract` | `build/extracted/CELL.spice`, by `signoff extract`, the netlists that the characterisation, the hand calculations and the sign-off simulate |
-| `make kpex` | `build/kpex/CELL.spice`, a second extraction of the buffer and the converters by klayout-pex |
-| `make lib` | `build/lib/bislice_tt_1p20V_25C.lib` and `bislice_ss_1p08V_125C.lib`, from our own ngspice runs (`doc/characterisation.rst`) |
+| `make kpex` | `build/kpex/CELL.spice`, a second extraction of the buffer, the converters and the latch by klayout-pex |
+| `make lib` | `build/lib/bislice_tt_1p20V_25C.lib` and `bislice_ss_1p08V_125C.lib`, from our own ngspice runs by `python -m bislice.library` (`doc/characterisation.rst`, and `doc/latch.rst` for the latch and divider) |
 | `make verilog` | `build/verilog/CELL.v`, models whose delays come from the Liberty |
 | `make crosscheck` | `build/crosscheck/CELL.csv`, the converters' benches run on both extractions, and the kit's sg13g2_buf_1 on the same loads |
+| `make div2-rate` | `build/div2_rate/report.json`, the divider's highest toggle rate at tt and ss on the extracted netlists |
 | `make datasheets` | `build/datasheet/CELL.rst` and its plots, from the Liberty, our own rate, transfer and cross-check runs and the last whole sign-off run |
 | `make block` | `build/block/`, the ORFS block flow that places and routes the data lane between two register stages of kit flip-flops (`doc/block.rst`) |
 | `make block-checks` | `build/block/checks.txt`, our own checks of the routed block: Metal2 track step, pins on tracks, global route overflow and pin access |
 | `make block-signoff` | `signoff run signoff/bislice_block.toml`, the block's sign-off, after the library's |
-| `make splice SPLICED=CELL` | `build/splice/`, the cell characterised alone, spliced into `build/lib/` in place of its clean group, and the models written again. It is the build of a planted characteriser fault, which signoff runs in a copy of the project |
+| `make splice SPLICED=CELL` | `build/splice/`, the cell characterised alone (at the corners in `SPLICE_CORNERS`, both by default), spliced into `build/lib/` in place of its clean group, and the models written again. It is the build of a planted characteriser fault, which signoff runs in a copy of the project |
 
 `make layout-views` copies CDL and LEF into `cells/CELL/`, and `make views`
 also copies the Liberty into `lib/`, the models into `cells/CELL/` and the
@@ -61,9 +62,13 @@ worker on each core that the run may use, as `nproc` counts them, and
 | bislice_tap | tap and end slice of a lane, lane-height | 1.92 x 22.68 um |
 | bislice_fill | filler with rails, taps and wells | 0.96 x 7.56 um |
 | bislice_lane3 | one data lane: bias and tap slices and three bit rows, tiled | 88.8 x 22.68 um |
+| bislice_cmlclk_1 | CML clock buffer, outputs VDD / 7 low for clock inputs | 8.16 x 7.56 um |
+| bislice_cmllatch_1 | CML D-latch, transparent while CKP is high | 12.48 x 7.56 um |
+| bislice_cmldiv2_1 | divide-by-2, toggling on the rising edge of CKP | 24.48 x 7.56 um |
 
-DRC, LVS, extraction, LEF, originality and rebuilt pass for all seven, and
-logic, Liberty and arcs for the four with logic. The bias slice, tap and
+DRC, LVS, extraction, LEF, originality and rebuilt pass for all ten, and
+logic, Liberty and arcs for the seven with logic, the latch's set-up and hold
+included (`doc/latch.rst`). The bias slice, tap and
 filler have no logic, and their bench rows stand in for logic and arcs. Each
 cell has a datasheet in `doc/datasheet/`, and `doc/spec.rst` gives the bench
 rows and which of them are still open. The lane is built by the tiler,
@@ -91,8 +96,16 @@ Signal ports of the one-row slices:
 | bislice_cmos2cml_1 | OUTP, OUTN | out | as the buffer's |
 | bislice_cml2cmos_1 | INP, INN | in | as the buffer's |
 | bislice_cml2cmos_1 | Y | out | Metal2 stub on the right edge, on the Y track |
+| bislice_cmlclk_1 | INP, INN, OUTP, OUTN | in, out | as the buffer's |
+| bislice_cmllatch_1 | DP, DN | in | Metal2 stubs on the left edge, on the DP and DN tracks |
+| bislice_cmllatch_1 | CKP, CKN | in | Metal2 stubs on the left edge, on the buffer's output tracks |
+| bislice_cmllatch_1 | QP, QN | out | Metal2 stubs on the right edge, on the buffer's input tracks |
+| bislice_cmldiv2_1 | CKP, CKN | in | as the latch's |
+| bislice_cmldiv2_1 | QP, QN | out | as the latch's; their phase after power-up is undefined |
 
-Every CML slice takes VBN on its Metal3 track across the slice. Every slice
+Every CML slice takes VBN on its Metal3 track across the slice, and the
+latch and divider take VBNL on theirs. A divider abuts a cmlclk on its left
+and a cmlbuf on its right. Every slice
 has Metal1 VDD and VSS rails centred on its top and bottom edges, with via
 stacks to Metal5 pads for the tiler's straps. The A and Y tracks lie at the
 height of the template's `head_feed` track, so the tiler's Metal3 feed from a
@@ -146,6 +159,6 @@ a row.
 | flow/block/, designs/ | the block's ORFS design (RTL, SDC, config.mk, tracks, power grid, bench) and its design description |
 | runs/signoff.csv | the block's recorded sign-off figures, which its record check compares |
 | benches/ | sign-off benches, plain ngspice decks run by `signoff run` at each corner |
-| doc/ | specification, design review, sizing notes, the design notes of the bias slice, the converters, the data lane and the characterisation, and the datasheets in doc/datasheet |
+| doc/ | specification, design review, sizing notes, the design notes of the bias slice, the converters, the data lane, the latch and divider and the characterisation, and the datasheets in doc/datasheet |
 | sim/ | schematic-level sizing runs of the buffer and the bias slice, and the second review's cases |
 | tests/ | unit tests; inputs written here are in tests/cases, files from elsewhere in tests/fixtures |
