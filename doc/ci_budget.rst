@@ -382,6 +382,92 @@ steps are unchanged and took less CPU in these runs (its sign-off 908
 against 1002 CPU s on two cores), so the difference is the machine's spread
 from run to run.
 
+The sequential step
+-------------------
+
+The sequential step added three cells to the characterisation, with the
+latch's set-up and hold learnt by bisection, their logic and arcs in the
+sign-off, the cmlclk, latch and div2 benches, two planted faults that each
+characterise the latch at tt, the divider's rate study, a klayout-pex
+extraction of the latch and about 200 tests. One whole run of ``bash
+.ci/run`` on a fresh clone of commit cda871b on eight cores, timed as above,
+gives the figures below beside the block flow step's eight-core run of
+bd10e3d. It ended with exit 1 on three tests of the clock datasheets, whose
+test case lacked the row div2_complement_swing that the same commit added,
+and every other step passed, the library's sign-off with SIGNOFF OPEN and the
+block's with SIGNOFF PASS. The next commit mended the test case and added
+nothing that runs. A two-core run of this step is not recorded here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14
+
+   * - Step
+     - Wall, 8 cores
+     - CPU, 8 cores
+     - CPU, 8 cores, bd10e3d
+   * - cells
+     - 24 s
+     - 25 s
+     - 24 s
+   * - extract
+     - 2 s
+     - 8 s
+     - 6 s
+   * - kpex
+     - 40 s
+     - 42 s
+     - 30 s
+   * - lib
+     - 156 s
+     - 983 s
+     - 444 s
+   * - crosscheck
+     - 23 s
+     - 44 s
+     - 40 s
+   * - div2-rate
+     - 17 s
+     - 28 s
+     - none
+   * - block
+     - 48 s
+     - 60 s
+     - 54 s
+   * - unit
+     - 146 s
+     - 422 s
+     - 292 s
+   * - signoff
+     - 419 s
+     - 1491 s
+     - 1153 s
+   * - block-checks
+     - 1 s
+     - 1 s
+     - 1 s
+   * - block-signoff
+     - 96 s
+     - 218 s
+     - 223 s
+   * - datasheets
+     - 110 s
+     - 226 s
+     - 224 s
+   * - whole run
+     - 18 min 17 s
+     - 59.4 min
+     - 41.8 min
+
+The step grew the run by 17.6 CPU minutes on eight cores, against the plan's
+14 for it, which is counted on two cores. The characterisation took 539 CPU
+seconds more, nearly all of it the latch, whose sixteen set-up and hold
+searches of twelve rounds each cost more than its arcs. The sign-off grew by
+338 CPU seconds, of which the two latch faults and the new cells' logic,
+arcs and benches take most. Cuts that keep every check are left to the CI
+budget repair: a constraint grid of one data slew, fewer rounds from a
+narrower bracket, and one fault build shared by the two latch faults.
+
 Budget ahead
 ------------
 
