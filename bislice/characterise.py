@@ -239,15 +239,20 @@ def read_corners(limits_path, root=ROOT):
     return corners
 
 
-def read_setup(config_path, name, extracted, lef_folder):
-    if name not in CELLS:
-        raise CharacterisationError(f"{name}: the characteriser has no description of this cell")
-    spec = CELLS[name]
+def cell_entry(config_path, name):
+    """The sign-off configuration and its one [[cell]] entry of the cell."""
     config = tomllib.loads(Path(config_path).read_text())
     entries = [entry for entry in config.get("cell", []) if entry.get("name") == name]
     if len(entries) != 1:
         raise CharacterisationError(f"{config_path}: {len(entries)} [[cell]] entries for {name}, not one")
-    entry = entries[0]
+    return config, entries[0]
+
+
+def read_setup(config_path, name, extracted, lef_folder):
+    if name not in CELLS:
+        raise CharacterisationError(f"{name}: the characteriser has no description of this cell")
+    spec = CELLS[name]
+    config, entry = cell_entry(config_path, name)
     levels = entry.get("levels", {})
     missing = [pin for pair in spec.pairs for pin in pair if pin not in levels]
     if missing:

@@ -1,7 +1,6 @@
 """Timing of the latch and the divide-by-2 from ngspice runs on their extracted netlists."""
 
 import itertools
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -135,11 +134,7 @@ def read_setup(config_path, name, extracted, lef_folder):
     if name not in CELLS:
         raise CharacterisationError(f"{name}: the characteriser has no description of this sequential cell")
     spec = CELLS[name]
-    config = tomllib.loads(Path(config_path).read_text())
-    entries = [entry for entry in config.get("cell", []) if entry.get("name") == name]
-    if len(entries) != 1:
-        raise CharacterisationError(f"{config_path}: {len(entries)} [[cell]] entries for {name}, not one")
-    entry = entries[0]
+    config, entry = characterise.cell_entry(config_path, name)
     levels = entry.get("levels", {})
     missing = [pin for pin in spec.inputs + spec.outputs if pin not in levels]
     if missing:

@@ -396,7 +396,11 @@ bd10e3d. It ended with exit 1 on three tests of the clock datasheets, whose
 test case lacked the row div2_complement_swing that the same commit added,
 and every other step passed, the library's sign-off with SIGNOFF OPEN and the
 block's with SIGNOFF PASS. The next commit mended the test case and added
-nothing that runs. A two-core run of this step is not recorded here.
+nothing that runs. A whole run of commit f28a723 on a fresh clone pinned to
+two cores passed in 27 min 25 s with 47.7 CPU minutes (2698 s user, 165 s
+system), 13.3 CPU minutes more than the block flow step's 34.4 on two cores,
+inside the plan's 14. Its characterisation took 663 CPU seconds against 398,
+and its library sign-off 1251 against 908.
 
 .. list-table::
    :header-rows: 1
