@@ -637,9 +637,11 @@ BENCH = {
     LATCH: "The latch bench clocks the latch from an ideal CML clock at the shifted levels with 20 ps ramps, "
            "with the data at half the clock rate and a buffer as its load. The static rows run at a slow clock, "
            "and the rate rows at the clock rates that they name.",
-    DIVIDER: "The div2 bench clocks three dividers from an ideal CML clock at the shifted levels with 20 ps "
-             "ramps, one from each start state and one with none, each loaded by a buffer. The rows are judged "
-             "from both start states without assuming a phase.",
+    DIVIDER: "The div2 bench runs three dividers, one from each start state and one with none, each loaded by "
+             "a buffer. Each is clocked as its pin table says, by its own bislice_cmlclk_1, which a "
+             "bislice_cmlbuf_1 drives from an ideal CML clock at the data levels with 20 ps ramps. The rows are "
+             "judged from both start states without assuming a phase, and each divider's swing is read at the "
+             "rising edges of the clock at its own pins.",
 }
 
 NOT_COVERED = {
@@ -648,10 +650,9 @@ NOT_COVERED = {
     LATCH: "The time the latch takes to resolve a data edge that lands inside its set-up and hold window was "
            "not measured. The latch's rate rows use an ideal clock with 20 ps ramps, not the slower edges of a "
            "bislice_cmlclk_1.",
-    DIVIDER: "Nothing here depends on the divider's phase after power-up, which is undefined. The rate rows and "
-             "the rate study use an ideal clock with 20 ps ramps, not the slower edges of a bislice_cmlclk_1. "
-             "The study's ladder starts at {first:g} GHz, so below that only the sign-off rows judge the "
-             "divider.",
+    DIVIDER: "Nothing here depends on the divider's phase after power-up, which is undefined. The clock "
+             "buffer's own input is driven by a buffer, not by the bislice_cmos2cml_1 of the clock lane. The "
+             "study's ladder starts at {first:g} GHz, so below that only the sign-off rows judge the divider.",
 }
 
 

@@ -11,12 +11,12 @@ from . import characterise, ladder, ngspice, toggle, waveforms
 
 ROOT = characterise.ROOT
 DECK = ROOT / "benches" / "div2.sp"
-CELLS = ("bislice_bias", "bislice_cmlbuf_1", "bislice_cmldiv2_1")
+CELLS = ("bislice_bias", "bislice_cmlbuf_1", "bislice_cmlclk_1", "bislice_cmldiv2_1")
 
 # The bench rows hold the divider to 0.5 and 4 GHz at ss and to 10 GHz at
-# tt, so the ladder starts at the slow corner's top and climbs in steps of
-# 1 GHz to the typical corner's.
-RATES_GHZ = (4, 5, 6, 7, 8, 9, 10)
+# tt. The ladder climbs in steps of 1 GHz from 1 GHz, below the slow
+# corner's top, since a divider clocked by its clock buffer can miss there.
+RATES_GHZ = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10)
 STATED_GHZ = {"tt": 10, "ss": 4}
 
 # A rung passes as the rows div2_rate and div2_swing would: division from

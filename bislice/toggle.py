@@ -19,8 +19,7 @@ from .waveforms import WaveformError, read
 STATES = {"a": -1, "b": 1}
 UNSET = "u"
 JUDGED_PERIODS = 10
-COLUMNS = ("v(vdd)", "v(ckp)", "v(ckn)",
-           *(f"v({side}_{name})" for name in (*STATES, UNSET) for side in ("qp", "qn")))
+COLUMNS = ("v(vdd)", *(f"v({side}_{name})" for name in (*STATES, UNSET) for side in ("ckp", "ckn", "qp", "qn")))
 
 # A change of QP - QN must pass from one side of this band to the other, as
 # a share of VSW, so that float noise around a metastable output counts as
@@ -47,13 +46,17 @@ def changes(time, value, band):
     return result
 
 
-def rising_edges(waves, vsw):
-    clock = waves["v(ckp)"] - waves["v(ckn)"]
+def rising_edges(waves, name, vsw):
+    """Rising edges of the clock at the pins of instance name, which has a clock buffer of its own."""
+    clock = waves[f"v(ckp_{name})"] - waves[f"v(ckn_{name})"]
     return np.array([moment for moment, sense in changes(waves.time, clock, BAND * vsw) if sense > 0])
 
 
 def judge_state(waves, name, edges, vsw):
-    """Whether the divider divides over the last periods, its least swing there, and its first changing cycle."""
+    """Whether the divider divides over the last periods, its least swing there, and its first changing cycle.
+
+    edges are the rising edges of the divider's own clock.
+    """
     output = waves[f"v(qp_{name})"] - waves[f"v(qn_{name})"]
     moments = np.array([moment for moment, _ in changes(waves.time, output, BAND * vsw)])
 
@@ -92,14 +95,15 @@ def toggle_figures(path, start_cycles):
             raise WaveformError(f"{path}: QP - QN of start state {name} begins at {begin:g} V, "
                                 f"not {'above' if sign > 0 else 'below'} {sign * BAND * vsw:g} V")
 
-    edges = rising_edges(waves, vsw)
+    edges = {name: rising_edges(waves, name, vsw) for name in (*STATES, UNSET)}
     needed = start_cycles + JUDGED_PERIODS + 1
-    if edges.size < needed:
-        raise WaveformError(f"{path}: {edges.size} rising clock edges, and {start_cycles} start cycles and "
-                            f"{JUDGED_PERIODS} judged periods need {needed}; the run was cut short")
+    for name, found in edges.items():
+        if found.size < needed:
+            raise WaveformError(f"{path}: {found.size} rising edges of clock {name}, and {start_cycles} start cycles "
+                                f"and {JUDGED_PERIODS} judged periods need {needed}; the run was cut short")
 
     # The worse of the two start states
-    results = [judge_state(waves, name, edges, vsw) for name in STATES]
+    results = [judge_state(waves, name, edges[name], vsw) for name in STATES]
     figures = [("divides", int(all(divides for divides, _, _ in results)))]
     figures += [("swing_pct_of_vsw", swings[0]) for _, swings, _ in results]
 
@@ -115,9 +119,9 @@ def toggle_figures(path, start_cycles):
         figures.append(("first_toggle_cycle", max(firsts, key=lambda cycle: (abs(cycle - 1), cycle))))
 
     # No start state: late or absent is allowed
-    _, _, unset_first = judge_state(waves, UNSET, edges, vsw)
+    _, _, unset_first = judge_state(waves, UNSET, edges[UNSET], vsw)
     if unset_first is None:
-        notes.append(f"the divider with no start state never changes in {edges.size - 1} input periods")
+        notes.append(f"the divider with no start state never changes in {edges[UNSET].size - 1} input periods")
     else:
         figures.append(("unset_first_toggle_cycle", unset_first))
     return figures, failures, notes

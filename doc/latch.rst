@@ -120,18 +120,28 @@ time and disturbed 30% short of it, at tt and ss.
 Rate
 ----
 
-The div2 bench and the latch bench clock the cell from an ideal CML clock at
-the shifted levels with ramps of 20 ps. The clock buffer's own edges are
-slower, 39 to 66 ps from 10% to 90% into one latch in a schematic run, and a
-schematic divider driven by a cmlclk swung only 56.7% of VSW at 4 GHz at ss,
-against 77.0% from the ideal clock. The rows are met by the cell alone, and
-the clock lane will show what a cmlclk leaves of them.
+The div2 bench clocks each divider as its pin table says, through its own
+bislice_cmlclk_1, which a bislice_cmlbuf_1 drives from an ideal CML clock at
+the data levels with ramps of 20 ps, with 5 fF on each of the buffer's
+outputs. Each divider's swing is read at the rising edges of the clock at its
+own pins. The latch bench still clocks the latch from an ideal CML clock at
+the shifted levels with ramps of 20 ps.
 
 ``python -m bislice.div2_rate`` climbs the div2 bench's deck on the extracted
-netlists from 4 GHz in steps of 1 GHz and stops at the first rung that does
-not divide from both start states with 70% of VSW. In the run of the
-sequential step the divider passed 5 GHz at tt (78.0%, 61.9% at 6 GHz) and
-4 GHz at ss (72.2%, 55.5% at 5 GHz), against the plan's stated 10 and 4 GHz.
+netlists from 1 GHz in steps of 1 GHz and stops at the first rung that does
+not divide from both start states with 70% of VSW. In the study's run that
+came with the buffered clock, the divider passed 4 GHz at tt (70.6%, 55.8% at 5 GHz) and 1 GHz at ss
+(82.3%, 69.9% at 2 GHz), against the plan's stated 10 and 4 GHz. At 4 GHz at
+ss it divides but swings 45.4% of VSW, and the rows div2_swing and
+div2_complement_swing stand in the pending list.
+
+The clock buffer's R_L carries both latches' clock pairs, about 23 fF on each
+clock pin, so at 4 GHz at ss its edges into the divider take some 70 ps from
+20% to 80%, and the clock reaches 77% of VSW. Both latches conduct during each
+slow crossing. The divider itself has little margin at ss, since it swung
+72.2% there from an ideal clock of 20 ps ramps in the sign-off run of the
+sequential step. The mend has to change the divider and its clock buffer
+together.
 
 Planted cases
 -------------

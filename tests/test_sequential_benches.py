@@ -160,8 +160,10 @@ def div2_short_by(text, corner, clock_ghz, start_cycles):
     names, stops, _ = control(text, given(corner, clock_ghz))
     assert names["start_cycles"] == start_cycles
     assert names["judged_cycles"] == toggle.JUDGED_PERIODS
-    delay, ramp, period = pulse(text, "Vckp", names)
-    last_edge = delay + (start_cycles + toggle.JUDGED_PERIODS) * period + ramp / 2
+    delay, ramp, period = pulse(text, "Vinp", names)
+
+    # The clock reaches the divider through two buffers, which the lag allows for
+    last_edge = delay + (start_cycles + toggle.JUDGED_PERIODS) * period + ramp / 2 + names["lag"]
     (stop,) = stops
     return max(0.0, last_edge - stop)
 
@@ -173,9 +175,12 @@ def test_the_div2_bench_runs_past_the_last_judged_period(corner, clock_ghz):
 
 
 def test_a_div2_bench_cut_short_is_told_apart():
-    cut = deck("div2").replace("* period + ramp\n", "* period\n")
+    cut = deck("div2").replace("* period + ramp + lag\n", "* period + ramp\n")
     assert cut != deck("div2")
     assert div2_short_by(cut, "tt", 4, 1) > 0
+    cut = deck("div2").replace("* period + ramp + lag\n", "* period + lag\n")
+    assert cut != deck("div2")
+    assert div2_short_by(cut, "ss", 0.5, 1) > 0
 
 
 def test_the_div2_post_reads_what_the_bench_writes():

@@ -47,12 +47,17 @@ def divided(start, first_cycle=1, delay=DELAY):
     return square(start, EDGES[first_cycle - 1:] + delay)
 
 
-def write(path, differences, drop=(), fixed=None):
-    """A wrdata file of the bench with the given QP - QN for instances a, b and u, and columns held at fixed levels."""
+def write(path, differences, drop=(), fixed=None, clocks=None):
+    """A wrdata file of the bench with the given QP - QN for instances a, b and u, and columns held at fixed levels.
+
+    Each instance has its own clock, CKP - CKN given in clocks or else clock().
+    """
     common = VDD - VSW / 2
-    columns = {"v(vdd)": np.full_like(TIME, VDD), "v(ckp)": 6 / 7 * VDD - VSW / 2 + clock() / 2}
-    columns["v(ckn)"] = 6 / 7 * VDD - VSW / 2 - clock() / 2
+    columns = {"v(vdd)": np.full_like(TIME, VDD)}
     for name in ("a", "b", "u"):
+        wave = (clocks or {}).get(name, clock())
+        columns[f"v(ckp_{name})"] = 6 / 7 * VDD - VSW / 2 + wave / 2
+        columns[f"v(ckn_{name})"] = 6 / 7 * VDD - VSW / 2 - wave / 2
         columns[f"v(qp_{name})"] = common + differences[name] / 2
         columns[f"v(qn_{name})"] = common - differences[name] / 2
     for name, level in (fixed or {}).items():
@@ -145,6 +150,36 @@ def test_a_divider_toggling_on_every_edge_fails(tmp_path, capsys):
     moments = np.sort(np.concatenate([EDGES + DELAY, falling + DELAY]))
     code, figures, _ = judge(write(tmp_path / "twice.txt", clean(a=square(-1, moments))), capsys)
     assert figures["divides"] == [0]
+
+
+# Each divider on its own clock
+
+def early_clock(lead):
+    """clock() moved earlier by lead."""
+    return np.interp(TIME + lead, TIME, clock())
+
+
+def test_each_divider_is_judged_on_its_own_clock(tmp_path, capsys):
+    # Divider b and its clock lead divider a by 0.3 of a period, so b
+    # divides against its own clock alone
+    lead = 0.3 * PERIOD
+    waves = clean(b=square(1, EDGES - lead + DELAY))
+    code, figures, _ = judge(write(tmp_path / "own_clock.txt", waves, clocks={"b": early_clock(lead)}), capsys)
+    assert code == 0
+    assert figures["divides"] == [1]
+    assert figures["first_toggle_cycle"] == [1]
+    assert figures["swing_pct_of_vsw"] == pytest.approx([100, 100], abs=0.01)
+
+
+def test_a_divider_judged_on_another_clock_is_told_apart(tmp_path, capsys):
+    # b changes 0.28 of a period after its own clock's edges, with slow
+    # edges that are still moving at a's clock edges
+    lead = 0.3 * PERIOD
+    waves = clean(b=square(1, EDGES - 0.02 * PERIOD, edge=0.1 * PERIOD))
+    _, own, _ = judge(write(tmp_path / "own.txt", waves, clocks={"b": early_clock(lead)}), capsys)
+    _, other, _ = judge(write(tmp_path / "other.txt", waves), capsys)
+    assert min(own["swing_pct_of_vsw"]) == pytest.approx(100, abs=0.01)
+    assert min(other["swing_pct_of_vsw"]) < 90
 
 
 # The worse of the two start states
@@ -252,7 +287,7 @@ def test_a_run_cut_short_fails(tmp_path, capsys):
     assert "cut short" in error
 
 
-@pytest.mark.parametrize("column", ["v(qn_b)", "v(ckp)", "v(vdd)", "v(qp_u)"])
+@pytest.mark.parametrize("column", ["v(qn_b)", "v(ckp_b)", "v(ckn_a)", "v(vdd)", "v(qp_u)"])
 def test_a_missing_column_fails(tmp_path, capsys, column):
     code, figures, error = judge(write(tmp_path / "no_column.txt", clean(), drop=[column]), capsys)
     assert code == 1
