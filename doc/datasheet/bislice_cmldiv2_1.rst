@@ -94,12 +94,14 @@ not run, so no figure here is given at ff.
 Specification rows
 ------------------
 
-The div2 bench clocks three dividers from an ideal CML clock at the shifted
-levels with 20 ps ramps, one from each start state and one with none, each
-loaded by a buffer. The rows are judged from both start states without
-assuming a phase. Where the bench prints a row once for each output, the value
-nearer the limit is given. Every figure of this table comes from the sign-off
-run.
+The div2 bench runs three dividers, one from each start state and one with
+none, each loaded by a buffer. Each is clocked as its pin table says, by its
+own bislice_cmlclk_1, which a bislice_cmlbuf_1 drives from an ideal CML clock
+at the data levels with 20 ps ramps. The rows are judged from both start
+states without assuming a phase, and each divider's swing is read at the
+rising edges of the clock at its own pins. Where the bench prints a row once
+for each output, the value nearer the limit is given. Every figure of this
+table comes from the sign-off run.
 
 .. list-table:: Specification rows of bislice_cmldiv2_1 (sign-off run)
    :header-rows: 1
@@ -129,17 +131,17 @@ run.
      - at least 1
    * - ``div2_swing``, clock 0.5 GHz
      - Single-ended swing of QP, as a share of VSW
-     - 98.71 %
-     - 92.49 %
+     - 91.07 %
+     - 82.94 %
      - at least 70 %
    * - ``div2_swing``, clock 4 GHz
      - Single-ended swing of QP, as a share of VSW
-     - 87.6 %
-     - 72.16 %
+     - 70.64 %
+     - 45.45 %, missed
      - at least 70 %
    * - ``div2_swing_tt``, clock 10 GHz
      - The same at the top of the typical corner's range
-     - 2.704 %, missed
+     - 0.2391 %, missed
      - not run
      - at least 70 %
    * - ``div2_start``, clock 4 GHz
@@ -150,23 +152,25 @@ run.
      - exactly 1 cycle
    * - ``div2_complement_swing``, clock 0.5 GHz
      - Single-ended swing of QN, as a share of VSW
-     - 98.74 %
-     - 92.49 %
+     - 91.4 %
+     - 83.26 %
      - at least 70 %
    * - ``div2_complement_swing``, clock 4 GHz
      - Single-ended swing of QN, as a share of VSW
-     - 87.69 %
-     - 72.22 %
+     - 70.8 %
+     - 45.42 %, missed
      - at least 70 %
 
 Rows that missed
 ----------------
 
-In the sign-off run two rows of the cell missed their limits. The table above
+In the sign-off run four rows of the cell missed their limits. The table above
 keeps them with their figures, marked as missed.
 
 * ``div2_rate_tt`` at tt, clock 10 GHz: 0 (does not divide) against at least 1
-* ``div2_swing_tt`` at tt, clock 10 GHz: 2.704 % against at least 70 %
+* ``div2_swing`` at ss, clock 4 GHz: 45.45 % against at least 70 %
+* ``div2_swing_tt`` at tt, clock 10 GHz: 0.2391 % against at least 70 %
+* ``div2_complement_swing`` at ss, clock 4 GHz: 45.42 % against at least 70 %
 
 Timing
 ------
@@ -217,16 +221,25 @@ Electrical budget).
      - 10 GHz
      - 4 GHz
    * - Highest rung passed
-     - 5 GHz
      - 4 GHz
+     - 1 GHz
+   * - Rung at 1 GHz
+     - passed, divides, 92.06%
+     - passed, divides, 82.3%
+   * - Rung at 2 GHz
+     - passed, divides, 87.23%
+     - missed, divides, 69.94%
+   * - Rung at 3 GHz
+     - passed, divides, 79.41%
+     - not run
    * - Rung at 4 GHz
-     - passed, divides, 87.61%
-     - passed, divides, 72.16%
+     - passed, divides, 70.64%
+     - not run
    * - Rung at 5 GHz
-     - passed, divides, 77.85%
-     - missed, divides, 55.28%
+     - missed, divides, 55.78%
+     - not run
    * - Rung at 6 GHz
-     - missed, divides, 61.33%
+     - not run
      - not run
    * - Rung at 7 GHz
      - not run
@@ -242,7 +255,8 @@ Electrical budget).
      - not run
 
 At tt the divider falls short of the stated 10 GHz, and the highest rung that
-it passed was 5 GHz. At ss the divider reaches the stated 4 GHz.
+it passed was 4 GHz. At ss the divider falls short of the stated 4 GHz, and
+the highest rung that it passed was 1 GHz.
 
 Runs
 ----
@@ -273,7 +287,7 @@ What was not run
 
 The ff corner was not run, and no mismatch was simulated. The Liberty figures
 are table entries at the stated point, not interpolations. Nothing here
-depends on the divider's phase after power-up, which is undefined. The rate
-rows and the rate study use an ideal clock with 20 ps ramps, not the slower
-edges of a bislice_cmlclk_1. The study's ladder starts at 4 GHz, so below that
-only the sign-off rows judge the divider.
+depends on the divider's phase after power-up, which is undefined. The clock
+buffer's own input is driven by a buffer, not by the bislice_cmos2cml_1 of the
+clock lane. The study's ladder starts at 1 GHz, so below that only the sign-
+off rows judge the divider.
