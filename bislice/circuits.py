@@ -251,42 +251,78 @@ LANE3 = Circuit(
 # rppd of R_L's length at 7/3 of its width (1.165 um on the 5 nm grid), so
 # the shift I_T RCM is VDD / 7 at every corner and the clock's high level is
 # the bias slice's VCKH.
-CMLCLK_1 = Circuit(
-    name="bislice_cmlclk_1",
-    ports=("INP", "INN", "OUTP", "OUTN", "VBN", "VDD", "VSS"),
-    directions={"INP": "input", "INN": "input", "OUTP": "output", "OUTN": "output",
-                "VBN": "input", "VDD": "power", "VSS": "ground"},
-    devices=(
-        Mos("pair_p", "sg13_lv_nmos", "OUTN", "INP", "TAIL", "VSS", 6.0, 0.13, 2),
-        Mos("pair_n", "sg13_lv_nmos", "OUTP", "INN", "TAIL", "VSS", 6.0, 0.13, 2),
-        *_tail(),
-        Resistor("load_p", "rppd", "CM", "OUTP", "VDD", 0.5, 2.65),
-        Resistor("load_n", "rppd", "CM", "OUTN", "VDD", 0.5, 2.65),
-        Resistor("load_cm", "rppd", "VDD", "CM", "VDD", 1.165, 2.65),
-    ),
-)
+def _clock_core(suffix=""):
+    tail, cm = f"TAIL{suffix.upper()}", f"CM{suffix.upper()}"
+    return (
+        Mos(f"pair_p{suffix}", "sg13_lv_nmos", "OUTN", "INP", tail, "VSS", 6.0, 0.13, 2),
+        Mos(f"pair_n{suffix}", "sg13_lv_nmos", "OUTP", "INN", tail, "VSS", 6.0, 0.13, 2),
+        Mos(f"tail_a{suffix}", "sg13_lv_nmos", tail, "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+        Mos(f"tail_b{suffix}", "sg13_lv_nmos", tail, "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+        Resistor(f"load_p{suffix}", "rppd", cm, "OUTP", "VDD", 0.5, 2.65),
+        Resistor(f"load_n{suffix}", "rppd", cm, "OUTN", "VDD", 0.5, 2.65),
+        Resistor(f"load_cm{suffix}", "rppd", "VDD", cm, "VDD", 1.165, 2.65),
+    )
 
 
-def _latch(prefix, data_p, data_n, clock_p, clock_n, out_p, out_n):
+CLOCK_PORTS = ("INP", "INN", "OUTP", "OUTN", "VBN", "VDD", "VSS")
+CLOCK_DIRECTIONS = {"INP": "input", "INN": "input", "OUTP": "output", "OUTN": "output",
+                    "VBN": "input", "VDD": "power", "VSS": "ground"}
+
+# One core of the clock buffer, the geometry that the layout draws twice
+CMLCLK_CORE = Circuit(name="bislice_cmlclk_core", ports=CLOCK_PORTS, directions=CLOCK_DIRECTIONS,
+                      devices=_clock_core())
+
+# The clock buffer is two cores in parallel, each with its own RCM and tail
+# node, since it drives the clock pairs of both of the divider's latches
+# (design note of the latch and divider, section Rate). Each core keeps the
+# buffer's current density, so the levels are those of one core.
+CMLCLK_1 = Circuit(name="bislice_cmlclk_1", ports=CLOCK_PORTS, directions=CLOCK_DIRECTIONS,
+                   devices=(*_clock_core("_a"), *_clock_core("_b")))
+
+
+@dataclass(frozen=True)
+class LatchSizes:
+    """Widths in um and finger counts of a latch's three pairs."""
+    track: float
+    track_fingers: int
+    hold: float
+    hold_fingers: int
+    clock: float
+    clock_fingers: int
+
+
+# The latch cell's pairs. The track pair is 5 um, the narrowest that keeps
+# the static swing at ss above 90% of VSW, and the hold pair 6 um, since a
+# hold pair narrower than the track pair let the data overturn the held
+# state (the latch's design note gives the sweep). The clock pair is the
+# buffer's, at the current density of the bias slice's VBNL replica.
+LATCH_SIZES = LatchSizes(track=5.0, track_fingers=2, hold=6.0, hold_fingers=2, clock=6.0, clock_fingers=2)
+
+# The divider's latches drive only each other and the output load, so they
+# are sized for rate (design note of the latch and divider, section Rate). A
+# wider clock pair leaves the tail more headroom in the three-high stack at
+# ss, a narrower track pair and a wider hold pair lighten the output nodes
+# and regenerate faster, and their fingers keep every strip on the latch's
+# floor plan.
+DIVIDER_SIZES = LatchSizes(track=3.8, track_fingers=2, hold=9.0, hold_fingers=3, clock=9.0, clock_fingers=3)
+
+
+def _latch(prefix, data_p, data_n, clock_p, clock_n, out_p, out_n, sizes=LATCH_SIZES):
     """The thesis latch: track and hold pairs over a clock pair over one tail on VBNL.
 
     The track pair follows DP while CKP is high, and the cross-coupled hold
-    pair keeps the state while CKN is high. The clock pair and tail are the
-    buffer's, at the current density of the bias slice's VBNL replica, so
-    the tail node sits where the replica's does. The track pair is 5 um,
-    the narrowest that keeps the static swing at ss above 90% of VSW, and
-    the hold pair 6 um, since a hold pair narrower than the track pair let
-    the data overturn the held state (the latch's design note gives the sweep).
+    pair keeps the state while CKN is high. The tail is the buffer's, so the
+    tail current follows the VBNL replica.
     """
     track, hold, tail = f"{prefix}TRACK", f"{prefix}HOLD", f"{prefix}TAIL"
     name = prefix.lower()
     return (
-        Mos(f"{name}track_p", "sg13_lv_nmos", out_n, data_p, track, "VSS", 5.0, 0.13, 2),
-        Mos(f"{name}track_n", "sg13_lv_nmos", out_p, data_n, track, "VSS", 5.0, 0.13, 2),
-        Mos(f"{name}hold_p", "sg13_lv_nmos", out_n, out_p, hold, "VSS", 6.0, 0.13, 2),
-        Mos(f"{name}hold_n", "sg13_lv_nmos", out_p, out_n, hold, "VSS", 6.0, 0.13, 2),
-        Mos(f"{name}clock_p", "sg13_lv_nmos", track, clock_p, tail, "VSS", 6.0, 0.13, 2),
-        Mos(f"{name}clock_n", "sg13_lv_nmos", hold, clock_n, tail, "VSS", 6.0, 0.13, 2),
+        Mos(f"{name}track_p", "sg13_lv_nmos", out_n, data_p, track, "VSS", sizes.track, 0.13, sizes.track_fingers),
+        Mos(f"{name}track_n", "sg13_lv_nmos", out_p, data_n, track, "VSS", sizes.track, 0.13, sizes.track_fingers),
+        Mos(f"{name}hold_p", "sg13_lv_nmos", out_n, out_p, hold, "VSS", sizes.hold, 0.13, sizes.hold_fingers),
+        Mos(f"{name}hold_n", "sg13_lv_nmos", out_p, out_n, hold, "VSS", sizes.hold, 0.13, sizes.hold_fingers),
+        Mos(f"{name}clock_p", "sg13_lv_nmos", track, clock_p, tail, "VSS", sizes.clock, 0.13, sizes.clock_fingers),
+        Mos(f"{name}clock_n", "sg13_lv_nmos", hold, clock_n, tail, "VSS", sizes.clock, 0.13, sizes.clock_fingers),
         Mos(f"{name}tail_a", "sg13_lv_nmos", tail, "VBNL", "VSS", "VSS", 6.0, 0.26, 3),
         Mos(f"{name}tail_b", "sg13_lv_nmos", tail, "VBNL", "VSS", "VSS", 6.0, 0.26, 3),
         Resistor(f"{name}load_p", "rppd", "VDD", out_p, "VDD", 0.5, 2.65),
@@ -311,8 +347,8 @@ CMLDIV2_1 = Circuit(
     directions={"CKP": "input", "CKN": "input", "QP": "output", "QN": "output",
                 "VBNL": "input", "VDD": "power", "VSS": "ground"},
     devices=(
-        *_latch("MASTER_", "QN", "QP", "CKN", "CKP", "MP", "MN"),
-        *_latch("SLAVE_", "MP", "MN", "CKP", "CKN", "QP", "QN"),
+        *_latch("MASTER_", "QN", "QP", "CKN", "CKP", "MP", "MN", DIVIDER_SIZES),
+        *_latch("SLAVE_", "MP", "MN", "CKP", "CKN", "QP", "QN", DIVIDER_SIZES),
     ),
 )
 

@@ -594,7 +594,8 @@ def rate_section(climbs, corners):
                              f"first rung, {climb.rates[0]:g} GHz.")
         else:
             sentences.append(f"At {name} the divider falls short of the stated {stated:g} GHz, and the highest "
-                             f"rung that it passed was {climb.highest:g} GHz.")
+                             f"rung that it passed was {climb.highest:g} GHz. Clocked by a bislice_cmlclk_1, it "
+                             f"reaches {RATE_SWING_PCT}% of VSW at {name} only up to that rung.")
     return lines + paragraph(" ".join(sentences))
 
 
@@ -602,8 +603,9 @@ def rate_section(climbs, corners):
 
 DESIGN = {
     CLOCK: ("CML clock buffer",
-            "{cell} is the clock buffer of the divider row, {width:g} x {height:g} um. It is the CML buffer "
-            "bislice_cmlbuf_1 with a common-mode resistor RCM between the top node of its two loads and VDD. "
+            "{cell} is the clock buffer of the divider row, {width:g} x {height:g} um. It is two cores in "
+            "parallel, each the CML buffer bislice_cmlbuf_1 with a common-mode resistor RCM between the top node "
+            "of its two loads and VDD, so that it drives the clock pairs of both of the divider's latches. "
             "RCM is one rppd of the loads' length at {ratio} their width, 7/3 rounded to the kit's 5 nm grid, "
             "so it is about 3/7 of R_L at every corner, and the tail current I_T = VSW / R_L drops VDD / 7 "
             "across it ({shifts}). Each output therefore "
@@ -622,7 +624,9 @@ DESIGN = {
             "levels of bislice_cmlclk_1."),
     DIVIDER: ("divide-by-2",
               "{cell} is the static divide-by-2 of the thesis (fig. 4.8), {width:g} x {height:g} um. It is two "
-              "of the latches, ``MASTER_`` and ``SLAVE_``, in a ring with crossed feedback. The master tracks while CKP "
+              "CML latches, ``MASTER_`` and ``SLAVE_``, in a ring with crossed feedback, sized for rate rather than "
+              "as bislice_cmllatch_1: track pairs of {track:g} um, hold pairs of {hold:g} um and clock pairs of "
+              "{clock:g} um over the latch's tail. The master tracks while CKP "
               "is low and takes the slave's outputs crossed, and the slave tracks while CKP is high, so QP and "
               "QN toggle on each rising edge of CKP, at half the clock rate. Both latches take their tails from "
               "VBNL and their clocks at the shifted levels of bislice_cmlclk_1. The divider has no reset, so the "
@@ -673,7 +677,7 @@ class ClockSheet:
         title, text = DESIGN[self.cell]
         words = {"cell": self.cell, "width": self.size[0], "height": self.size[1]}
         if self.cell == CLOCK:
-            circuit = circuits.CMLCLK_1
+            circuit = circuits.CMLCLK_CORE
             ratio = circuit.device("load_cm").width / circuit.device("load_p").width
             words["ratio"] = f"{number(ratio)} times"
             words["shifts"] = ", ".join(f"{number(corner.vdd / 7 * 1e3)} mV at {corner.name}"
@@ -681,6 +685,9 @@ class ClockSheet:
         if self.cell == LATCH:
             words["track"] = circuits.CMLLATCH_1.device("track_p").width
             words["hold"] = circuits.CMLLATCH_1.device("hold_p").width
+        if self.cell == DIVIDER:
+            for role in ("track", "hold", "clock"):
+                words[role] = circuits.CMLDIV2_1.device(f"master_{role}_p").width
         return title, text.format(**words)
 
     def timing_text(self):

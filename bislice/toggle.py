@@ -100,7 +100,8 @@ def toggle_figures(path, start_cycles):
     for name, found in edges.items():
         if found.size < needed:
             raise WaveformError(f"{path}: {found.size} rising edges of clock {name}, and {start_cycles} start cycles "
-                                f"and {JUDGED_PERIODS} judged periods need {needed}; the run was cut short")
+                                f"and {JUDGED_PERIODS} judged periods need {needed}; the run was cut short or "
+                                f"that clock does not switch")
 
     # The worse of the two start states
     results = [judge_state(waves, name, edges[name], vsw) for name in STATES]

@@ -878,3 +878,82 @@ waveforms in a scratch folder, and filed Q1 to Q5.
      - None yet. The model's constraint point follows its delay point of
        0.04 ns, which the constraint grid lacks.
      - open, pending row plan:check:latch_model_constraint_point
+
+Review of the divider's mend
+----------------------------
+
+The div2 bench now clocks the divider through its own clock buffer, the clock
+buffer became two cores and the divider's latches took sizes of their own. A
+reviewer who took no part in the work read the plan, the issue and the change,
+ran ngspice on copies of the extracted netlists in a scratch folder, and filed
+M1 to M8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 33 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Change
+     - State
+   * - M1
+     - At 4 GHz at ss the divider swings 52.5% of VSW (QN 52.7%) against the
+       specification's 70%. The rate study passes 3 GHz at ss and 4 GHz at
+       tt.
+     - high
+     - None after three attempts, recorded in the mend's commit.
+     - open, pending rows div2_swing and div2_complement_swing
+   * - M2
+     - The two-core clock buffer's edges into the divider take 67.5 ps from
+       20% to 80% and reach 71.7% of VSW, no faster than one core's into the
+       old divider. The clock pin load rose to 32.5 fF, and the cell's own
+       OUTP wiring is 5.2 fF against 1.75 fF in the cmlbuf.
+     - medium
+     - None yet. The joins of the two cores are part of what M1 leaves.
+     - open, under div2_swing
+   * - M3
+     - The clock buffer's INP is 23.4 fF at ss, against 10.8 fF for a cmlbuf.
+       A bislice_cmos2cml_1 driving it falls from 102.9% to 88.0% of VSW at
+       3 GHz at tt. The clock lane's divider row, from a kit buffer through
+       the converter, gave 84.5% at 2 GHz at ss and 87.0% at 3 GHz at tt.
+     - medium
+     - None. The clock lane's benches judge the row when it is built.
+     - open, pending rows clock_rate_tt and clock_rate_ss
+   * - M4
+     - The clock buffer's locked rows hold (shift 152.5 mV and swing 96.1% at
+       ss). A core with 10% narrower tails moves the shift to 135.5 mV, and
+       the outputs take the average of the two cores.
+     - low
+     - None. The margins at ss are 2.5 mV on the shift and 1.1 points on the
+       swing, as with one core.
+     - accepted
+   * - M5
+     - With the unset divider's clock held still, the judge voided the whole
+       run with a message that blamed a run cut short.
+     - low
+     - The message also names a clock that does not switch.
+     - fixed, tests/test_toggle.py with a dead clock
+   * - M6
+     - The plan calls the clock buffer a cmlbuf with RCM, gives the VBNL
+       replica a clock device of half a latch's clock pair, rates the divider
+       to 4 GHz at ss, and the divider row grows by 12.48 um.
+     - medium
+     - The design note of the latch and divider states the two cores and
+       the divider's sizes. The plan is left as it is.
+     - open, named in the closing note of the mend
+   * - M7
+     - The pending rows of the bench change gave 45.4% and 1 GHz at ss, and
+       the strict listed miss of the hand rate at ss was written on them.
+     - low
+     - The rows give the mend's figures, and the hand calculation takes the
+       divider's own clock to Q, which holds at both corners.
+     - fixed, tests/test_latch_hand_calc.py
+   * - M8
+     - Both start states first toggle in cycle 1 from 0.5 to 4 GHz at tt and
+       ss, the 200 ps lag covers the chain's 64.7 to 73.8 ps at ss, readings
+       10 ps off the clock edge give less swing, and a divider on the wrong
+       edge fails div2_start at 4 GHz.
+     - none
+     - None.
+     - no fault found

@@ -2,14 +2,15 @@ Clock buffer, latch and divide-by-2
 ===================================
 
 The sequential step adds three slices of the plan (architecture, sections
-Slices and CML latch and divide-by-2). bislice_cmlclk_1 is the buffer with a
-common-mode resistor RCM between its two loads and VDD, so that its outputs
-sit VDD / 7 low, at the clock levels of the latch and the divider.
-bislice_cmllatch_1 is the thesis latch (fig. 3.12): a track pair and a
-cross-coupled hold pair, each over one side of a clock pair, over one tail on
-VBNL. bislice_cmldiv2_1 is two of these latches in a ring with crossed
-feedback (thesis fig. 4.8). The master tracks while CKP is low and the slave
-while CKP is high, so QP and QN toggle on each rising edge of CKP.
+Slices and CML latch and divide-by-2). bislice_cmlclk_1 is two cores in
+parallel, each the buffer with a common-mode resistor RCM between its two
+loads and VDD, so that its outputs sit VDD / 7 low, at the clock levels of the
+latch and the divider. bislice_cmllatch_1 is the thesis latch (fig. 3.12): a
+track pair and a cross-coupled hold pair, each over one side of a clock pair,
+over one tail on VBNL. bislice_cmldiv2_1 is two such latches in a ring with
+crossed feedback (thesis fig. 4.8), sized for rate. The master tracks while
+CKP is low and the slave while CKP is high, so QP and QN toggle on each rising
+edge of CKP.
 
 .. list-table:: The three slices
    :header-rows: 1
@@ -20,7 +21,7 @@ while CKP is high, so QP and QN toggle on each rising edge of CKP.
      - Pins on the right edge
      - Bias
    * - bislice_cmlclk_1
-     - 8.16 x 7.56 um
+     - 16.32 x 7.56 um
      - INP 5.88, INN 6.72
      - OUTP 5.88, OUTN 6.72
      - VBN
@@ -30,7 +31,7 @@ while CKP is high, so QP and QN toggle on each rising edge of CKP.
      - QP 5.88, QN 6.72
      - VBNL
    * - bislice_cmldiv2_1
-     - 24.48 x 7.56 um
+     - 28.8 x 7.56 um
      - CKP 5.88, CKN 6.72
      - QP 5.88, QN 6.72
      - VBNL
@@ -62,6 +63,14 @@ at every corner, and the clock's high level is the bias slice's VCKH of 6/7 VDD
 (its head port comes out an odd number of nanometres), so the generator places
 the kit's own rppd PCell through klayout.db for RCM.
 
+The clock buffer drives the clock pairs of both of the divider's latches, so
+it has two such cores side by side, each with its own tail node, RCM and
+common-mode node. The first core takes the input stubs and the second the
+output stubs. The cores' inputs and OUTP are joined on Metal4 and OUTN on
+Metal3 along its track. Each core runs at the buffer's current density into
+half the load, so the levels are those of one core and the shift, swing and
+high level rows are unchanged.
+
 Sizing
 ------
 
@@ -81,6 +90,15 @@ pair 6 um, both in two fingers. With these sizes the schematic divider swung
 at most 88.5% of VSW in hold at ss. The output node's R_L C sets that limit,
 and the plan's budget fixes R_L and the swing, so the 10 GHz rows stand in the
 pending list.
+
+The divider's latches have sizes of their own, since they drive only each
+other and the output load. Clock pairs of 9 um give the tail more headroom in
+the three-high stack at ss, track pairs of 3.8 um lighten the output nodes,
+and hold pairs of 9 um regenerate faster. The track fingers are then shorter
+than the hold fingers, so the divider puts its track node's Metal2 run above
+its hold node's. The clock pair stops at three fingers of 3 um, since the
+floor plan joins the clock sources to the tail run at the foot of the strip
+and the kit's device generator stops at 10 um. The tails are the latch's.
 
 Start state
 -----------
@@ -129,19 +147,19 @@ the shifted levels with ramps of 20 ps.
 
 ``python -m bislice.div2_rate`` climbs the div2 bench's deck on the extracted
 netlists from 1 GHz in steps of 1 GHz and stops at the first rung that does
-not divide from both start states with 70% of VSW. In the study's run that
-came with the buffered clock, the divider passed 4 GHz at tt (70.6%, 55.8% at 5 GHz) and 1 GHz at ss
-(82.3%, 69.9% at 2 GHz), against the plan's stated 10 and 4 GHz. At 4 GHz at
-ss it divides but swings 45.4% of VSW, and the rows div2_swing and
-div2_complement_swing stand in the pending list.
+not divide from both start states with 70% of VSW. In the make test run of
+the divider's mend the divider passed 4 GHz at tt (75.7%, 44.2% at 5 GHz) and
+3 GHz at ss (76.0%, 52.5% at 4 GHz), against the plan's stated 10 and 4 GHz.
+At 4 GHz at ss it divides but swings 52.5% of VSW, and the rows div2_swing
+and div2_complement_swing stand in the pending list. With a cmlclk clock the
+divider therefore reaches 70% of VSW only up to 3 GHz at ss.
 
-The clock buffer's R_L carries both latches' clock pairs, about 23 fF on each
-clock pin, so at 4 GHz at ss its edges into the divider take some 70 ps from
-20% to 80%, and the clock reaches 77% of VSW. Both latches conduct during each
-slow crossing. The divider itself has little margin at ss, since it swung
-72.2% there from an ideal clock of 20 ps ramps in the sign-off run of the
-sequential step. The mend has to change the divider and its clock buffer
-together.
+The clock buffer's two cores carry the clock pairs of both latches, about
+33 fF on each clock pin, and its edges into them are slower than an ideal
+clock's, so both latches conduct during each crossing. The div2 deck with the
+ideal clock of 20 ps ramps at the shifted levels put in place of the clock
+path gave 77.2% at 4 GHz at ss on the same extracted netlists. A third core
+would load the driving cmlbuf by as much again as it adds drive.
 
 Planted cases
 -------------

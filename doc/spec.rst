@@ -878,9 +878,10 @@ the mirror node's edges between tt and ss, and the review measured 20.1% at
 ff, which the specification does not judge (finding D5).
 
 The rows of the clock buffer, the latch and the divider come from the spec
-check of the whole sign-off run of the sequential step in its work tree, on
-the netlists that ``signoff extract`` wrote for the 8.16 um clock buffer, the
-12.48 um latch and the 24.48 um divider. The row cmlclk_high_level is the
+check of the whole sign-off run of the divider's mend in its work tree, on
+the netlists that ``signoff extract`` wrote for the 16.32 um clock buffer of
+two cores, the 12.48 um latch and the 28.8 um divider. The div2 bench clocks
+each divider through its own clock buffer, which a bislice_cmlbuf_1 drives. The row cmlclk_high_level is the
 project's own, in ``signoff/bislice.toml``, for review finding B6. The
 divider's figures hold from both start states, and the value nearer the limit
 is given.
@@ -949,15 +950,15 @@ is given.
      - not run
      - at least 1
    * - div2_swing, 0.5 GHz
-     - 98.71 %
-     - 92.49 %
+     - 95.37 %
+     - 95.33 %
      - at least 70 %
    * - div2_swing, 4 GHz
-     - 87.60 %
-     - 72.16 %
+     - 75.75 %
+     - 52.46 %, missed
      - at least 70 %
    * - div2_swing_tt, 10 GHz
-     - 2.70 %, missed
+     - 6.87 %, missed
      - not run
      - at least 70 %
    * - div2_start, 4 GHz
@@ -966,6 +967,7 @@ is given.
      - exactly 1 cycle
 
 At 10 GHz at tt the extracted divider no longer divides and the latch swings
-less than half of VSW. The divider's highest passing rung of the rate study,
-``python -m bislice.div2_rate``, is 5 GHz at tt and 4 GHz at ss (design note
-of the latch and divider, section Rate).
+less than half of VSW. At 4 GHz at ss the divider divides but swings only
+52.46% of VSW with the buffered clock. The divider's highest passing rung of
+the rate study, ``python -m bislice.div2_rate``, is 4 GHz at tt and 3 GHz at
+ss (design note of the latch and divider, section Rate).

@@ -22,20 +22,15 @@ KPEX = ROOT / "build" / "kpex" / f"{LATCH}.spice"
 SLOPE_BAND = (1.0, 1.25)
 
 # The divider toggles while each latch gets its data through in half an
-# input period: f = 1 / (2 t), with t the latch's clock to Q into what the
-# slave drives in the div2 bench, the master's DP and a buffer's INP. The
-# bench's rung also asks 70% of VSW of swing, which a crossing at half swing
-# does not give, so the measured rate lies below the hand rate, at 0.59 of it
-# at tt with the divider clocked by its clock buffer. A factor of 2 falls
-# outside the band.
+# input period: f = 1 / (2 t), with t the divider's own clock to Q into the
+# buffer's INP that loads it in the div2 bench. Its latches are sized apart
+# from bislice_cmllatch_1, and its own arc already carries the master's track
+# pair that the slave drives. The bench's rung also asks 70% of VSW of swing,
+# which a crossing at half swing does not give, and the clock buffer's edges
+# take part of each half period, so the measured rate lies below the hand
+# rate: 0.73 of it at tt and 0.62 at ss in the make test run of the divider's
+# mend. A factor of 2 falls outside the band.
 RATE_BAND = (0.4, 0.95)
-
-# At ss the clock buffer's slow edges into the divider's clock pins, during
-# which both latches conduct, set the rate, and the delay of the latch does
-# not. The divider then reached 1 GHz against a hand rate of 6.1 GHz. The case
-# stays in as a listed miss until the divider is mended (signoff/pending, row
-# div2_swing), and strict, so that it fails once it passes.
-RATE_MISSES = {"ss": "the clock buffer's edges, not the latch's delay, set the divider's rate at ss"}
 
 
 def library(corner):
@@ -98,9 +93,9 @@ def interpolated(table, load):
 
 def hand_rate_ghz(corner):
     cells = library(corner).cells
-    slave_load = float(cells[LATCH].pins["DP"].attributes["capacitance"]) + float(cells[BUFFER].pins["INP"].attributes["capacitance"])
-    tables = clock_to_q(cells[LATCH], corner)
-    slower = max(interpolated(tables[kind], slave_load) for kind in ("cell_rise", "cell_fall"))
+    load = float(cells[BUFFER].pins["INP"].attributes["capacitance"])
+    tables = clock_to_q(cells[DIVIDER], corner)
+    slower = max(interpolated(tables[kind], load) for kind in ("cell_rise", "cell_fall"))
     return 1e-9 / (2 * slower)
 
 
@@ -117,9 +112,7 @@ def check_rate(measured, by_hand, corner):
     assert low <= ratio <= high, f"highest toggle rate {measured:g} GHz at {corner}, {ratio:.2f} of the hand's {by_hand:.2f} GHz"
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(reason=RATE_MISSES[corner], strict=True)) if corner in RATE_MISSES
-    else corner for corner in ("tt", "ss")])
+@pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_divider_highest_rate_by_hand(corner):
     if not RATE_REPORT.is_file():
         pytest.fail(f"no rate report {RATE_REPORT}; run make div2-rate")

@@ -287,6 +287,16 @@ def test_a_run_cut_short_fails(tmp_path, capsys):
     assert "cut short" in error
 
 
+def test_a_dead_clock_fails_and_names_its_divider(tmp_path, capsys):
+    # The unset divider's clock buffer held still: no figure is taken from the run
+    dead = np.full_like(TIME, -VSW)
+    code, figures, error = judge(write(tmp_path / "dead_clock.txt", clean(), clocks={"u": dead}), capsys)
+    assert code == 1
+    assert figures == {}
+    assert "0 rising edges of clock u" in error
+    assert "does not switch" in error
+
+
 @pytest.mark.parametrize("column", ["v(qn_b)", "v(ckp_b)", "v(ckn_a)", "v(vdd)", "v(qp_u)"])
 def test_a_missing_column_fails(tmp_path, capsys, column):
     code, figures, error = judge(write(tmp_path / "no_column.txt", clean(), drop=[column]), capsys)

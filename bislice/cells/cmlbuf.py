@@ -37,15 +37,59 @@ def extent(device):
 
 @dataclass(frozen=True)
 class Buffer:
-    """A drawn buffer and the places that a cell built on it connects to."""
+    """A drawn buffer and the places that a cell built on it connects to, in the cell's x."""
     frame: Frame
     canvas: Canvas
     centre: float
     outer_heads: tuple
+    risers: dict
+
+
+class Shifted:
+    """A canvas whose x runs from an origin inside a wider cell."""
+
+    def __init__(self, canvas, origin):
+        self.canvas = canvas
+        self.origin = origin
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.canvas.box(layer, x0 + self.origin, y0, x1 + self.origin, y1)
+
+    def wire(self, metal, x0, y0, x1, y1, width=None):
+        self.canvas.wire(metal, x0 + self.origin, y0, x1 + self.origin, y1, width)
+
+    def via(self, lower, x, y, lower_pad=None, upper_pad=None):
+        self.canvas.via(lower, x + self.origin, y, lower_pad, upper_pad)
+
+    def stack(self, lower, upper, x, y, first_pad=None):
+        self.canvas.stack(lower, upper, x + self.origin, y, first_pad)
+
+    def contact(self, x, y, on="GatPoly"):
+        self.canvas.contact(x + self.origin, y, on)
+
+    def place(self, component, x, y, rotation=0, mirror=False):
+        self.canvas.place(component, x + self.origin, y, rotation, mirror)
+
+
+PORTS = ("INP", "INN", "OUTP", "OUTN")
 
 
 def build(template):
     return draw(template, CMLBUF_1, template.height).canvas
+
+
+def floor_plan(template, circuit):
+    """x of the pair devices, the centre and the tails, and the width of one buffer."""
+    tails = [circuit.device("tail_a"), circuit.device("tail_b")]
+    pair_p = circuit.device("pair_p")
+    pair_n = circuit.device("pair_n")
+    left_x = EDGE_GAP + extent(tails[0]) + DEVICE_GAP
+    centre = left_x + extent(pair_p) + PAIR_GAP / 2
+    right_x = centre + PAIR_GAP / 2
+    tail_x = [EDGE_GAP, right_x + extent(pair_n) + DEVICE_GAP]
+    load_extent = circuit.device("load_p").length + 2 * devices.RPPD_EXTENT
+    width = template.snap_width(max(centre + load_extent, tail_x[1] + extent(tails[1])) + EDGE_MARGIN)
+    return left_x, centre, right_x, tail_x, width
 
 
 def draw(template, circuit, outer_head_top):
@@ -54,19 +98,27 @@ def draw(template, circuit, outer_head_top):
     The loads' outer heads run up on Metal1 to outer_head_top, which is the
     VDD rail in the buffer itself.
     """
+    width = floor_plan(template, circuit)[-1]
+    frame = Frame(template, circuit.name, width, circuit.ports)
+    return draw_core(frame, frame.draw(), template, circuit, outer_head_top)
+
+
+def draw_core(frame, cell_canvas, template, circuit, outer_head_top, origin=0.0, stubs=PORTS):
+    """One buffer drawn from origin in a cell of one or more, with stubs only for the ports in stubs.
+
+    A port without its stub is left at its Metal2 riser, whose x and span
+    the returned risers give in the cell's x, for the cell to join.
+    """
+    canvas = Shifted(cell_canvas, origin)
     tails = [circuit.device("tail_a"), circuit.device("tail_b")]
     pair_p = circuit.device("pair_p")
     pair_n = circuit.device("pair_n")
+    left_x, centre, right_x, tail_x, width = floor_plan(template, circuit)
 
-    # tail half, left pair device, right pair device, tail half; loads above the pair
-    left_x = EDGE_GAP + extent(tails[0]) + DEVICE_GAP
-    centre = left_x + extent(pair_p) + PAIR_GAP / 2
-    right_x = centre + PAIR_GAP / 2
-    tail_x = [EDGE_GAP, right_x + extent(pair_n) + DEVICE_GAP]
-    load_extent = circuit.device("load_p").length + 2 * devices.RPPD_EXTENT
-    width = template.snap_width(max(centre + load_extent, tail_x[1] + extent(tails[1])) + EDGE_MARGIN)
-    frame = Frame(template, circuit.name, width, circuit.ports)
-    canvas = frame.draw()
+    def stub(port, side, x):
+        if port in stubs:
+            frame.stub(port, side, x + origin)
+        return template.signal_y(port)
 
     # devices
     for device, x in zip(tails, tail_x):
@@ -108,23 +160,21 @@ def draw(template, circuit, outer_head_top):
     gate_y = pair_top + rules.GATE_ENDCAP + GATE_BAR / 2
     for columns, device, contact_x in ((left_columns, pair_p, left_columns[0]),
                                        (right_columns, pair_n, right_columns[-1])):
-        origin = columns[0] - devices.COLUMN_INSET
+        device_x = columns[0] - devices.COLUMN_INSET
         first, last = devices.finger_x(device)[0][0], devices.finger_x(device)[-1][1]
-        low = min(origin + first, contact_x - 0.15)
-        high = max(origin + last, contact_x + 0.15)
+        low = min(device_x + first, contact_x - 0.15)
+        high = max(device_x + last, contact_x + 0.15)
         canvas.box("GatPoly", low, gate_y - GATE_BAR / 2, high, gate_y + GATE_BAR / 2)
         canvas.contact(contact_x, gate_y)
         canvas.via("Metal1", contact_x, gate_y, lower_pad=GATE_PAD)
 
     # INP: stub, riser, run to the left gate
-    inp_y = template.signal_y("INP")
-    frame.stub("INP", "left", INP_RISER_X)
+    inp_y = stub("INP", "left", INP_RISER_X)
     canvas.wire("Metal2", INP_RISER_X, inp_y, INP_RISER_X, gate_y)
     canvas.wire("Metal2", INP_RISER_X, gate_y, left_columns[0], gate_y)
 
     # INN: stub, riser, Metal3 run over the left half, drop to the right gate
-    inn_y = template.signal_y("INN")
-    frame.stub("INN", "left", INN_RISER_X)
+    inn_y = stub("INN", "left", INN_RISER_X)
     canvas.wire("Metal2", INN_RISER_X, inn_y, INN_RISER_X, INN_RUN_Y)
     canvas.via("Metal2", INN_RISER_X, INN_RUN_Y)
     canvas.wire("Metal3", INN_RISER_X, INN_RUN_Y, right_columns[-1], INN_RUN_Y)
@@ -158,10 +208,13 @@ def draw(template, circuit, outer_head_top):
     canvas.via("Metal1", centre + inner_head, LOAD_HEAD_Y)
 
     # OUTP straight out, OUTN over the right half on Metal3
-    frame.stub("OUTP", "right", drain_p)
+    stub("OUTP", "right", drain_p)
     canvas.via("Metal2", drain_n, outn_y)
-    drop_x = width - OUTN_DROP_INSET
-    canvas.wire("Metal3", drain_n, outn_y, drop_x, outn_y)
-    canvas.via("Metal2", drop_x, outn_y)
-    frame.stub("OUTN", "right", drop_x)
-    return Buffer(frame, canvas, centre, outer_heads)
+    if "OUTN" in stubs:
+        drop_x = width - OUTN_DROP_INSET
+        canvas.wire("Metal3", drain_n, outn_y, drop_x, outn_y)
+        canvas.via("Metal2", drop_x, outn_y)
+        stub("OUTN", "right", drop_x)
+    risers = {"INP": (INP_RISER_X + origin, gate_y, inp_y), "INN": (INN_RISER_X + origin, INN_RUN_Y, inn_y),
+             "OUTP": (drain_p + origin, DRAIN_VIA_Y, outp_y), "OUTN": (drain_n + origin, DRAIN_VIA_Y, outn_y)}
+    return Buffer(frame, cell_canvas, centre + origin, tuple(x + origin for x in outer_heads), risers)

@@ -7,7 +7,8 @@ import klayout.db as db
 
 from .. import devices, layers, rules
 from ..canvas import DBU
-from ..circuits import CMLCLK_1
+from ..circuits import CMLCLK_1, CMLCLK_CORE
+from ..frame import Frame
 from . import cmlbuf
 
 # load_cm lies across the slice above the loads. Its body starts 0.2 um above
@@ -24,10 +25,48 @@ METAL1_SPACE = 0.18
 KIT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 
 
+# Metal4 joins of the two cores' INP, INN and OUTP risers, each at a height
+# inside both risers' spans and clear of the Metal3 runs beside the stacks.
+# The stacks' Metal3 pads stand upright, since a square lone pad beside the
+# INN drop to the right gate would leave less than M3.b.
+JOIN_Y = {"INP": 4.9, "INN": 6.1, "OUTP": 4.4}
+UPRIGHT_PAD = (PAD, 0.5)
+
+
 def build(template):
     circuit = CMLCLK_1
-    buffer = cmlbuf.draw(template, circuit, CM_RUN_Y)
-    canvas = buffer.canvas
+    core_width = cmlbuf.floor_plan(template, CMLCLK_CORE)[-1]
+    frame = Frame(template, circuit.name, 2 * core_width, circuit.ports)
+    canvas = frame.draw()
+
+    # Two cores side by side: the first has the input stubs, the second the output stubs
+    first = cmlbuf.draw_core(frame, canvas, template, CMLCLK_CORE, CM_RUN_Y, stubs=("INP", "INN"))
+    second = cmlbuf.draw_core(frame, canvas, template, CMLCLK_CORE, CM_RUN_Y, origin=core_width,
+                              stubs=("OUTP", "OUTN"))
+    for core in (first, second):
+        draw_common_mode(canvas, template, core)
+
+    # inputs and OUTP joined on Metal4
+    for port, y in JOIN_Y.items():
+        ends = []
+        for core in (first, second):
+            x, low, high = core.risers[port]
+            if not low < y < high:
+                raise ValueError(f"{circuit.name}: the {port} join at {y} um is off its riser, {low} to {high} um")
+            canvas.via("Metal2", x, y, upper_pad=UPRIGHT_PAD)
+            canvas.via("Metal3", x, y, lower_pad=UPRIGHT_PAD)
+            ends.append(x)
+        canvas.wire("Metal4", ends[0], y, ends[1], y)
+
+    # OUTN joined on Metal3 along its track, over the second core's input risers
+    (x0, _, y), (x1, _, _) = first.risers["OUTN"], second.risers["OUTN"]
+    canvas.wire("Metal3", x0, y, x1, y)
+    return canvas
+
+
+def draw_common_mode(canvas, template, buffer):
+    """load_cm of one core and its CM run."""
+    circuit = CMLCLK_CORE
     centre = buffer.centre
 
     # load_cm, CM head on the left and VDD head on the right
@@ -57,8 +96,7 @@ def build(template):
         canvas.via("Metal1", x, CM_RUN_Y)
     canvas.wire("Metal2", vdd_head - hop, CM_RUN_Y, vdd_head + hop, CM_RUN_Y)
     if not left_outer < cm_head < vdd_head - hop:
-        raise ValueError(f"{circuit.name}: CM head at {cm_head} is off the CM run")
-    return canvas
+        raise ValueError(f"{CMLCLK_1.name}: CM head at {cm_head} is off the CM run")
 
 
 @functools.cache

@@ -14,6 +14,10 @@ QN_OUT_Y = 6.3
 
 LONE = cmllatch.LONE
 
+# The divider's track fingers are shorter than its hold fingers, so the
+# track node's run lies above the hold node's
+RUNS_Y = (cmllatch.HOLD_RUN_Y, cmllatch.TRACK_RUN_Y)
+
 
 def stack_down(canvas, x, y):
     """From Metal4 down to a gate's Metal2 pad."""
@@ -31,8 +35,8 @@ def build(template):
     # The slave is the master mirrored about the divider's right edge, so the
     # two track pairs face each other across the middle and the crossed
     # feedback stays short.
-    master = cmllatch.draw(canvas, template, circuit, "MASTER_")
-    slave = cmllatch.draw(canvas, template, circuit, "SLAVE_", origin=width, mirrored=True)
+    master = cmllatch.draw(canvas, template, circuit, "MASTER_", runs_y=RUNS_Y)
+    slave = cmllatch.draw(canvas, template, circuit, "SLAVE_", origin=width, mirrored=True, runs_y=RUNS_Y)
     gate_y = master["DP"][1]
 
     # MP to the slave's track_p gate: Metal4 over the middle

@@ -91,6 +91,15 @@ def strip_columns(first, second, x):
             [offset + c for c in devices.column_x(second)], offset)
 
 
+def sources(columns, first):
+    """Source columns of a strip device: the shared column and every second column from it."""
+    return columns[(len(columns) - 1) % 2::2] if first else columns[0::2]
+
+
+def drains(columns, first):
+    return columns[len(columns) % 2::2] if first else columns[1::2]
+
+
 def gate_bar(place, device, origin, top, contact_x):
     """Poly bar over the device's fingers, stretched over its gate contact."""
     fingers = devices.finger_x(device)
@@ -117,8 +126,13 @@ def core_width(circuit, prefix=""):
     return round(x - DEVICE_GAP, 6)
 
 
-def draw(canvas, template, circuit, prefix="", origin=0.0, mirrored=False):
+def draw(canvas, template, circuit, prefix="", origin=0.0, mirrored=False, runs_y=(TRACK_RUN_Y, HOLD_RUN_Y)):
     """Devices, loads and inner wiring of one latch; returns where its ports are reached.
+
+    runs_y gives the heights of the track node's and the hold node's Metal2
+    runs. Each must lie on the fingers of the pair whose sources it joins,
+    so a latch whose track fingers are the shorter puts its track run above
+    its hold run.
 
     Every returned point is (x, y) on the canvas. The track and clock gates
     are reached on Metal2 pads (track gates also on a Metal3 pad), VBNL is
@@ -169,10 +183,11 @@ def draw(canvas, template, circuit, prefix="", origin=0.0, mirrored=False):
     clock_p, clock_n = strips["clock_p"][2], strips["clock_n"][2]
     hold_p, hold_n = strips["hold_p"][2], strips["hold_n"][2]
     track_p, track_n = strips["track_p"][2], strips["track_n"][2]
+    track_run_y, hold_run_y = runs_y
     runs = (
-        (TAIL_RUN_Y, tail_columns[1::2] + clock_p[0::2] + clock_n[2:3]),
-        (TRACK_RUN_Y, [clock_p[1]] + track_p[0::2] + track_n[2:3]),
-        (HOLD_RUN_Y, [clock_n[1]] + hold_p[0::2] + hold_n[2:3]),
+        (TAIL_RUN_Y, tail_columns[1::2] + sources(clock_p, True) + sources(clock_n, False)[1:]),
+        (track_run_y, drains(clock_p, True) + sources(track_p, True) + sources(track_n, False)[1:]),
+        (hold_run_y, drains(clock_n, False) + sources(hold_p, True) + sources(hold_n, False)[1:]),
     )
     for y, columns in runs:
         for column in columns:
@@ -183,8 +198,8 @@ def draw(canvas, template, circuit, prefix="", origin=0.0, mirrored=False):
     # outer source columns, so that the drains leave upwards between them
     contacts = {
         "clock_p": clock_p[1], "clock_n": clock_n[1],
-        "hold_p": hold_p[0], "hold_n": hold_n[-1],
-        "track_p": track_p[0], "track_n": track_n[-1],
+        "hold_p": hold_p[0], "hold_n": sources(hold_n, False)[-1],
+        "track_p": track_p[0], "track_n": sources(track_n, False)[-1],
     }
     for role, contact_x in contacts.items():
         mos, origin_x, _ = strips[role]
@@ -206,8 +221,8 @@ def draw(canvas, template, circuit, prefix="", origin=0.0, mirrored=False):
     place.box("Metal1", vdd_x - along / 2, LOWER_LOAD_Y - across / 2, vdd_x + along / 2, template.height)
 
     # QN: a Metal2 run under the QP drain exits, up to the upper load on Metal3
-    qn_drains = [hold_p[1], track_p[1]]
-    qp_drains = [hold_n[1], track_n[1]]
+    qn_drains = drains(hold_p, True) + drains(track_p, True)
+    qp_drains = drains(hold_n, False) + drains(track_n, False)
     for column in qn_drains:
         place.via("Metal1", column, QN_RUN_Y)
     place.wire("Metal2", qn_drains[0], QN_RUN_Y, qn_drains[-1], QN_RUN_Y)

@@ -25,11 +25,11 @@ module bislice_cmlclk_1 (
 );
 
   // INP to OUTP at 0.04 ns and 20 fF
-  parameter real RISE_INP_OUTP = 0.028419;
-  parameter real FALL_INP_OUTP = 0.030347;
+  parameter real RISE_INP_OUTP = 0.017891;
+  parameter real FALL_INP_OUTP = 0.023447;
   // INN to OUTN at 0.04 ns and 20 fF
-  parameter real RISE_INN_OUTN = 0.027990;
-  parameter real FALL_INN_OUTN = 0.030116;
+  parameter real RISE_INN_OUTN = 0.017385;
+  parameter real FALL_INN_OUTN = 0.023070;
 
   // OUTP = INP
   initial OUTP = INP;

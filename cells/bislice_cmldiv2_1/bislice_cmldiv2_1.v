@@ -32,11 +32,11 @@ module bislice_cmldiv2_1 (
 // verilator lint_on UNUSEDSIGNAL
 
   // CKP to QP at 0.04 ns and 10 fF
-  parameter real RISE_CKP_QP = 0.054165;
-  parameter real FALL_CKP_QP = 0.071642;
+  parameter real RISE_CKP_QP = 0.063133;
+  parameter real FALL_CKP_QP = 0.087326;
   // CKP to QN at 0.04 ns and 10 fF
-  parameter real RISE_CKP_QN = 0.055382;
-  parameter real FALL_CKP_QN = 0.073059;
+  parameter real RISE_CKP_QN = 0.064382;
+  parameter real FALL_CKP_QN = 0.089228;
 
   // IQ, IQN = ~IQ
   reg IQ;

@@ -4,20 +4,21 @@ Datasheet of the CML clock buffer bislice_cmlclk_1
 Design
 ------
 
-bislice_cmlclk_1 is the clock buffer of the divider row, 8.16 x 7.56 um. It is
-the CML buffer bislice_cmlbuf_1 with a common-mode resistor RCM between the
-top node of its two loads and VDD. RCM is one rppd of the loads' length at
-2.33 times their width, 7/3 rounded to the kit's 5 nm grid, so it is about 3/7
-of R_L at every corner, and the tail current I_T = VSW / R_L drops VDD / 7
-across it (171.4 mV at tt, 154.3 mV at ss). Each output therefore swings by
-VSW below 6/7 VDD, the bias slice's VCKH. These are the levels that the clock
-inputs of bislice_cmllatch_1 and bislice_cmldiv2_1 take. The shift keeps the
-latch's clock pair at least 0.15 V below its data common mode at ss, without
-which the divider did not divide at ss in a schematic check (architecture
-plan, section CML latch and divide-by-2). Its inputs take the data levels and
-its tail gate VBN. The figures below were measured on the netlists that
-``signoff extract`` wrote from the layout, and each one names its run in the
-section Runs.
+bislice_cmlclk_1 is the clock buffer of the divider row, 16.32 x 7.56 um. It
+is two cores in parallel, each the CML buffer bislice_cmlbuf_1 with a common-
+mode resistor RCM between the top node of its two loads and VDD, so that it
+drives the clock pairs of both of the divider's latches. RCM is one rppd of
+the loads' length at 2.33 times their width, 7/3 rounded to the kit's 5 nm
+grid, so it is about 3/7 of R_L at every corner, and the tail current I_T =
+VSW / R_L drops VDD / 7 across it (171.4 mV at tt, 154.3 mV at ss). Each
+output therefore swings by VSW below 6/7 VDD, the bias slice's VCKH. These are
+the levels that the clock inputs of bislice_cmllatch_1 and bislice_cmldiv2_1
+take. The shift keeps the latch's clock pair at least 0.15 V below its data
+common mode at ss, without which the divider did not divide at ss in a
+schematic check (architecture plan, section CML latch and divide-by-2). Its
+inputs take the data levels and its tail gate VBN. The figures below were
+measured on the netlists that ``signoff extract`` wrote from the layout, and
+each one names its run in the section Runs.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -146,17 +147,17 @@ capacitance of its pin.
      - tt
      - ss
    * - Delay from INP to OUTP, OUTP rising
-     - 28.42 ps
-     - 32.31 ps
+     - 17.89 ps
+     - 20.54 ps
    * - Delay from INP to OUTP, OUTP falling
-     - 30.35 ps
-     - 33.81 ps
+     - 23.45 ps
+     - 26.32 ps
    * - Capacitance of INP
-     - 11.45 fF
-     - 10.97 fF
+     - 24.32 fF
+     - 23.39 fF
    * - Capacitance of INN
-     - 11.9 fF
-     - 11.41 fF
+     - 25.68 fF
+     - 24.72 fF
 
 Runs
 ----

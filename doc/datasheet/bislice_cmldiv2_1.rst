@@ -4,16 +4,18 @@ Datasheet of the divide-by-2 bislice_cmldiv2_1
 Design
 ------
 
-bislice_cmldiv2_1 is the static divide-by-2 of the thesis (fig. 4.8), 24.48 x
-7.56 um. It is two of the latches, ``MASTER_`` and ``SLAVE_``, in a ring with
-crossed feedback. The master tracks while CKP is low and takes the slave's
-outputs crossed, and the slave tracks while CKP is high, so QP and QN toggle
-on each rising edge of CKP, at half the clock rate. Both latches take their
-tails from VBNL and their clocks at the shifted levels of bislice_cmlclk_1.
-The divider has no reset, so the phase of its outputs after power-up is
-undefined, as the port table says. The figures below were measured on the
-netlists that ``signoff extract`` wrote from the layout, and each one names
-its run in the section Runs.
+bislice_cmldiv2_1 is the static divide-by-2 of the thesis (fig. 4.8), 28.8 x
+7.56 um. It is two CML latches, ``MASTER_`` and ``SLAVE_``, in a ring with
+crossed feedback, sized for rate rather than as bislice_cmllatch_1: track
+pairs of 3.8 um, hold pairs of 9 um and clock pairs of 9 um over the latch's
+tail. The master tracks while CKP is low and takes the slave's outputs
+crossed, and the slave tracks while CKP is high, so QP and QN toggle on each
+rising edge of CKP, at half the clock rate. Both latches take their tails from
+VBNL and their clocks at the shifted levels of bislice_cmlclk_1. The divider
+has no reset, so the phase of its outputs after power-up is undefined, as the
+port table says. The figures below were measured on the netlists that
+``signoff extract`` wrote from the layout, and each one names its run in the
+section Runs.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -131,17 +133,17 @@ table comes from the sign-off run.
      - at least 1
    * - ``div2_swing``, clock 0.5 GHz
      - Single-ended swing of QP, as a share of VSW
-     - 91.07 %
-     - 82.94 %
+     - 95.37 %
+     - 95.33 %
      - at least 70 %
    * - ``div2_swing``, clock 4 GHz
      - Single-ended swing of QP, as a share of VSW
-     - 70.64 %
-     - 45.45 %, missed
+     - 75.75 %
+     - 52.46 %, missed
      - at least 70 %
    * - ``div2_swing_tt``, clock 10 GHz
      - The same at the top of the typical corner's range
-     - 0.2391 %, missed
+     - 6.869 %, missed
      - not run
      - at least 70 %
    * - ``div2_start``, clock 4 GHz
@@ -152,13 +154,13 @@ table comes from the sign-off run.
      - exactly 1 cycle
    * - ``div2_complement_swing``, clock 0.5 GHz
      - Single-ended swing of QN, as a share of VSW
-     - 91.4 %
-     - 83.26 %
+     - 95.57 %
+     - 95.55 %
      - at least 70 %
    * - ``div2_complement_swing``, clock 4 GHz
      - Single-ended swing of QN, as a share of VSW
-     - 70.8 %
-     - 45.42 %, missed
+     - 76.31 %
+     - 52.67 %, missed
      - at least 70 %
 
 Rows that missed
@@ -168,9 +170,9 @@ In the sign-off run four rows of the cell missed their limits. The table above
 keeps them with their figures, marked as missed.
 
 * ``div2_rate_tt`` at tt, clock 10 GHz: 0 (does not divide) against at least 1
-* ``div2_swing`` at ss, clock 4 GHz: 45.45 % against at least 70 %
-* ``div2_swing_tt`` at tt, clock 10 GHz: 0.2391 % against at least 70 %
-* ``div2_complement_swing`` at ss, clock 4 GHz: 45.42 % against at least 70 %
+* ``div2_swing`` at ss, clock 4 GHz: 52.46 % against at least 70 %
+* ``div2_swing_tt`` at tt, clock 10 GHz: 6.869 % against at least 70 %
+* ``div2_complement_swing`` at ss, clock 4 GHz: 52.67 % against at least 70 %
 
 Timing
 ------
@@ -188,17 +190,17 @@ capacitance of its pin.
      - tt
      - ss
    * - Delay from CKP to QP as CKP rises, QP rising
-     - 54.17 ps
-     - 60.85 ps
+     - 63.13 ps
+     - 70.46 ps
    * - Delay from CKP to QP as CKP rises, QP falling
-     - 71.64 ps
-     - 83.32 ps
+     - 87.33 ps
+     - 100.8 ps
    * - Capacitance of CKP
-     - 23.37 fF
-     - 22.76 fF
+     - 33.14 fF
+     - 32.53 fF
    * - Capacitance of CKN
-     - 24.06 fF
-     - 23.44 fF
+     - 34 fF
+     - 33.36 fF
 
 Highest toggle rate
 -------------------
@@ -222,21 +224,21 @@ Electrical budget).
      - 4 GHz
    * - Highest rung passed
      - 4 GHz
-     - 1 GHz
+     - 3 GHz
    * - Rung at 1 GHz
-     - passed, divides, 92.06%
-     - passed, divides, 82.3%
+     - passed, divides, 96.29%
+     - passed, divides, 93.93%
    * - Rung at 2 GHz
-     - passed, divides, 87.23%
-     - missed, divides, 69.94%
+     - passed, divides, 91.21%
+     - passed, divides, 85.67%
    * - Rung at 3 GHz
-     - passed, divides, 79.41%
-     - not run
+     - passed, divides, 85.82%
+     - passed, divides, 76.02%
    * - Rung at 4 GHz
-     - passed, divides, 70.64%
-     - not run
+     - passed, divides, 75.75%
+     - missed, divides, 52.46%
    * - Rung at 5 GHz
-     - missed, divides, 55.78%
+     - missed, divides, 44.18%
      - not run
    * - Rung at 6 GHz
      - not run
@@ -255,8 +257,10 @@ Electrical budget).
      - not run
 
 At tt the divider falls short of the stated 10 GHz, and the highest rung that
-it passed was 4 GHz. At ss the divider falls short of the stated 4 GHz, and
-the highest rung that it passed was 1 GHz.
+it passed was 4 GHz. Clocked by a bislice_cmlclk_1, it reaches 70% of VSW at
+tt only up to that rung. At ss the divider falls short of the stated 4 GHz,
+and the highest rung that it passed was 3 GHz. Clocked by a bislice_cmlclk_1,
+it reaches 70% of VSW at ss only up to that rung.
 
 Runs
 ----

@@ -62,9 +62,9 @@ worker on each core that the run may use, as `nproc` counts them, and
 | bislice_tap | tap and end slice of a lane, lane-height | 1.92 x 22.68 um |
 | bislice_fill | filler with rails, taps and wells | 0.96 x 7.56 um |
 | bislice_lane3 | one data lane: bias and tap slices and three bit rows, tiled | 88.8 x 22.68 um |
-| bislice_cmlclk_1 | CML clock buffer, outputs VDD / 7 low for clock inputs | 8.16 x 7.56 um |
+| bislice_cmlclk_1 | CML clock buffer of two cores, outputs VDD / 7 low for clock inputs | 16.32 x 7.56 um |
 | bislice_cmllatch_1 | CML D-latch, transparent while CKP is high | 12.48 x 7.56 um |
-| bislice_cmldiv2_1 | divide-by-2, toggling on the rising edge of CKP | 24.48 x 7.56 um |
+| bislice_cmldiv2_1 | divide-by-2, toggling on the rising edge of CKP | 28.8 x 7.56 um |
 
 DRC, LVS, extraction, LEF, originality and rebuilt pass for all ten, and
 logic, Liberty and arcs for the seven with logic, the latch's set-up and hold
