@@ -125,3 +125,36 @@ class Canvas:
         self.merge()
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+
+
+class Placed:
+    """A canvas whose x runs from an origin inside a wider cell, leftwards if mirrored."""
+
+    def __init__(self, canvas, origin, mirrored=False):
+        self.canvas = canvas
+        self.origin = origin
+        self.mirrored = mirrored
+
+    def x(self, local):
+        return round(self.origin - local if self.mirrored else self.origin + local, 6)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.canvas.box(layer, self.x(x0), y0, self.x(x1), y1)
+
+    def wire(self, metal, x0, y0, x1, y1, width=None):
+        self.canvas.wire(metal, self.x(x0), y0, self.x(x1), y1, width)
+
+    def via(self, lower, x, y, lower_pad=None, upper_pad=None):
+        self.canvas.via(lower, self.x(x), y, lower_pad, upper_pad)
+
+    def stack(self, lower, upper, x, y, first_pad=None):
+        self.canvas.stack(lower, upper, self.x(x), y, first_pad)
+
+    def contact(self, x, y, on="GatPoly"):
+        self.canvas.contact(self.x(x), y, on)
+
+    def place(self, component, x, y, rotation=0, mirror=False):
+        """A device whose own origin lands at local x; a mirrored placing would turn it the wrong way."""
+        if self.mirrored:
+            raise ValueError("a device is placed by its origin, which a mirrored x does not keep on its left")
+        self.canvas.place(component, self.x(x), y, rotation, mirror)

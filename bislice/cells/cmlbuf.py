@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .. import devices, rules
-from ..canvas import Canvas
+from ..canvas import Canvas, Placed
 from ..circuits import CMLBUF_1
 from ..frame import Frame
 
@@ -45,32 +45,6 @@ class Buffer:
     risers: dict
 
 
-class Shifted:
-    """A canvas whose x runs from an origin inside a wider cell."""
-
-    def __init__(self, canvas, origin):
-        self.canvas = canvas
-        self.origin = origin
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.canvas.box(layer, x0 + self.origin, y0, x1 + self.origin, y1)
-
-    def wire(self, metal, x0, y0, x1, y1, width=None):
-        self.canvas.wire(metal, x0 + self.origin, y0, x1 + self.origin, y1, width)
-
-    def via(self, lower, x, y, lower_pad=None, upper_pad=None):
-        self.canvas.via(lower, x + self.origin, y, lower_pad, upper_pad)
-
-    def stack(self, lower, upper, x, y, first_pad=None):
-        self.canvas.stack(lower, upper, x + self.origin, y, first_pad)
-
-    def contact(self, x, y, on="GatPoly"):
-        self.canvas.contact(x + self.origin, y, on)
-
-    def place(self, component, x, y, rotation=0, mirror=False):
-        self.canvas.place(component, x + self.origin, y, rotation, mirror)
-
-
 PORTS = ("INP", "INN", "OUTP", "OUTN")
 
 
@@ -109,7 +83,7 @@ def draw_core(frame, cell_canvas, template, circuit, outer_head_top, origin=0.0,
     A port without its stub is left at its Metal2 riser, whose x and span
     the returned risers give in the cell's x, for the cell to join.
     """
-    canvas = Shifted(cell_canvas, origin)
+    canvas = Placed(cell_canvas, origin)
     tails = [circuit.device("tail_a"), circuit.device("tail_b")]
     pair_p = circuit.device("pair_p")
     pair_n = circuit.device("pair_n")

@@ -1,4 +1,5 @@
 from .. import devices, rules
+from ..canvas import Placed
 from ..circuits import CMLLATCH_1
 from ..frame import Frame
 
@@ -49,29 +50,9 @@ def pitch(device):
     return columns[1] - columns[0]
 
 
-class Placement:
+class Placement(Placed):
     """A latch drawn in its own x, placed on the canvas at an origin and
     optionally mirrored about it, so that x runs leftwards."""
-
-    def __init__(self, canvas, origin, mirrored=False):
-        self.canvas = canvas
-        self.origin = origin
-        self.mirrored = mirrored
-
-    def x(self, local):
-        return round(self.origin - local if self.mirrored else self.origin + local, 6)
-
-    def box(self, layer, x0, y0, x1, y1):
-        self.canvas.box(layer, self.x(x0), y0, self.x(x1), y1)
-
-    def wire(self, metal, x0, y0, x1, y1, width=None):
-        self.canvas.wire(metal, self.x(x0), y0, self.x(x1), y1, width)
-
-    def via(self, lower, x, y, lower_pad=None, upper_pad=None):
-        self.canvas.via(lower, self.x(x), y, lower_pad, upper_pad)
-
-    def contact(self, x, y):
-        self.canvas.contact(self.x(x), y)
 
     def nmos(self, device, x, y):
         """The device's own origin at local x; the kit's nmos is symmetric in x."""
@@ -194,8 +175,9 @@ def draw(canvas, template, circuit, prefix="", origin=0.0, mirrored=False, runs_
             place.via("Metal1", column, y)
         place.wire("Metal2", min(columns), y, max(columns), y)
 
-    # gates: clock gates over the clock drains, hold and track gates over the
-    # outer source columns, so that the drains leave upwards between them
+    # gates: clock gates over their second columns, the outer pair devices'
+    # gates over their outer columns and the inner ones' over their last
+    # sources, so that the QP drains leave upwards clear of them
     contacts = {
         "clock_p": clock_p[1], "clock_n": clock_n[1],
         "hold_p": hold_p[0], "hold_n": sources(hold_n, False)[-1],
