@@ -472,6 +472,90 @@ arcs and benches take most. Cuts that keep every check are left to the CI
 budget repair: a constraint grid of one data slew, fewer rounds from a
 narrower bracket, and one fault build shared by the two latch faults.
 
+The divider's mend
+------------------
+
+The mend clocks the div2 bench's three dividers through their own clock
+buffers, starts the divider's rate study at 1 GHz, and doubles the clock
+buffer. One whole run of ``bash .ci/run`` on a fresh clone of commit 2d6169d
+on eight cores, timed as above, passed with exit 0 in 17 min 39 s and 54.2
+CPU minutes (2977 s user, 276 s system). The figures below stand beside the
+sequential step's eight-core run of cda871b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14
+
+   * - Step
+     - Wall, 8 cores
+     - CPU, 8 cores
+     - CPU, 8 cores, cda871b
+   * - cells
+     - 23 s
+     - 24 s
+     - 25 s
+   * - extract
+     - 2 s
+     - 7 s
+     - 8 s
+   * - kpex
+     - 33 s
+     - 34 s
+     - 42 s
+   * - lib
+     - 107 s
+     - 650 s
+     - 983 s
+   * - crosscheck
+     - 19 s
+     - 37 s
+     - 44 s
+   * - div2-rate
+     - 102 s
+     - 148 s
+     - 28 s
+   * - block
+     - 53 s
+     - 64 s
+     - 60 s
+   * - unit
+     - 104 s
+     - 337 s
+     - 422 s
+   * - signoff
+     - 419 s
+     - 1540 s
+     - 1491 s
+   * - block-checks
+     - 1 s
+     - 1 s
+     - 1 s
+   * - block-signoff
+     - 87 s
+     - 196 s
+     - 218 s
+   * - datasheets
+     - 95 s
+     - 197 s
+     - 226 s
+   * - whole run
+     - 17 min 39 s
+     - 54.2 min
+     - 59.4 min
+
+The rate study's ladder now has up to ten rungs a corner from 1 GHz, and
+each deck simulates three clock paths of a buffer and a clock buffer, so the
+study takes 120 CPU seconds more. It climbs its two corners on two threads
+and stands alone on the run's path, where it adds 85 s of wall. The
+characterisation took 333 CPU seconds less than in the run of cda871b, which
+the mend's cells do not explain, since the divider and the clock buffer are
+characterised on the same grids as before. We have not traced it.
+
+A whole run of the same commit on a fresh clone pinned to two cores passed in
+28 min 37 s with 50.1 CPU minutes (2845 s user, 161 s system), 2.4 CPU
+minutes more than the 47.7 of f28a723 on two cores, and its wall stays under
+the plan's 30 minutes.
+
 Budget ahead
 ------------
 
