@@ -80,9 +80,10 @@ PORTS = {
                                           "Metal3 track across the slice"),
     },
     DIVIDER: {
-        "CKP": (CLOCK_LEVELS, "true clock input, from the OUTP of a bislice_cmlclk_1, Metal2 stub on the left "
-                              "edge"),
-        "CKN": (CLOCK_LEVELS, "complement clock input, Metal2 stub on the left edge"),
+        "CKP": (CLOCK_LEVELS, "true clock input, from the OUTP of a bislice_cmlclk_1. Its edges must be no "
+                              "slower than the Liberty's largest input transition, 0.16 ns, since with slower "
+                              "clock edges the divider can fail to divide. Metal2 stub on the left edge"),
+        "CKN": (CLOCK_LEVELS, "complement clock input, with the same edges as CKP, Metal2 stub on the left edge"),
         "QP": (DATA_LEVELS, "true output at half the clock rate. QP and QN toggle on each rising edge of CKP. "
                             "Which of the two output phases they take, QP high in the even or in the odd input "
                             "cycles, depends on the state at power-up, which nothing sets. The sign-off, the "

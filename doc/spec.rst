@@ -147,8 +147,9 @@ CML buffer
      - 95 to 105 %
      - tt, ss
      - The replica sets I_T R_L = VSW, so a fully switched pair reaches VSW,
-       and 5% either way leaves room for residual current in the off device
-       and for mismatch between replica and load.
+       and 5% either way leaves room for residual current in the off device.
+       Mismatch between replica and load is not covered, and it can take the
+       swing outside this band.
    * - cmlbuf_stage4_swing
      - cmlbuf.stage4_swing_pct_of_vsw
      - at least 95 %

@@ -29,13 +29,16 @@ section Runs.
      - in
      - shifted CML, high 6/7 VDD and low 6/7 VDD - VDD / 3 (1.029 and 0.6286 V
        at tt, 0.9257 and 0.5657 V at ss)
-     - true clock input, from the OUTP of a bislice_cmlclk_1, Metal2 stub on
-       the left edge
+     - true clock input, from the OUTP of a bislice_cmlclk_1. Its edges must
+       be no slower than the Liberty's largest input transition, 0.16 ns,
+       since with slower clock edges the divider can fail to divide. Metal2
+       stub on the left edge
    * - CKN
      - in
      - shifted CML, high 6/7 VDD and low 6/7 VDD - VDD / 3 (1.029 and 0.6286 V
        at tt, 0.9257 and 0.5657 V at ss)
-     - complement clock input, Metal2 stub on the left edge
+     - complement clock input, with the same edges as CKP, Metal2 stub on the
+       left edge
    * - QP
      - out
      - CML, high VDD and low VDD - VDD / 3 (1.2 and 0.8 V at tt, 1.08 and 0.72
