@@ -553,8 +553,12 @@ characterised on the same grids as before. We have not traced it.
 
 A whole run of the same commit on a fresh clone pinned to two cores passed in
 28 min 37 s with 50.1 CPU minutes (2845 s user, 161 s system), 2.4 CPU
-minutes more than the 47.7 of f28a723 on two cores, and its wall stays under
-the plan's 30 minutes.
+minutes more than the 47.7 of f28a723 on two cores. A second two-core run, of
+commit a6e72fe, which changes one sentence of the divider's datasheet and
+documents alone, passed in 31 min 24 s with 55.2 CPU minutes (3140 s user,
+173 s system), over the plan's 30 minutes. Nothing that runs differs between
+the two, so the 2 min 47 s between them is the spread of the machine, and the
+two-core wall now stands near the plan's figure either way.
 
 Budget ahead
 ------------
