@@ -141,10 +141,10 @@ BIAS = Circuit(
 )
 
 
-def _tail(prefix=""):
+def _tail(prefix="", suffix="", node="TAIL"):
     return (
-        Mos(f"{prefix}tail_a", "sg13_lv_nmos", "TAIL", "VBN", "VSS", "VSS", 6.0, 0.26, 3),
-        Mos(f"{prefix}tail_b", "sg13_lv_nmos", "TAIL", "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+        Mos(f"{prefix}tail_a{suffix}", "sg13_lv_nmos", node, "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+        Mos(f"{prefix}tail_b{suffix}", "sg13_lv_nmos", node, "VBN", "VSS", "VSS", 6.0, 0.26, 3),
     )
 
 
@@ -256,8 +256,7 @@ def _clock_core(suffix=""):
     return (
         Mos(f"pair_p{suffix}", "sg13_lv_nmos", "OUTN", "INP", tail, "VSS", 6.0, 0.13, 2),
         Mos(f"pair_n{suffix}", "sg13_lv_nmos", "OUTP", "INN", tail, "VSS", 6.0, 0.13, 2),
-        Mos(f"tail_a{suffix}", "sg13_lv_nmos", tail, "VBN", "VSS", "VSS", 6.0, 0.26, 3),
-        Mos(f"tail_b{suffix}", "sg13_lv_nmos", tail, "VBN", "VSS", "VSS", 6.0, 0.26, 3),
+        *_tail(suffix=suffix, node=tail),
         Resistor(f"load_p{suffix}", "rppd", cm, "OUTP", "VDD", 0.5, 2.65),
         Resistor(f"load_n{suffix}", "rppd", cm, "OUTN", "VDD", 0.5, 2.65),
         Resistor(f"load_cm{suffix}", "rppd", "VDD", cm, "VDD", 1.165, 2.65),

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import characterise, circuits, liberty_reader, verilog
+from . import characterise, circuits, liberty_reader, sequential, verilog
 from .datasheet import (BIAS_PINS, SIGNOFF_HINT, DatasheetError, corner_section, heading, limit_text, list_table,
                         liberty_number, margin, number, paragraph, quantity, read_report, read_rows, read_values,
                         relative, signoff_run, stage, worst)
@@ -81,8 +81,9 @@ PORTS = {
     },
     DIVIDER: {
         "CKP": (CLOCK_LEVELS, "true clock input, from the OUTP of a bislice_cmlclk_1. Its edges must be no "
-                              "slower than the Liberty's largest input transition, 0.16 ns, since with slower "
-                              "clock edges the divider can fail to divide. Metal2 stub on the left edge"),
+                              "slower than the Liberty's largest input transition, "
+                              f"{max(sequential.SLEWS_NS):g} ns, since with slower clock edges the divider can "
+                              "fail to divide. Metal2 stub on the left edge"),
         "CKN": (CLOCK_LEVELS, "complement clock input, with the same edges as CKP, Metal2 stub on the left edge"),
         "QP": (DATA_LEVELS, "true output at half the clock rate. QP and QN toggle on each rising edge of CKP. "
                             "Which of the two output phases they take, QP high in the even or in the odd input "
