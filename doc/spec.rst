@@ -15,9 +15,10 @@ a limit that a user of the library can rely on, and the last column says why.
 
 The rows of the bias slice, the buffer, the two converters, the data lane,
 the clock buffer, the latch and the divider are measured, and their figures
-are in the section Measured rows below. All pass but the buffer's gain at ss
-and the three rows at 10 GHz at tt of the latch and the divider, which stand
-in ``signoff/pending`` with their reasons.
+are in the section Measured rows below. All pass but the buffer's gain at ss,
+the divider's two swing rows at 4 GHz at ss, and the three rows at 10 GHz at
+tt of the latch and the divider, which stand in ``signoff/pending`` with their
+reasons.
 Every other row stands there until its bench exists, and its figures will be
 added as the benches are run.
 
